@@ -3,6 +3,7 @@
 #include <cmath>
 #include <cstdio>
 #include <sstream>
+#include <stdexcept>
 
 #include "char/states.h"
 #include "liberty/units.h"
@@ -117,9 +118,15 @@ double mean_state_power(const LeakageResult& r, double temp) {
 
 Group corner_library(const Group& kit_lib, const std::string& library_name, const CornerData& cd,
                      const std::vector<CellData>& cells) {
+    if (cd.written_by.rfind("sileak " + cd.origin.tool + " ", 0) != 0)
+        throw std::invalid_argument("corner_library: written by '" + cd.written_by + "', origin sileak " + cd.origin.tool);
+    libops::Origin origin = cd.origin;
+    origin.temp = cd.temp;
+    const std::string origin_text = libops::origin_comment(origin);
     Group lib("library", {quoted(library_name)});
     lib.add_comment("/* Leakage and pin capacitance written by " + cd.written_by +
                     "; no value is copied from a shipped library. Run: " + cd.run + " */");
+    lib.add_comment(libops::netlist_kind_comment(origin.netlist_kind));
     if (cd.temp > cd.models_max_temp)
         lib.add_comment("/* EXTRAPOLATED: " + liberty::fmt_number(cd.temp) +
                         " C lies above 125 C, beyond the temperature range of the device models. */");
@@ -153,6 +160,7 @@ Group corner_library(const Group& kit_lib, const std::string& library_name, cons
     for (auto& c : cells) {
         const Group& kc = kit_cell(kit_lib, c.spec.name);
         auto& cell = lib.add_group("cell", {quoted(c.spec.name)});
+        cell.add_comment(origin_text);
         cell.add_comment("/* netlist: " + c.netlist_kind + "; leakage = power delivered by all sources, per state */");
         {
             // P4: which state dominates, the fact the kit's tables do not say

@@ -9,6 +9,7 @@
 #include "char/kit.h"
 #include "char/leakage.h"
 #include "liberty/model.h"
+#include "libops/origin.h"
 
 namespace sileak::chr {
 
@@ -29,6 +30,9 @@ struct CornerData {
     std::string written_by = "sileak char from ngspice runs";
     std::string left_out_why = "failed in this run";  // "Left out, <this>: <cell>: <reason>"
     std::vector<std::string> notes;  // further header comments, one a line (scale: the fit extrapolated)
+    // Each cell's origin comment and the header's netlist kind; its temperature is set from `temp`. The
+    // tool must be the one named in written_by.
+    libops::Origin origin{"char", "", 0, "", {}};
 };
 
 struct CellData {

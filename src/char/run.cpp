@@ -223,6 +223,7 @@ int run_char(const CharOptions& opt) {
             cd.corner = corner_name(opt.corner, t, opt.vdd);
             cd.run = opt.command_line;
             cd.models = models_text;
+            cd.origin.netlist_kind = kind;
             cd.left_out = failed;
             auto lib = corner_library(kit_lib, libname + "__" + cd.corner, cd, good);
             files.emplace_back(fs::path(opt.out) / (libname + "__" + cd.corner + ".lib"), liberty::write(lib));

@@ -75,6 +75,16 @@ std::string show(const VoltageMap& m) {
     return s.empty() ? "(none)" : s;
 }
 
+// Which command the header comment says wrote the library: "char", "scale", or "" for neither.
+std::string writer_line(const Group& lib) {
+    for (const auto& it : lib.items)
+        if (auto* c = std::get_if<liberty::Comment>(&it)) {
+            if (c->text.find("written by sileak char") != std::string::npos) return "char";
+            if (c->text.find("written by sileak scale") != std::string::npos) return "scale";
+        }
+    return "";
+}
+
 struct CornerGroup {
     Corner corner;
     std::vector<size_t> members;  // input indices, in input order
@@ -190,7 +200,16 @@ std::vector<MergeOutput> merge(const std::vector<MergeInput>& inputs, const std:
         std::string from_files;
         for (size_t m : g.members)
             from_files += (from_files.empty() ? "" : ", ") + fs::path(inputs[m].path).filename().string();
-        for (size_t k; (k = from_files.find("*/")) != std::string::npos;) from_files.replace(k, 2, "* /");
+        // The header comment is the first input's, so its "written by" line need not hold for every cell:
+        // say so when the inputs name different writers. Each cell keeps its own origin comment (DR18).
+        std::set<std::string> writers;
+        for (size_t m : g.members) writers.insert(writer_line(inputs[m].lib));
+        std::string note = "Cells merged by sileak merge from " + from_files;
+        if (writers.size() > 1)
+            note += "; the header comment above is that of " + fs::path(inputs[g.members[0]].path).filename().string() +
+                    ", and each cell's origin comment says which command wrote it";
+        for (size_t k; (k = note.find("*/")) != std::string::npos;) note.replace(k, 2, "* /");
+        note = "/* " + note + " */";
         bool placed = false, noted = false;
         auto place_cells = [&] {
             for (const auto& n : order) lib.items.emplace_back(std::make_unique<Group>(chosen[n].first->clone()));
@@ -199,7 +218,7 @@ std::vector<MergeOutput> merge(const std::vector<MergeInput>& inputs, const std:
         for (const auto& it : head.items) {
             bool is_comment = std::holds_alternative<liberty::Comment>(it);
             if (!noted && !is_comment) {
-                lib.add_comment("/* Cells merged by sileak merge from " + from_files + " */");
+                lib.add_comment(note);
                 noted = true;
             }
             if (auto* gp = std::get_if<std::unique_ptr<Group>>(&it); gp && (*gp)->type == "cell") {
@@ -213,7 +232,7 @@ std::vector<MergeOutput> merge(const std::vector<MergeInput>& inputs, const std:
             else
                 lib.items.emplace_back(std::make_unique<Group>(std::get<std::unique_ptr<Group>>(it)->clone()));
         }
-        if (!noted) lib.add_comment("/* Cells merged by sileak merge from " + from_files + " */");
+        if (!noted) lib.add_comment(note);
         if (!placed) place_cells();
         outs.push_back(MergeOutput{path, g.corner, std::move(lib)});
     }

@@ -183,6 +183,7 @@ int run_scale(const ScaleOptions& opt) {
         cd.run = opt.command_line + "; the model's run: " + m.command;
         cd.models = m.models_lib + ", section " + m.models_section + " (include tree SHA-256 " + m.models_sha256 + ")";
         cd.written_by = "sileak scale from " + made_from;
+        cd.origin = {"scale", m.netlist_kind, t, model_file, m.temps};
         cd.left_out_why = "its temperature model failed";
         cd.left_out = failed;
         for (auto& e : excused) cd.left_out.push_back(e);

@@ -18,6 +18,7 @@
 #include "char/states.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "libops/origin.h"
 #include "sim/deck.h"
 #include "sim/ngspice.h"
 #include "spice/netlist.h"
@@ -166,6 +167,7 @@ TEST_CASE("library: cell_leakage_power is the mean of the states (hand calculati
     cd.process = "tt";
     cd.temp = 85;
     cd.run = "test";
+    cd.origin.netlist_kind = "plain";
     auto lib = chr::corner_library(kit_lib, "t__tt_085C_1v80", cd, {{spec, &lr, &cr, "plain"}});
     auto back = liberty::parse_string(liberty::write(lib), "written");
     auto* cell = back.group("cell", "sky130_fd_sc_hd__nand3_1");
@@ -183,6 +185,12 @@ TEST_CASE("library: cell_leakage_power is the mean of the states (hand calculati
     CHECK(std::fabs(liberty::number(pa->attr("rise_capacitance")->values[0]) - 0.002) < 1e-12);
     CHECK(std::fabs(liberty::number(pa->attr("fall_capacitance")->values[0]) - 0.0022) < 1e-12);
     CHECK(back.group("operating_conditions", "tt_085C_1v80"));
+    // the origin of each cell and the netlist kind of the library, as check reads them (DR18)
+    const auto origin = libops::origin_of(*cell, "written");
+    CHECK(origin.tool == "char");
+    CHECK(origin.netlist_kind == "plain");
+    CHECK(origin.temp == 85);
+    CHECK(libops::netlist_kind_of(back, "written") == "plain");
     CHECK(liberty::write(back) == liberty::write(lib));
     CHECK(back == liberty::parse_string(liberty::write(back), "again"));
 }

@@ -15,6 +15,7 @@
 #include "check/bound.h"
 #include "check/direct.h"
 #include "liberty/reader.h"
+#include "libops/origin.h"
 #include "sim/ngspice.h"
 #include "support.h"
 
@@ -133,6 +134,75 @@ TEST_CASE("check: writer_of - the header comment names char or scale, neither or
     CHECK_THROWS_WITH(check::writer_of(lib("written by hand"), "case.lib"),
                       ContainsSubstring("case.lib: its header comment does not say whether"));
     CHECK_THROWS(check::writer_of(lib("written by sileak char; written by sileak scale"), "case"));
+}
+
+TEST_CASE("check: origin_of - each cell's origin comment reads back as written, char and scale") {
+    libops::Origin by_char{"char", "plain", 85, "", {}};
+    libops::Origin by_scale{"scale", "extracted", 150, "build/lib/extracted, a/leakage_model.json", {25, 85, 125}};
+    CHECK(libops::origin_comment(by_char) == "/* origin: sileak char; plain netlist; ngspice runs at 85 C */");
+    CHECK(libops::origin_comment(by_scale) ==
+          "/* origin: sileak scale; extracted netlist; model build/lib/extracted, a/leakage_model.json, fitted at 25, "
+          "85, 125 C; written at 150 C */");
+    auto cell = [](const std::string& comments) {
+        auto lib = liberty::parse_string("library (x) {\ncell (c) {\n" + comments + "area : 1;\n}\n}\n", "case.lib");
+        return lib.group("cell", "c")->clone();
+    };
+    auto back = libops::origin_of(cell(libops::origin_comment(by_scale) + "\n/* a note */\n"), "case.lib");
+    CHECK(back.tool == "scale");
+    CHECK(back.netlist_kind == "extracted");
+    CHECK(back.temp == 150);
+    CHECK(back.model == by_scale.model);
+    CHECK(back.fitted == by_scale.fitted);
+    back = libops::origin_of(cell("/* a note */\n" + libops::origin_comment(by_char) + "\n"), "case.lib");
+    CHECK(back.tool == "char");
+    CHECK(back.netlist_kind == "plain");
+    CHECK(back.temp == 85);
+    CHECK(libops::origin_of(cell("/* origin: sileak char; plain netlist; ngspice runs at -40 C */\n"), "f").temp == -40);
+}
+
+TEST_CASE("check: origin_of - a cell without one, with two, or with one that does not read is refused") {
+    auto origin_error = [](const std::string& comments) -> std::string {
+        auto lib = liberty::parse_string("library (x) {\ncell (c) {\n" + comments + "area : 1;\n}\n}\n", "case.lib");
+        try {
+            libops::origin_of(*lib.group("cell", "c"), "case.lib");
+        } catch (const std::exception& e) {
+            return e.what();
+        }
+        return "";
+    };
+    const std::string good = "/* origin: sileak char; plain netlist; ngspice runs at 25 C */\n";
+    CHECK_THAT(origin_error("/* netlist: plain */\n"), ContainsSubstring("case.lib:2: cell c has no origin comment"));
+    CHECK_THAT(origin_error(good + good), ContainsSubstring("case.lib:4: cell c has a second origin comment"));
+    CHECK_THAT(origin_error("/* origin: sileak chain; plain netlist; ngspice runs at 25 C */\n"),
+               ContainsSubstring("case.lib:3: cell c: its origin comment does not read"));
+    CHECK_THAT(origin_error("/* origin: sileak char; nokit netlist; ngspice runs at 25 C */\n"),
+               ContainsSubstring("does not read"));
+    CHECK_THAT(origin_error("/* origin: sileak char; plain netlist; ngspice runs at C */\n"),
+               ContainsSubstring("does not read"));
+    CHECK_THAT(origin_error("/* origin: sileak scale; plain netlist; written at 150 C */\n"),
+               ContainsSubstring("does not read"));
+    CHECK(origin_error(good).empty());
+}
+
+TEST_CASE("check: netlist_kind_of - the header names plain or extracted once; none, two or another is refused") {
+    auto kind = [](const std::string& comments) -> std::string {
+        auto lib = liberty::parse_string("library (x) {\n" + comments + "}\n", "case.lib");
+        try {
+            return libops::netlist_kind_of(lib, "case.lib");
+        } catch (const std::exception& e) {
+            return std::string("refused: ") + e.what();
+        }
+    };
+    CHECK(kind(libops::netlist_kind_comment("plain") + "\n") == "plain");
+    CHECK(kind("/* written */\n" + libops::netlist_kind_comment("extracted") + "\n") == "extracted");
+    CHECK_THAT(kind("/* written */\n"), ContainsSubstring("refused: case.lib: its header comment names no netlist kind"));
+    CHECK_THAT(kind("/* Netlist kind: nokit */\n"), ContainsSubstring("refused: case.lib:2: the header's netlist kind does not read"));
+    CHECK_THAT(kind("/* Netlist kind: plain */\n/* Netlist kind: plain */\n"),
+               ContainsSubstring("refused: case.lib:3: a second netlist kind"));
+    CHECK(libops::kind_in_name("sileak_sky130_fd_sc_hd_plain") == "plain");
+    CHECK(libops::kind_in_name("sileak_sky130_fd_sc_hd_extracted") == "extracted");
+    CHECK(libops::kind_in_name("sileak_sky130_fd_sc_hd") == "");
+    CHECK(libops::kind_in_name("_plain") == "");
 }
 
 TEST_CASE("check: read_left_out - a row gives kind, cell, a measured error and its temperature (DR16)") {

@@ -44,6 +44,7 @@ Group written_library(const Group& kit_lib, const chr::Kit& kit, std::vector<chr
     cd.process = "tt";
     cd.temp = 125;
     cd.run = "test";
+    cd.origin.netlist_kind = "plain";
     // through text and back, as a reader of the written file sees it
     return liberty::parse_string(liberty::write(chr::corner_library(kit_lib, "t", cd, cells)), "written");
 }
@@ -127,6 +128,7 @@ TEST_CASE("header facts: a corner above 125 C says it is extrapolated (DR5)") {
     cd.process = "tt";
     cd.temp = 150;
     cd.run = "test";
+    cd.origin.netlist_kind = "plain";
     auto hot = liberty::write(chr::corner_library(kit_lib, "t", cd, {}));
     CHECK(hot.find("EXTRAPOLATED") != std::string::npos);
     cd.temp = 125;

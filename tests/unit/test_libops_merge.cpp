@@ -15,7 +15,9 @@
 #include "libops/corner.h"
 #include "libops/error.h"
 #include "libops/merge.h"
+#include "libops/origin.h"
 #include "liberty/reader.h"
+#include "liberty/writer.h"
 
 #include "support.h"
 
@@ -92,6 +94,34 @@ TEST_CASE("merge: equal cells from two files merge in order of first appearance"
     // The header (everything but cells) is the first input's, plus one comment naming the merged files.
     CHECK(outs[0].lib.attr("leakage_power_unit")->values[0].text == "1nW");
     CHECK(outs[0].lib.attrs("voltage_map").size() == 2);
+}
+
+TEST_CASE("merge: scale's and char's cells keep their own origin comments, in either input order", "[libops][merge]") {
+    // the check cases of a scale-written nand3_1 and a char-written inv_8, both at 150 C
+    auto check_case = [](const std::string& name) {
+        const std::string path = std::string(SILEAK_SOURCE_DIR) + "/tests/cases/check/" + name;
+        return MergeInput{path, liberty::parse_file(path)};
+    };
+    const std::string nand3 = "sky130_fd_sc_hd__nand3_1", inv8 = "sky130_fd_sc_hd__inv_8";
+    for (bool scale_first : {true, false}) {
+        std::vector<MergeInput> in;
+        in.push_back(check_case(scale_first ? "merge_scale_nand3.lib" : "merge_char_inv8_inside.lib"));
+        in.push_back(check_case(scale_first ? "merge_char_inv8_inside.lib" : "merge_scale_nand3.lib"));
+        auto outs = merge(in, "/tmp/x/hot.lib");
+        REQUIRE(outs.size() == 1);
+        const auto& lib = outs[0].lib;
+        const auto& from_scale = in[scale_first ? 0 : 1].lib;
+        const auto& from_char = in[scale_first ? 1 : 0].lib;
+        CHECK(cell_in(lib, nand3) == cell_in(from_scale, nand3));
+        CHECK(cell_in(lib, inv8) == cell_in(from_char, inv8));
+        CHECK(origin_of(cell_in(lib, nand3), "merged").tool == "scale");
+        CHECK(origin_of(cell_in(lib, inv8), "merged").tool == "char");
+        const std::string text = liberty::write(lib);
+        CHECK_THAT(text, ContainsSubstring(
+                             std::string("the header comment above is that of ") +
+                             (scale_first ? "merge_scale_nand3.lib" : "merge_char_inv8_inside.lib") +
+                             ", and each cell's origin comment says which command wrote it */"));
+    }
 }
 
 TEST_CASE("merge: a cell that differs between two files fails naming both files and the cell", "[libops][merge]") {

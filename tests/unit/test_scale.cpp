@@ -20,6 +20,7 @@
 #include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "libops/cell_values.h"
+#include "libops/origin.h"
 #include "scale/evaluate.h"
 #include "scale/model_input.h"
 #include "scale/plot.h"
@@ -303,6 +304,14 @@ TEST_CASE("scale: the written library reads back, and check holds it to P1's bou
                    "written by sileak scale from the temperature model fitted to char's runs at 25, 85, 125 C"));
     CHECK(any_says(header_comments(lib), "Device models: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section tt"));
     CHECK(any_says(header_comments(lib), "Run: sileak scale (test_scale.cpp)"));
+    // each cell's origin names scale, its model and the temperatures it was fitted at (DR18)
+    CHECK(libops::netlist_kind_of(lib, file) == "extracted");
+    const auto origin = libops::origin_of(*lib.group("cell", kCell), file);
+    CHECK(origin.tool == "scale");
+    CHECK(origin.netlist_kind == "extracted");
+    CHECK(origin.temp == 150);
+    CHECK(origin.model == kCases + "/ebufn_2/leakage_model.json");
+    CHECK(origin.fitted == std::vector<double>{25, 85, 125});
     const json r = read_json(out + "/scale_results.json");
     CHECK(r.at("libraries") == json::array({file}));
     CHECK(r.at("ngspice_runs") == 0);

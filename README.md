@@ -187,7 +187,9 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   hottest corner's file; each other corner is written beside it, in the same folder, to a file named after
   its library, `<base>__<corner>.lib` (e.g. `sileak_sky130_fd_sc_hd_plain__tt_085C_1v80.lib`), and all are
   listed, hottest first. A cell present twice with different values is an error naming both files unless
-  `--prefer` names the winner; headers that disagree (units, voltage_map) are an error.
+  `--prefer` names the winner; headers that disagree (units, voltage_map) are an error. Each cell keeps
+  its comments, its origin comment among them; the header comment is the first input's, and where the
+  inputs were written by different commands (char and scale) the merge note says so.
 - `subset` keeps the header and the named cells (short or full names); an unknown cell is an error.
 - `diff` prints both libraries' corners first (and says plainly when they differ), matches cells and
   `when` conditions as Boolean functions, and per cell prints the median |A/B - 1| of per-state leakage, a
