@@ -20,8 +20,10 @@
 #include "check/direct.h"
 #include "liberty/reader.h"
 #include "liberty/units.h"
+#include "liberty/writer.h"
 #include "libops/cell_values.h"
 #include "libops/corner.h"
+#include "libops/origin.h"
 #include "sim/hash.h"
 #include "sim/models.h"
 #include "sim/ngspice.h"
@@ -58,7 +60,60 @@ struct CornerLib {
     Writer writer = Writer::Char;
 };
 
-CornerLib find_library(const std::string& dir, const std::string& corner, const std::string& kind) {
+// What the run checks against: the netlist kind and where it was given, the corner and its temperature.
+struct Target {
+    std::string kind, kind_from;
+    std::string corner;
+    double temp = 0, vdd = 0;
+};
+
+// A number as the library writer prints it, so 25 and 25.000 agree and 25.5 does not.
+bool same_written(double a, double b) { return liberty::fmt_number(a) == liberty::fmt_number(b); }
+
+double header_number(const liberty::Group& lib, const char* name, const std::string& file) {
+    const auto* a = lib.attr(name);
+    if (!a || a->complex || a->values.size() != 1) throw chr::InputError(file + ": no " + name);
+    try {
+        return liberty::number(a->values[0]);
+    } catch (const std::invalid_argument&) {
+        throw chr::InputError(file + ": " + name + " is not a number: '" + a->values[0].text + "'");
+    }
+}
+
+// A library of another netlist kind or another corner than the run names is refused, not compared: its
+// values would be held to the wrong netlist or temperature and could pass by luck.
+void check_library_facts(CornerLib& cl, const Target& want) {
+    const std::string& f = cl.file;
+    const libops::Corner c = libops::corner_of(cl.lib, f);
+    const std::string name = libops::library_name(cl.lib, f);
+    const std::string name_kind = libops::kind_in_name(libops::library_base(cl.lib, c, f));
+    if (name_kind.empty())
+        throw chr::InputError(f + ": library name " + name + " names no netlist kind (_plain__ or _extracted__)");
+    if (name_kind != want.kind)
+        throw chr::InputError(f + ": library " + name + " is of the " + name_kind + " netlist, and " + want.kind_from);
+    const std::string header_kind = libops::netlist_kind_of(cl.lib, f);
+    if (header_kind != want.kind)
+        throw chr::InputError(f + ": its header comment says the " + header_kind + " netlist, and " + want.kind_from);
+    const std::string corner_text = "--temp " + liberty::fmt_number(want.temp) + " names corner " + want.corner +
+                                    " at " + liberty::fmt_number(want.temp) + " C, " + liberty::fmt_number(want.vdd) + " V";
+    const double nom_temp = header_number(cl.lib, "nom_temperature", f);
+    if (!same_written(nom_temp, want.temp))
+        throw chr::InputError(f + ": nom_temperature is " + liberty::fmt_number(nom_temp) + " C, and " + corner_text);
+    if (!same_written(c.temperature, want.temp))
+        throw chr::InputError(f + ": operating_conditions " + c.name + " has temperature " +
+                              liberty::fmt_number(c.temperature) + " C, and " + corner_text);
+    const double nom_volt = header_number(cl.lib, "nom_voltage", f);
+    if (!same_written(nom_volt, want.vdd))
+        throw chr::InputError(f + ": nom_voltage is " + liberty::fmt_number(nom_volt) + " V, and " + corner_text);
+    if (!same_written(c.voltage, want.vdd))
+        throw chr::InputError(f + ": operating_conditions " + c.name + " has voltage " + liberty::fmt_number(c.voltage) +
+                              " V, and " + corner_text);
+    cl.writer = writer_of(cl.lib, f);
+}
+
+CornerLib find_library(const std::string& dir, const Target& want) {
+    const std::string& corner = want.corner;
+    const std::string& kind = want.kind;
     std::vector<std::pair<std::string, liberty::Group>> hits;
     for (auto& e : fs::directory_iterator(dir)) {
         if (e.path().extension() != ".lib" || !e.is_regular_file()) continue;
@@ -82,7 +137,7 @@ CornerLib find_library(const std::string& dir, const std::string& corner, const 
     cl.file = hits[0].first;
     cl.lib = std::move(hits[0].second);
     cl.leak_unit = liberty::library_unit_si(cl.lib, "leakage_power_unit", cl.file);
-    cl.writer = writer_of(cl.lib, cl.file);
+    check_library_facts(cl, want);
     return cl;
 }
 
@@ -122,16 +177,20 @@ int run_check(const CheckOptions& opt) {
         return nullptr;
     };
     sim::ModelTree models = sim::resolve_models(kit.model_lib, opt.corner);
-    sim::Cache cache = chr::open_cache(opt.cache, opt.no_cache);
 
     // The libraries, one a temperature. A missing one fails every listed cell there, unless excused.
     std::map<double, CornerLib> libs;
     std::vector<std::string> failures;
+    const std::string kind_from = !opt.netlist_kind.empty()
+                                      ? "--netlist-kind is " + kind
+                                      : "--netlist " + opt.netlist + " is of the " + kind + " kind (a " +
+                                            (kind == "extracted" ? "folder" : "file") + ")";
     for (double t : opt.temps) {
-        const std::string corner = chr::corner_name(opt.corner, t, opt.vdd);
-        libs[t] = find_library(opt.dir, corner, kind);
-        if (libs[t].file.empty()) failures.push_back("no " + kind + " library of corner " + corner + " in " + opt.dir);
+        const Target want{kind, kind_from, chr::corner_name(opt.corner, t, opt.vdd), t, opt.vdd};
+        libs[t] = find_library(opt.dir, want);
+        if (libs[t].file.empty()) failures.push_back("no " + kind + " library of corner " + want.corner + " in " + opt.dir);
     }
+    sim::Cache cache = chr::open_cache(opt.cache, opt.no_cache);
 
     // One direct deck a cell, every temperature whose library is there.
     std::vector<double> temps;

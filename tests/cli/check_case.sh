@@ -6,7 +6,8 @@
 #   LIBS     comma list of tests/cases/check/<name>.lib, or - for none
 #   NGSPICE  real: the ngspice on PATH;
 #            none: a stub first on PATH records any call and the case fails if there is one (a refusal
-#                  comes before any simulation);
+#                  comes before any simulation); with STATUS 2 the run must also leave no check.json and
+#                  no cache folder;
 #            failing: a stub that prints a version and fails every deck (a check that cannot run);
 #            mute: a stub that prints no version (no usable ngspice)
 # The case's files are kept in build/unit-tests/cli/check/NAME: stdout, stderr, check.json, its own
@@ -38,4 +39,9 @@ bad=0
 [ "$got" = "$want" ] || { echo "check_case $name: wanted exit $want, got $got" >&2; bad=1; }
 cat "$w/stdout" "$w/stderr" | grep -qF -- "$text" || { echo "check_case $name: the output does not say: $text" >&2; bad=1; }
 [ ! -e "$stub/calls" ] || { echo "check_case $name: ngspice ran: $(cat "$stub/calls")" >&2; bad=1; }
+if [ "$ngspice" = none ] && [ "$want" = 2 ]; then
+  for f in check.json cache; do
+    [ ! -e "$w/$f" ] || { echo "check_case $name: a refusal left $w/$f" >&2; bad=1; }
+  done
+fi
 exit $bad

@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
 # scripts/report_check.py on two check runs made here (one per netlist kind), from the libraries and
-# resistor netlists of tests/cases/check: extracted, both_cells at 25 C (passes); plain, char_percent_past
-# at 25 C (a miss, 1.01 of char's bound) and scale_floor_inside at 150 C (0.99 of P1's bound). The report
-# must give each cell's worst state, ratio and bound, each run's time, decks and cache hits, the miss, the
-# 150 C extrapolation note, the commit and the commands; two runs of one kind or a file that is no check
-# output are refused.
+# resistor netlists of tests/cases/check: extracted, both_cells at 25 C (passes); plain,
+# plain_char_percent_past at 25 C (a miss, 1.01 of char's bound) and plain_scale_floor_inside at 150 C
+# (0.99 of P1's bound). The report must give each cell's worst state, ratio and bound, each run's time,
+# decks and cache hits, the miss, the 150 C extrapolation note, the commit and the commands; two runs of
+# one kind or a file that is no check output are refused.
 # Usage: check_report.sh SILEAK
 set -u
 sileak=$1
@@ -13,7 +13,7 @@ rm -rf "$w"; mkdir -p "$w/extracted" "$w/plain"
 fail() { echo "check_report: $*" >&2; exit 1; }
 c=tests/cases/check
 cp $c/both_cells.lib "$w/extracted/"
-cp $c/char_percent_past.lib $c/scale_floor_inside.lib "$w/plain/"
+cp $c/plain_char_percent_past.lib $c/plain_scale_floor_inside.lib "$w/plain/"
 "$sileak" check "$w/extracted" --spice --temp 25 --cells nand3_1,inv_8 --netlist $c/resistors \
   --netlist-kind extracted --cache "$w/cache" --json "$w/extracted.json" >"$w/extracted.txt" 2>&1
 [ $? = 0 ] || { cat "$w/extracted.txt"; fail "the extracted run should pass"; }

@@ -149,6 +149,9 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   |library - direct| <= max(1 % of direct, 0.2 pA x vdd), since both simulate one netlist; a library
   written by scale to P1's, max(5 % of direct, 20 pA x vdd) (DR18). The library's header comment says
   which wrote it; one that says neither is refused.
+- A library of another netlist kind than `--netlist-kind` (or the kind `--netlist` implies), by its name
+  or its header comment, or whose nom_temperature, nom_voltage or default operating conditions are not
+  those of the corner `--temp` names, is refused before any simulation (exit 2, nothing written).
 - The population is the cell list, not what the library holds (DR3): a listed cell or state missing from
   the library, a missing corner library or a cell the netlist lacks is a miss, unless `--pending` has a row
   `sileak:left-out:KIND:CELL` with the measured error and its temperature. A row whose cell the library
