@@ -10,6 +10,7 @@
 #include <iostream>
 #include <map>
 #include <nlohmann/json.hpp>
+#include <optional>
 #include <set>
 
 #include "char/kit.h"
@@ -145,6 +146,7 @@ struct CellCheck {
     std::string cell;
     double temp = 0;
     std::vector<StateRow> rows;
+    std::optional<StateRow> own_mean, direct_mean;  // cell_leakage_power against each mean of the states
     std::vector<std::string> misses;   // why the cell fails at this temperature (empty: passes)
     std::string excused;               // the left-out row that excuses a missing cell
 };
@@ -295,6 +297,38 @@ int run_check(const CheckOptions& opt) {
                                         pw(cc.rows.back().library_w) + " pW, direct " + pw(ds.power) + " pW, " +
                                         num(cc.rows.back().ratio) + " x its bound (" + bound_of(cl.writer).name + ")");
             }
+
+            // cell_leakage_power: the mean of the library's own states (R2, equiprobable) within the
+            // deck-hygiene bound, since both come from one library, and the mean of the direct states within
+            // the cell's own bound
+            const std::string at = cell.name + " at " + num(t) + " C: ";
+            const size_t n_states = chr::state_count(cell.inputs.size());
+            double direct_sum = 0;
+            size_t n_direct = 0;
+            for (auto& ds : direct.states)
+                if (ds.temp == t) direct_sum += ds.power, ++n_direct;
+            auto held_to = [&](std::optional<StateRow>& slot, const char* what, double written, double mean, Writer w) {
+                slot = compare_state(what, written, mean, w, opt.vdd);
+                if (!slot->ok())
+                    cc.misses.push_back(at + "cell_leakage_power " + pw(written) + " pW, the " + what + " " + pw(mean) +
+                                        " pW, " + num(slot->ratio) + " x its bound (" + bound_of(w).name + ")");
+            };
+            if (!values.has_cell_leakage) {
+                cc.misses.push_back(at + "no cell_leakage_power in " + cl.file);
+            } else {
+                const double written = values.cell_leakage_power * cl.leak_unit;
+                // a missing state is a miss above, and leaves no mean of the library's own
+                if (by_state.size() == n_states) {
+                    double sum = 0;
+                    for (auto& [s, st] : by_state) sum += st->value * cl.leak_unit;
+                    held_to(cc.own_mean, "mean of the library's states", written, sum / n_states, Writer::Char);
+                }
+                if (n_direct == n_states)
+                    held_to(cc.direct_mean, "mean of the direct states", written, direct_sum / n_states, cl.writer);
+                else
+                    cc.misses.push_back(at + "the direct deck gave " + std::to_string(n_direct) + " of " +
+                                        std::to_string(n_states) + " states, so cell_leakage_power is not checked");
+            }
             checks.push_back(cc);
         }
     }
@@ -332,6 +366,14 @@ int run_check(const CheckOptions& opt) {
                                         {"error_w", r.error_w}, {"bound_w", r.bound_w}, {"ratio", r.ratio}});
                 // a disabled three-state state: both holder levels are reported, the larger compared (DR2)
                 if (!r.held_w.empty()) cj["states"].back()["held_w"] = r.held_w;
+            }
+            for (auto* r : {&cc.own_mean, &cc.direct_mean}) {
+                if (!*r) continue;
+                const StateRow& m = **r;
+                std::printf("  cell_leakage_power %s pW, the %s %s pW: %.3g of its bound%s\n", pw(m.library_w).c_str(),
+                            m.when.c_str(), pw(m.direct_w).c_str(), m.ratio, m.ok() ? "" : "  MISS");
+                cj["cell_leakage_power"].push_back({{"against", m.when}, {"library_w", m.library_w}, {"mean_w", m.direct_w},
+                                                    {"error_w", m.error_w}, {"bound_w", m.bound_w}, {"ratio", m.ratio}});
             }
             std::fflush(stdout);
             const int w = worst_state(cc.rows);

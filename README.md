@@ -149,6 +149,8 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   |library - direct| <= max(1 % of direct, 0.2 pA x vdd), since both simulate one netlist; a library
   written by scale to P1's, max(5 % of direct, 20 pA x vdd) (DR18). The library's header comment says
   which wrote it; one that says neither is refused.
+- `cell_leakage_power` must lie within the deck-hygiene bound of the mean of the library's own states
+  (R2) and within the cell's bound of the mean of the direct states; a missing one is a miss.
 - A library of another netlist kind than `--netlist-kind` (or the kind `--netlist` implies), by its name
   or its header comment, or whose nom_temperature, nom_voltage or default operating conditions are not
   those of the corner `--temp` names, is refused before any simulation (exit 2, nothing written).
