@@ -58,7 +58,7 @@ struct CornerLib {
     std::string file;          // "" when DIR has none
     liberty::Group lib;
     double leak_unit = 0;      // W per leakage_power_unit
-    Writer writer = Writer::Char;
+    std::map<std::string, Writer> writers;  // each cell's, from its origin comment (DR18)
 };
 
 // What the run checks against: the netlist kind and where it was given, the corner and its temperature.
@@ -109,7 +109,20 @@ void check_library_facts(CornerLib& cl, const Target& want) {
     if (!same_written(c.voltage, want.vdd))
         throw chr::InputError(f + ": operating_conditions " + c.name + " has voltage " + liberty::fmt_number(c.voltage) +
                               " V, and " + corner_text);
-    cl.writer = writer_of(cl.lib, f);
+    writer_of(cl.lib, f);  // the header must still say which command wrote it
+
+    // every cell's origin, whether listed or not
+    for (const liberty::Group* g : libops::cells_of(cl.lib)) {
+        const std::string cell = libops::cell_name(*g);
+        const libops::Origin o = libops::origin_of(*g, f);
+        if (o.netlist_kind != want.kind)
+            throw chr::InputError(f + ": cell " + cell + "'s origin comment says the " + o.netlist_kind + " netlist, and " +
+                                  want.kind_from);
+        if (!same_written(o.temp, want.temp))
+            throw chr::InputError(f + ": cell " + cell + "'s origin comment is at " + liberty::fmt_number(o.temp) +
+                                  " C, and " + corner_text);
+        cl.writers[cell] = o.tool == "scale" ? Writer::Scale : Writer::Char;
+    }
 }
 
 CornerLib find_library(const std::string& dir, const Target& want) {
@@ -145,6 +158,7 @@ CornerLib find_library(const std::string& dir, const Target& want) {
 struct CellCheck {
     std::string cell;
     double temp = 0;
+    Writer writer = Writer::Char;      // from the cell's origin comment, when the library holds it
     std::vector<StateRow> rows;
     std::optional<StateRow> own_mean, direct_mean;  // cell_leakage_power against each mean of the states
     std::vector<std::string> misses;   // why the cell fails at this temperature (empty: passes)
@@ -263,6 +277,7 @@ int run_check(const CheckOptions& opt) {
                 cc.misses.push_back(cell.name + " at " + num(t) + " C: " + opt.pending + ":" + std::to_string(ex->line) +
                                     " names it left out, but " + cl.file + " holds it");
             }
+            cc.writer = cl.writers.at(cell.name);
             if (!direct_error.empty()) {
                 cc.misses.push_back(cell.name + " at " + num(t) + " C: " + direct_error);
                 checks.push_back(cc);
@@ -290,12 +305,12 @@ int run_check(const CheckOptions& opt) {
                     cc.misses.push_back(cell.name + " state " + when + " at " + num(t) + " C: missing from " + cl.file);
                     continue;
                 }
-                cc.rows.push_back(compare_state(when, it->second->value * cl.leak_unit, ds.power, cl.writer, opt.vdd));
+                cc.rows.push_back(compare_state(when, it->second->value * cl.leak_unit, ds.power, cc.writer, opt.vdd));
                 cc.rows.back().held_w = ds.held_power;
                 if (!cc.rows.back().ok())
                     cc.misses.push_back(cell.name + " state " + when + " at " + num(t) + " C: library " +
                                         pw(cc.rows.back().library_w) + " pW, direct " + pw(ds.power) + " pW, " +
-                                        num(cc.rows.back().ratio) + " x its bound (" + bound_of(cl.writer).name + ")");
+                                        num(cc.rows.back().ratio) + " x its bound (" + bound_of(cc.writer).name + ")");
             }
 
             // cell_leakage_power: the mean of the library's own states (R2, equiprobable) within the
@@ -324,7 +339,7 @@ int run_check(const CheckOptions& opt) {
                     held_to(cc.own_mean, "mean of the library's states", written, sum / n_states, Writer::Char);
                 }
                 if (n_direct == n_states)
-                    held_to(cc.direct_mean, "mean of the direct states", written, direct_sum / n_states, cl.writer);
+                    held_to(cc.direct_mean, "mean of the direct states", written, direct_sum / n_states, cc.writer);
                 else
                     cc.misses.push_back(at + "the direct deck gave " + std::to_string(n_direct) + " of " +
                                         std::to_string(n_states) + " states, so cell_leakage_power is not checked");
@@ -355,7 +370,8 @@ int run_check(const CheckOptions& opt) {
             js["cells"].push_back(cj);
             continue;
         }
-        if (!cl.file.empty()) std::cout << ", " << fs::path(cl.file).filename().string() << ", bound " << bound_of(cl.writer).name;
+        if (!cl.file.empty()) std::cout << ", " << fs::path(cl.file).filename().string();
+        if (cl.writers.count(cc.cell)) std::cout << ", bound " << bound_of(cc.writer).name;
         std::cout << "\n";
         if (!cc.rows.empty()) {
             std::printf("  %-24s %14s %14s %12s %10s\n", "state", "library (pW)", "direct (pW)", "error (pW)", "/ bound");
@@ -379,7 +395,7 @@ int run_check(const CheckOptions& opt) {
             const int w = worst_state(cc.rows);
             const StateRow& wr = cc.rows[static_cast<size_t>(w)];
             std::cout << "  worst: " << wr.when << ", " << num(wr.ratio) << " of its bound\n";
-            cj["worst"] = {{"when", wr.when}, {"ratio", wr.ratio}, {"bound", bound_of(cl.writer).name}};
+            cj["worst"] = {{"when", wr.when}, {"ratio", wr.ratio}, {"bound", bound_of(cc.writer).name}};
             if (wr.ratio > worst_ratio) {
                 worst_ratio = wr.ratio;
                 worst_what = short_name(cc.cell) + " " + wr.when + " at " + num(cc.temp) + " C";

@@ -145,15 +145,18 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   one op per state at gmin 1e-18 and again at 1e-15 for the op checks, and the power of all sources. It
   shares nothing with char's instrumented deck beyond the netlist file, so a fault in char's netlist
   handling shows as a miss (F4).
-- The bound, per state: a library written by char is held to the deck-hygiene bound,
-  |library - direct| <= max(1 % of direct, 0.2 pA x vdd), since both simulate one netlist; a library
-  written by scale to P1's, max(5 % of direct, 20 pA x vdd) (DR18). The library's header comment says
-  which wrote it; one that says neither is refused.
+- The bound, per state: a cell written by char is held to the deck-hygiene bound,
+  |library - direct| <= max(1 % of direct, 0.2 pA x vdd), since both simulate one netlist; a cell
+  written by scale to P1's, max(5 % of direct, 20 pA x vdd) (DR18). Each cell's origin comment says which
+  wrote it (for scale also the model file and the temperatures it was fitted at), and merge and subset
+  keep it, so a merged library holds each cell to its own bound. A cell whose origin comment is missing
+  or does not read, and a header comment that names neither char nor scale, are refused.
 - `cell_leakage_power` must lie within the deck-hygiene bound of the mean of the library's own states
   (R2) and within the cell's bound of the mean of the direct states; a missing one is a miss.
-- A library of another netlist kind than `--netlist-kind` (or the kind `--netlist` implies), by its name
-  or its header comment, or whose nom_temperature, nom_voltage or default operating conditions are not
-  those of the corner `--temp` names, is refused before any simulation (exit 2, nothing written).
+- A library of another netlist kind than `--netlist-kind` (or the kind `--netlist` implies), by its name,
+  its header comment or a cell's origin comment, or whose nom_temperature, nom_voltage or default
+  operating conditions are not those of the corner `--temp` names, is refused before any simulation
+  (exit 2, nothing written).
 - The population is the cell list, not what the library holds (DR3): a listed cell or state missing from
   the library, a missing corner library or a cell the netlist lacks is a miss, unless `--pending` has a row
   `sileak:left-out:KIND:CELL` with the measured error and its temperature. A row whose cell the library
