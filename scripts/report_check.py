@@ -9,13 +9,12 @@ bound, per netlist the check's time, decks and cache hits, and every miss. Every
 files; the report names the commands and the commit.
 """
 import argparse
-import sys
 
-from report_common import git, load_json, pw, short, write_report
+from report_common import check_out, git, guarded, load_json, pw, refuse, short, write_report
 
 
 def fail(msg):
-    sys.exit("report_check: " + msg)
+    refuse("report_check", msg)
 
 
 # what a run's JSON must hold
@@ -38,6 +37,7 @@ def main():
     ap.add_argument("--note", default="", help="which run made the inputs")
     ap.add_argument("json", nargs="+", help="--json output of sileak check, one per netlist kind")
     a = ap.parse_args()
+    check_out("report_check", a.o)
     runs = [load(p) for p in a.json]
     kinds = [r["netlist_kind"] for r in runs]
     if len(set(kinds)) != len(kinds):
@@ -125,4 +125,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    guarded("report_check", main)

@@ -13,9 +13,8 @@ report's set the inputs hold. Every figure comes from those files; the report na
 commit.
 """
 import argparse
-import sys
 
-from report_common import git, load_json, pw, short, write_report
+from report_common import check_out, git, guarded, load_json, pw, refuse, short, write_report
 
 # The report's set (issue 11): what a complete report holds.
 SET_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1"]
@@ -25,7 +24,7 @@ SET_COUNTS = [1, 2, 3, 4, 5]
 
 
 def fail(msg):
-    sys.exit("report_fanout: " + msg)
+    refuse("report_fanout", msg)
 
 
 # what a run's JSON must hold
@@ -51,6 +50,7 @@ def main():
     ap.add_argument("--note", default="", help="which run made the inputs")
     ap.add_argument("json", nargs="+", help="--json output of sileak chain, one per cell and netlist kind")
     a = ap.parse_args()
+    check_out("report_fanout", a.o)
     runs = [load(p) for p in a.json]
     keys = [(r["cell"], r["netlist_kind"]) for r in runs]
     if len(set(keys)) != len(keys):
@@ -189,4 +189,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    guarded("report_fanout", main)

@@ -5,23 +5,29 @@ Usage: report_first_cells.py PLAIN_DIR EXTRACTED_DIR OUT.md [RUN_NOTE]
 RUN_NOTE says which run made the two folders (e.g. "the clean-clone run of .ci/run").
 Every figure comes from those two files; the report names the commands and the commit that made them.
 """
-import json
+import os
 import subprocess
 import sys
 
+from report_common import check_out, guarded, load_json, refuse
+
+PROG = "report_first_cells"
+
 
 def load(d):
-    with open(d + "/char_results.json") as f:
-        return json.load(f)
+    return load_json(PROG, os.path.join(d, "char_results.json"),
+                     ("command", "ngspice", "models", "seconds", "decks", "decks_from_cache", "cells"),
+                     "a char_results.json of sileak char")
 
 
 def main():
     if len(sys.argv) not in (4, 5):
-        sys.exit(__doc__)
+        refuse(PROG, "usage:\n" + __doc__)
+    check_out(PROG, sys.argv[3])
     note = (", " + sys.argv[4]) if len(sys.argv) == 5 else ""
     plain, ext = load(sys.argv[1]), load(sys.argv[2])
     if plain["models"] != ext["models"]:
-        sys.exit("the two runs used different device models: %s and %s" % (plain["models"], ext["models"]))
+        refuse(PROG, "the two runs used different device models: %s and %s" % (plain["models"], ext["models"]))
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
                            text=True).stdout.strip()
@@ -68,4 +74,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    guarded(PROG, main)

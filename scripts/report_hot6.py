@@ -7,25 +7,36 @@ flow_times.txt as scripts/flow.sh wrote it. WARM_DIR is the same for the rerun o
 RUN_NOTE says which run made them. scripts/hot6_report.sh makes both runs and calls this.
 Every figure comes from those files; the report names the commands and the commit.
 """
-import json
+import os
 import subprocess
 import sys
 
+from report_common import check_out, guarded, load_json, refuse
+
+PROG = "report_hot6"
+
 
 def load(d, kind):
-    with open("%s/%s/char_results.json" % (d, kind)) as f:
-        return json.load(f)
+    return load_json(PROG, os.path.join(d, kind, "char_results.json"),
+                     ("command", "ngspice", "models", "failed", "decks", "decks_from_cache", "temps", "cells"),
+                     "a char_results.json of sileak char")
 
 
 def times(d):
+    path = os.path.join(d, "flow_times.txt")
     t = {}
-    with open(d + "/flow_times.txt") as f:
-        for line in f:
-            k, v = line.split()
-            t[k] = int(v)
+    try:
+        with open(path) as f:
+            for n, line in enumerate(f, 1):
+                words = line.split()
+                if len(words) != 2 or not words[1].isdigit():
+                    refuse(PROG, "%s:%d: not a step and its whole seconds: %s" % (path, n, line.strip()))
+                t[words[0]] = int(words[1])
+    except OSError as e:
+        refuse(PROG, "cannot read %s: %s" % (path, e.strerror or e))
     for k in ("extraction", "char_plain", "char_extracted"):
         if k not in t:
-            sys.exit("report_hot6: %s/flow_times.txt has no %s" % (d, k))
+            refuse(PROG, "%s has no %s" % (path, k))
     return t
 
 
@@ -43,17 +54,18 @@ def held_text(s):
 
 def main():
     if len(sys.argv) not in (4, 5):
-        sys.exit(__doc__)
+        refuse(PROG, "usage:\n" + __doc__)
     cold_dir, warm_dir, out = sys.argv[1:4]
+    check_out(PROG, out)
     note = (", " + sys.argv[4]) if len(sys.argv) == 5 else ""
     plain, ext = load(cold_dir, "plain"), load(cold_dir, "extracted")
     wplain, wext = load(warm_dir, "plain"), load(warm_dir, "extracted")
     tc, tw = times(cold_dir), times(warm_dir)
     for r in (plain, ext, wplain, wext):
         if r["failed"]:
-            sys.exit("report_hot6: a run has failed cells: %s" % r["failed"])
+            refuse(PROG, "a run has failed cells: %s" % r["failed"])
     if plain["models"] != ext["models"]:
-        sys.exit("report_hot6: the two netlists' runs used different device models")
+        refuse(PROG, "the two netlists' runs used different device models")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
                            text=True).stdout.strip()
@@ -122,4 +134,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    guarded(PROG, main)

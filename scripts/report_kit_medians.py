@@ -6,9 +6,12 @@ Usage: report_kit_medians.py OUT.md [RUN_NOTE]   (from the repository's root aft
 says which run wrote the libraries, e.g. "the clean-clone run of .ci/run")
 """
 import os
-import json
 import subprocess
 import sys
+
+from report_common import check_out, guarded, load_json, refuse
+
+PROG = "report_kit_medians"
 
 KIT = "sky130_fd_sc_hd__tt_025C_1v80"
 # Each netlist kind writes its own library name (the architecture, section 2, fact 11).
@@ -17,7 +20,8 @@ LIB = "sileak_sky130_fd_sc_hd_%s__tt_025C_1v80.lib"
 
 def main():
     if len(sys.argv) not in (2, 3):
-        sys.exit(__doc__)
+        refuse(PROG, "usage:\n" + __doc__)
+    check_out(PROG, sys.argv[1])
     run = sys.argv[2] if len(sys.argv) == 3 else "scripts/flow.sh"
     pdk = os.environ.get("PDK_ROOT", "")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
@@ -30,15 +34,17 @@ def main():
     for kind in ("plain", "extracted"):
         lib = "build/lib/%s/%s" % (kind, LIB % kind)
         cmd = ["build/sileak", "diff", lib, KIT]
+        if not os.access(cmd[0], os.X_OK):
+            refuse(PROG, "no %s: run the flow first" % cmd[0])
         run = subprocess.run(cmd, capture_output=True, text=True)
         if run.returncode != 0:
-            sys.exit("report_kit_medians: %s failed: %s" % (" ".join(cmd), run.stdout + run.stderr))
+            refuse(PROG, "%s failed: %s" % (" ".join(cmd), run.stdout + run.stderr))
         text = run.stdout
         if pdk:
             text = text.replace(pdk, "$PDK_ROOT")
         keep = [l for l in text.splitlines() if not l.startswith("cells only in B")]
-        with open("build/lib/%s/char_results.json" % kind) as f:
-            models = json.load(f)["models"]
+        models = load_json(PROG, "build/lib/%s/char_results.json" % kind, ("models",),
+                           "a char_results.json of sileak char")["models"]
         L += ["## %s netlist" % kind, "",
               "Device models of the run that wrote the library: %s section %s (include tree SHA-256 %s)." % (
                   models["lib"], models["section"], models["sha256"][:16]), "",
@@ -48,4 +54,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    guarded(PROG, main)

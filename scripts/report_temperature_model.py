@@ -13,13 +13,12 @@ scale's time against char's. Every figure comes from those files; the report nam
 """
 import argparse
 import os
-import sys
 
-from report_common import git, load_json, short, write_report
+from report_common import check_out, git, guarded, load_json, refuse, short, write_report
 
 
 def fail(msg):
-    sys.exit("report_temperature_model: " + msg)
+    refuse("report_temperature_model", msg)
 
 
 def load(path, keys, what):
@@ -257,6 +256,7 @@ def main():
     ap.add_argument("--note", default="", help="which run made the inputs")
     ap.add_argument("inputs", nargs="+", help="CHAR_DIR SCALE_DIR CHECK.json, one triple per netlist kind")
     a = ap.parse_args()
+    check_out("report_temperature_model", a.o)
     if len(a.inputs) % 3:
         fail("inputs come in triples, CHAR_DIR SCALE_DIR CHECK.json; got %d paths" % len(a.inputs))
     runs = [Run(*a.inputs[i:i + 3]) for i in range(0, len(a.inputs), 3)]
@@ -330,4 +330,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    guarded("report_temperature_model", main)

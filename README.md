@@ -203,6 +203,13 @@ roundtrip, whose check it fails; a path that is no regular file (a folder) is ex
 (leakage_power_unit, capacitive_load_unit and the rest) have one reader in src/liberty for char and the
 library edits.
 
+## Reports
+
+Each report under reports/ is written by a script of scripts/report_*.py from the JSON of the runs it
+names, with the commands and the commit that made them. A script refuses a missing output folder, a
+missing input and an input that is no JSON or not of the run it expects with a message and exit status
+2, never a traceback.
+
 ## Layout
 
     src/liberty  Liberty grammar (bison/flex), ordered model, writer, Boolean expressions
