@@ -30,8 +30,8 @@ void add_chain_command(CLI::App& app, std::function<int()>& run, const std::stri
     c->add_option("--corner", co->corner, "process corner: a section of the kit's model library");
     c->add_option("--vdd", co->vdd, "supply in V, positive");
     c->add_option("-j,--jobs", co->workers, "ngspice workers")->check(CLI::Range(1, 64));
-    c->add_option("--cache", co->cache, "result cache folder (default ${XDG_CACHE_HOME:-$HOME/.cache}/sileak)");
-    c->add_flag("--no-cache", co->no_cache, "run every deck, read and write no cache");
+    auto* cache = c->add_option("--cache", co->cache, "result cache folder (default ${XDG_CACHE_HOME:-$HOME/.cache}/sileak)");
+    c->add_flag("--no-cache", co->no_cache, "run every deck, read and write no cache")->excludes(cache);
     c->add_option("--json", co->json, "write the results as JSON too");
     c->callback([co, text, command_line, &run] {
         run = [co, text, command_line] {

@@ -88,8 +88,8 @@ int main(int argc, char** argv) {
     ch->add_option("--corner", co.corner, "process corner: a section of the kit's model library");
     ch->add_option("--vdd", co.vdd, "supply in V, positive");
     ch->add_option("-j,--jobs", co.workers, "ngspice workers")->check(CLI::Range(1, 64));
-    ch->add_option("--cache", co.cache, "result cache folder (default ${XDG_CACHE_HOME:-$HOME/.cache}/sileak)");
-    ch->add_flag("--no-cache", co.no_cache, "run every deck, read and write no cache");
+    auto* char_cache = ch->add_option("--cache", co.cache, "result cache folder (default ${XDG_CACHE_HOME:-$HOME/.cache}/sileak)");
+    ch->add_flag("--no-cache", co.no_cache, "run every deck, read and write no cache")->excludes(char_cache);
 
     sileak::check::CheckOptions ko;
     std::string check_temps;
@@ -106,8 +106,8 @@ int main(int argc, char** argv) {
     ck->add_option("--corner", ko.corner, "process corner: a section of the kit's model library");
     ck->add_option("--vdd", ko.vdd, "supply in V, positive");
     ck->add_option("-j,--jobs", ko.workers, "ngspice workers")->check(CLI::Range(1, 64));
-    ck->add_option("--cache", ko.cache, "result cache folder (default ${XDG_CACHE_HOME:-$HOME/.cache}/sileak)");
-    ck->add_flag("--no-cache", ko.no_cache, "run every deck, read and write no cache");
+    auto* check_cache = ck->add_option("--cache", ko.cache, "result cache folder (default ${XDG_CACHE_HOME:-$HOME/.cache}/sileak)");
+    ck->add_flag("--no-cache", ko.no_cache, "run every deck, read and write no cache")->excludes(check_cache);
     ck->add_option("--pending", ko.pending, "the list of unmet figures: its sileak:left-out:KIND:CELL rows excuse those cells");
     ck->add_option("--json", ko.json, "write the results as JSON too");
 

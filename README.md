@@ -99,6 +99,7 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   SHA-256 of its own stdout: another version runs again; an entry that does not parse, whose stdout does
   not match its SHA-256, or whose result fails the op checks is deleted, named on stderr, and its deck runs
   once more. Default cache: `${XDG_CACHE_HOME:-$HOME/.cache}/sileak`; CI uses `build/simcache`.
+  `--cache` and `--no-cache` together are a usage error, in char, check and chain alike.
 - Exit status: 0 done, 1 a cell, state or check failed, 2 a usage or input error (CLI11's own codes too).
   `sileak char --help` shows the defaults.
 
