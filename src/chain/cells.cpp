@@ -1,5 +1,6 @@
 #include "chain/cells.h"
 
+#include <algorithm>
 #include <cctype>
 #include <stdexcept>
 
@@ -20,6 +21,25 @@ CellName resolve_cell_name(const chr::Kit& kit, const std::string& given) {
         c.note = given + " is a family without a drive strength, so its drive 1: " + c.full;
     }
     return c;
+}
+
+std::string not_combinational(const chr::CellSpec& cell) {
+    std::vector<std::string> sequential;
+    std::string first;
+    for (auto& o : cell.outputs) {
+        if (o.function.empty()) continue;
+        const auto f = liberty::parse_expr(o.function, cell.name + " pin " + o.name + " function");
+        for (auto& p : liberty::pins(f))
+            if (std::find(cell.inputs.begin(), cell.inputs.end(), p) == cell.inputs.end()) {
+                if (first.empty()) first = o.name + "'s function \"" + o.function + "\" names " + p + ", which is no input";
+                sequential.push_back(o.name);
+                break;
+            }
+    }
+    if (sequential.empty()) return "";
+    const std::string why = first + " (a sequential cell); a chain is built of combinational cells";
+    if (sequential.size() == cell.outputs.size()) return cell.name + " has no combinational output: " + why;
+    return cell.name + " has an output that is not combinational: " + why;
 }
 
 const chr::OutputPin& driver_output(const chr::CellSpec& driver) {

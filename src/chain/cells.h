@@ -17,6 +17,11 @@ struct CellName {
 };
 CellName resolve_cell_name(const chr::Kit& kit, const std::string& given);
 
+// Why the cell cannot stand in a chain, or "" when it can: every output's function must name only the
+// cell's inputs. A sequential cell's output follows its internal state (a flip-flop's Q is IQ), which no
+// input state sets, so such a cell has no combinational output.
+std::string not_combinational(const chr::CellSpec& cell);
+
 // The output of the driver that drives the DUT: its first output without a three_state, else its first.
 const chr::OutputPin& driver_output(const chr::CellSpec& driver);
 

@@ -95,12 +95,16 @@ int run_chain(const ChainOptions& opt) {
     const CellName drv_name = resolve_cell_name(kit, opt.driver.empty() ? opt.cell : opt.driver);
     const chr::CellSpec dut = chr::cell_from_kit(kit_lib, kit, dut_name.full);
     const chr::CellSpec driver = chr::cell_from_kit(kit_lib, kit, drv_name.full);
+    // Without --driver the DUT drives itself, so a refusal names --driver only when it was given.
+    const std::string driver_role = opt.driver.empty() ? "chain: the DUT as its own driver: " : "--driver: ";
+    if (const std::string why = not_combinational(dut); !why.empty()) throw chr::InputError("chain: " + why);
+    if (const std::string why = not_combinational(driver); !why.empty()) throw chr::InputError(driver_role + why);
     unsigned drive[2];
     try {
         drive[0] = driver_state(driver, false);
         drive[1] = driver_state(driver, true);
     } catch (const std::exception& e) {
-        throw chr::InputError(std::string("--driver: ") + e.what());
+        throw chr::InputError(driver_role + e.what());
     }
     if (driver.pg_pins.size() != dut.pg_pins.size() ||
         std::any_of(driver.pg_pins.begin(), driver.pg_pins.end(), [&](const chr::PgPin& g) { return !chr::pg_of(dut, g.name); }))

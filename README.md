@@ -172,10 +172,11 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   its drive 1, and the output says so.
 - Every state, each (k, m) and temperature, with char's op checks on every op, through the pool and the
   cache; per state the k x m grid of the DUT's leakage and its ratio to char's isolated value, the largest
-  effect and whether it exceeds P1's bound. Counts read "1..5", "3" or "1,2,5" within 1..32; anything else
-  exits 2. CI runs a sample (`scripts/chain_ci.sh`: inv, k and m in {1, 5}, 125 C); reports/fanout.md
-  holds inv and nand3_1 at 25, 125 and 150 C from both netlists (`bash scripts/chain_ci.sh report`, then
-  scripts/report_fanout.py).
+  effect and whether it exceeds P1's bound. A sequential DUT or driver (dfxtp_1, whose Q follows the
+  flip-flop's state) has no combinational output and is refused, naming --driver only when it was given.
+  Counts read "1..5", "3" or "1,2,5" within 1..32; anything else exits 2. CI runs a sample
+  (`scripts/chain_ci.sh`: inv, k and m in {1, 5}, 125 C); reports/fanout.md holds inv and nand3_1 at 25,
+  125 and 150 C from both netlists (`bash scripts/chain_ci.sh report`, then scripts/report_fanout.py).
 
 ## Library edits and the round trip
 
