@@ -237,7 +237,7 @@ int run_scale(const ScaleOptions& opt) {
     for (auto& [cell, why] : failed) rj["left_out"].push_back({{"cell", cell}, {"reason", why}, {"temps", opt.temps}});
     for (auto& [cell, why] : excused)
         rj["left_out"].push_back({{"cell", cell}, {"reason", why}, {"temps", opt.temps}, {"on_pending", true}});
-    for (auto& [cell, why] : excused) std::cerr << "sileak scale: left out as " << why << "\n";
+    for (auto& [cell, why] : excused) std::cerr << "sileak scale: left out " << cell << ": " << why << "\n";
     for (auto& [t, list] : failed_at)
         for (auto& [cell, why] : list) rj["left_out"].push_back({{"cell", cell}, {"reason", why}, {"temps", {t}}});
 

@@ -128,8 +128,8 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   header comment, each cell's comment, on stderr and in `scale_results.json` that the device models are
   extrapolated; one outside the characterised temperatures that the fit is. A model whose netlist no
   longer has its SHA-256 is refused. `--pending` leaves out the cells its `sileak:left-out:KIND:CELL`
-  rows name; `--plot` draws per cell a gnuplot script and its PNG (char's points, the model's curve, and
-  check's direct points from `--check-json`).
+  rows name, each named on stderr; `--plot` draws per cell a gnuplot script and its PNG (char's points,
+  the model's curve, and check's direct points from `--check-json`).
 - The P1 gate (`scripts/p1_gate.sh`, in CI for both netlists): the six cells scaled to 40, 60, 105, 115
   and 150 C and held by `check --spice` to max(5 % of direct, 20 pA x vdd); it fails CI when missed.
   The flow writes the 150 C corner that both signoff configurations read (build/lib150/).
