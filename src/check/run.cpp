@@ -63,6 +63,7 @@ CornerLib find_library(const std::string& dir, const std::string& corner, const 
     for (auto& e : fs::directory_iterator(dir)) {
         if (e.path().extension() != ".lib" || !e.is_regular_file()) continue;
         auto lib = liberty::parse_file(e.path().string());
+        for (auto& n : lib.notes) std::cerr << "sileak check: note: " << n << "\n";
         libops::read_library_values(lib, e.path().string());  // a garbled value or when is refused before simulating
         auto c = libops::corner_of(lib, e.path().string());
         if (c.name == corner) hits.emplace_back(e.path().string(), std::move(lib));

@@ -55,6 +55,7 @@ int roundtrip(const std::vector<std::string>& files) {
     for (auto& f : files) {
         try {
             auto m = sileak::liberty::parse_file(f);
+            for (auto& n : m.notes) std::cerr << "sileak roundtrip: note: " << n << "\n";
             auto text = sileak::liberty::write(m);
             auto back = sileak::liberty::parse_string(text, f + " (as written)");
             if (!(back == m)) throw std::runtime_error("the model read back differs from the model written");

@@ -39,6 +39,7 @@ Group Group::clone() const {
     g.column = column;
     g.before = before;
     g.after = after;
+    g.notes = notes;
     g.items.reserve(items.size());
     for (const auto& it : items) {
         if (auto* a = std::get_if<Attribute>(&it))

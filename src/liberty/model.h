@@ -54,6 +54,9 @@ struct Group {
     int line = 0, column = 0;  // where its type name was read; 0 for groups the project creates
     // Comments of the file before and after its one top-level group; empty on inner groups.
     std::vector<Comment> before, after;
+    // What the reader noted on the way, for the command to print: a UTF-8 byte-order mark it took as the
+    // file's encoding. Not compared and never written.
+    std::vector<std::string> notes;
 
     Group() = default;
     Group(std::string type_, std::vector<Value> args_) : type(std::move(type_)), args(std::move(args_)) {}

@@ -26,9 +26,14 @@ bool blank(const char* t, size_t n) {
 
 // text holds n bytes and two NULs after them (flex scans it in place).
 Group parse_buffer(char* text, size_t n, const std::string& source) {
+    // A UTF-8 byte-order mark, as some Windows editors write, names the encoding and is no token. It is
+    // skipped before scanning, so line 1's columns count from the first character after it.
+    const bool bom = n >= 3 && std::memcmp(text, "\xEF\xBB\xBF", 3) == 0;
+    if (bom) text += 3, n -= 3;
     if (blank(text, n)) throw ParseError(source, 1, 1, "empty file");
     Driver drv(source);
     scan_and_parse(drv, text, n);
+    if (bom) drv.root.notes.push_back(source + ": starts with a UTF-8 byte-order mark, read as the file's encoding");
     return std::move(drv.root);
 }
 

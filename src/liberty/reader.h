@@ -13,7 +13,8 @@ namespace sileak::liberty {
 // header or between it and its '{', just before the group.
 // Throws ParseError "FILE:LINE:COL: message" (missing file, a path that is not a regular file such as a
 // folder, empty file, unclosed group, bad string, stray token, truncated file); nothing is half-returned.
-// Attributes and groups carry the line and column where they were read (Attribute, Group).
+// Attributes and groups carry the line and column where they were read (Attribute, Group). A UTF-8
+// byte-order mark at the start is skipped and named in the top group's notes.
 Group parse_file(const std::string& path);
 Group parse_string(const std::string& text, const std::string& source_name);
 

@@ -40,6 +40,13 @@ int guarded(const char* cmd, std::ostream& err, F&& f) {
     }
 }
 
+// A library read for the command, its reader's notes (a byte-order mark) printed.
+liberty::Group read_library(const char* cmd, const std::string& path, std::ostream& err) {
+    liberty::Group lib = liberty::parse_file(path);
+    for (auto& n : lib.notes) err << "sileak " << cmd << ": note: " << n << "\n";
+    return lib;
+}
+
 }  // namespace
 
 int merge_command(const MergeOptions& o, std::ostream& out, std::ostream& err) {
@@ -48,7 +55,7 @@ int merge_command(const MergeOptions& o, std::ostream& out, std::ostream& err) {
         int prefer = -1;
         std::vector<MergeInput> inputs;
         for (size_t i = 0; i < o.inputs.size(); ++i) {
-            inputs.push_back(MergeInput{o.inputs[i], liberty::parse_file(o.inputs[i])});
+            inputs.push_back(MergeInput{o.inputs[i], read_library("merge", o.inputs[i], err)});
             if (!o.prefer.empty() && prefer < 0 && same_path(o.prefer, o.inputs[i])) prefer = static_cast<int>(i);
         }
         if (!o.prefer.empty() && prefer < 0) throw LibopsError("--prefer " + o.prefer + " is not one of the inputs");
@@ -63,7 +70,7 @@ int merge_command(const MergeOptions& o, std::ostream& out, std::ostream& err) {
 
 int subset_command(const SubsetOptions& o, std::ostream& out, std::ostream& err) {
     return guarded("subset", err, [&] {
-        auto lib = liberty::parse_file(o.input);
+        auto lib = read_library("subset", o.input, err);
         std::string text = liberty::write(subset(lib, split_commas(o.cells), o.input));
         if (o.out.empty()) {
             out << text;
@@ -77,9 +84,9 @@ int subset_command(const SubsetOptions& o, std::ostream& out, std::ostream& err)
 
 int diff_command(const DiffOptions& o, std::ostream& out, std::ostream& err) {
     return guarded("diff", err, [&] {
-        auto a = liberty::parse_file(o.a);
+        auto a = read_library("diff", o.a, err);
         std::string b_path = resolve_library(o.b, o.pdk_root);
-        auto b = liberty::parse_file(b_path);
+        auto b = read_library("diff", b_path, err);
         DiffResult r = diff(a, o.a, b, b_path);
         std::string text = diff_text(r);
         if (!o.csv.empty()) write_all_or_nothing({{o.csv, diff_csv(r)}});

@@ -188,6 +188,22 @@ TEST_CASE("CRLF line ends read like LF", "[liberty]") {
     CHECK(std::get<Comment>(b.items.back()).text == "// note");
 }
 
+TEST_CASE("a UTF-8 byte-order mark at the start is the encoding: skipped, noted, places unchanged", "[liberty]") {
+    const std::string text = "library (marked) {\n  a : 1 ;\n}\n";
+    Group plain = parse_string(text, "plain.lib");
+    Group marked = parse_string("\xEF\xBB\xBF" + text, "marked.lib");
+    CHECK(marked == plain);
+    CHECK(plain.notes.empty());
+    REQUIRE(marked.notes.size() == 1);
+    CHECK(marked.notes[0] == "marked.lib: starts with a UTF-8 byte-order mark, read as the file's encoding");
+    CHECK(marked.line == 1);
+    CHECK(marked.column == 1);
+    CHECK(marked.attr("a")->line == 2);
+    CHECK(write(marked) == write(plain));
+    CHECK_THROWS_WITH(parse_string("\xEF\xBB\xBF  \n", "blank.lib"), StartsWith("blank.lib:1:1: empty file"));
+    CHECK_THROWS_WITH(parse_string("library (x) {\n\xEF\xBB\xBF}\n", "inside.lib"), StartsWith("inside.lib:2:1: stray token"));
+}
+
 TEST_CASE("model equality sees every difference", "[liberty]") {
     Group m = parse_file(case_path("complex_lists.lib"));
     Group c = m.clone();

@@ -198,6 +198,9 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
 - `roundtrip` proves parse(write(parse(x))) == parse(x) and a stable written text for each file. The
   proof over every kit Liberty on the machine is a ctest test (tests/roundtrip/).
 
+A UTF-8 byte-order mark at the start of a Liberty file is read as the file's encoding and skipped, with a
+note on stderr; anywhere else it is a stray byte.
+
 merge, subset and diff read every cell's values and `when` strings one way: each value one number, each
 `when` a Boolean expression over the cell's own pins. A garbled Liberty, value or `when` fails with
 FILE:LINE:COL and nothing written: exit 2 for merge, subset and diff (an input error), and exit 1 for
