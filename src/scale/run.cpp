@@ -8,6 +8,7 @@
 #include <iostream>
 #include <map>
 #include <nlohmann/json.hpp>
+#include <sstream>
 
 #include "char/kit.h"
 #include "char/library.h"
@@ -53,6 +54,17 @@ Synthetic synthetic(const CellAtTemp& v) {
 
 std::string num(double x) { return liberty::fmt_number(x); }
 
+// Whether the file at `path` is a library that char wrote (its header says so).
+bool written_by_char(const fs::path& path) {
+    std::error_code ec;
+    if (!fs::is_regular_file(path, ec)) return false;
+    std::ifstream in(path, std::ios::binary);
+    std::ostringstream text;
+    text << in.rdbuf();
+    if (!in) throw InputError(path.string() + " cannot be read, so whether sileak char wrote it is not known");
+    return text.str().find("written by sileak char") != std::string::npos;
+}
+
 }  // namespace
 
 int run_scale(const ScaleOptions& opt) {
@@ -67,6 +79,21 @@ int run_scale(const ScaleOptions& opt) {
         chr::check_temperatures(opt.temps, m.corner, m.vdd);
     } catch (const chr::InputError& e) {
         throw InputError(e.what());
+    }
+
+    // A corner that char characterised has its measured library. scale never stands in for it, nor
+    // replaces a library of char's in --out.
+    for (double t : opt.temps) {
+        const std::string corner = chr::corner_name(m.corner, t, m.vdd);
+        const std::string name = m.library_base + "__" + corner + ".lib";
+        for (double c : m.temps)
+            if (chr::corner_name(m.corner, c, m.vdd) == corner)
+                throw InputError("--temp " + num(t) + ": corner " + corner + " was characterised at " + num(c) +
+                                 " C, so char's library " + (fs::path(opt.dir) / name).string() +
+                                 " holds its measured values; scale writes only temperatures that char did not run");
+        if (written_by_char(fs::path(opt.out) / name))
+            throw InputError("--out " + opt.out + " holds " + name + ", which sileak char wrote; scale does not replace "
+                             "a measured library, so name another --out");
     }
     chr::Kit kit;
     liberty::Group kit_lib;

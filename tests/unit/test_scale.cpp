@@ -39,6 +39,13 @@ const std::string kCases = "tests/cases/model";
 const std::string kCell = "sky130_fd_sc_hd__ebufn_2";
 const std::string kLibBase = "sileak_sky130_fd_sc_hd_extracted__";
 
+std::string file_text(const std::string& path) {
+    std::ifstream in(path, std::ios::binary);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
 json read_json(const std::string& path) {
     std::ifstream in(path);
     REQUIRE(in);
@@ -217,21 +224,21 @@ TEST_CASE("scale: P3 - off the grid at 60 C and in the last interval at 105 C, e
     }
 }
 
-TEST_CASE("scale: at 25, 85 and 125 C each state equals char's measured value within the stored residual") {
-    const std::string out = testing::fresh("scale_grid");
+TEST_CASE("scale: at 25, 85 and 125 C the model gives each state char's measured value within the stored residual") {
+    // scale refuses these targets (char's libraries hold them), so the model is evaluated here directly
     const json m = read_json(kCases + "/ebufn_2/leakage_model.json");
-    std::string err;
-    REQUIRE(run_scale(kCases + "/ebufn_2", {25, 85, 125}, out, err) == 0);
-    const json r = read_json(out + "/scale_results.json");
+    const model::ModelFile mf = scale::read_checked_model(kCases + "/ebufn_2", "");
+    REQUIRE(mf.cells.size() == 1);
     const double vdd = m.at("vdd");
-    for (auto& tj : r.at("cells").at(kCell).at("temps")) {
-        const double t = tj.at("temp");
-        for (auto& sj : tj.at("states")) {
-            INFO(sj.at("when") << " at " << t << " C");
+    for (double t : {25.0, 85.0, 125.0}) {
+        const scale::CellAtTemp v = scale::evaluate_cell(mf.cells[0], mf.vdd, mf.temps, t);
+        REQUIRE(v.states.size() == 4);
+        for (auto& sv : v.states) {
+            INFO(sv.when << " at " << t << " C");
             // the entry written: the state's own, or the holder level scale chose
             const json* entry = nullptr;
             for (auto& e : m.at("cells").at(0).at("states"))
-                if (e.at("state") == sj.at("state") && e.at("holder_level") == sj.value("holder_level", -1)) entry = &e;
+                if (e.at("state") == sv.state && e.at("holder_level") == sv.holder_level) entry = &e;
             REQUIRE(entry);
             const std::vector<double> temps = entry->at("temps");
             const size_t k = static_cast<size_t>(std::find(temps.begin(), temps.end(), t) - temps.begin());
@@ -240,9 +247,42 @@ TEST_CASE("scale: at 25, 85 and 125 C each state equals char's measured value wi
             const double residual = entry->at("residual_a").at(k).get<double>() * vdd;
             REQUIRE(residual != 0);
             // within the residual; the 1e-9 is the rounding of the model's sum, a million times below it
-            CHECK(std::fabs(sj.at("power_w").get<double>() - measured) <= std::fabs(residual) * (1 + 1e-9));
+            CHECK(std::fabs(sv.power_w - measured) <= std::fabs(residual) * (1 + 1e-9));
         }
     }
+}
+
+TEST_CASE("scale: a characterised corner is refused naming char's library, 86 C is written") {
+    const std::string out = testing::fresh("scale_characterised");
+    std::string err;
+    for (double t : {85.0, 85.2, 25.0, 125.4}) {
+        INFO("at " << t << " C");
+        CHECK_THROWS_AS(run_scale(kCases + "/ebufn_2", {100, t}, out, err), scale::InputError);
+    }
+    CHECK_THROWS_WITH(run_scale(kCases + "/ebufn_2", {85.2}, out, err),
+                      ContainsSubstring("corner tt_085C_1v80 was characterised at 85 C, so char's library " + kCases +
+                                        "/ebufn_2/" + kLibBase + "tt_085C_1v80.lib holds its measured values"));
+    CHECK(fs::is_empty(out));
+    REQUIRE(run_scale(kCases + "/ebufn_2", {86, 84.4}, out, err) == 0);
+    CHECK(fs::exists(lib_file(out, "tt_086C_1v80")));
+    CHECK(fs::exists(lib_file(out, "tt_084C_1v80")));
+}
+
+TEST_CASE("scale: a library of char's in --out is never replaced, one of scale's is") {
+    const std::string out = testing::fresh("scale_over_char");
+    std::string err;
+    const std::string target = lib_file(out, "tt_150C_1v80");
+    fs::copy_file("tests/cases/check/both_cells.lib", target);
+    CHECK_THROWS_WITH(run_scale(kCases + "/ebufn_2", {100, 150}, out, err),
+                      ContainsSubstring("holds " + kLibBase + "tt_150C_1v80.lib, which sileak char wrote"));
+    CHECK(file_text(target) == file_text("tests/cases/check/both_cells.lib"));
+    CHECK_FALSE(fs::exists(out + "/scale_results.json"));
+    CHECK_FALSE(fs::exists(lib_file(out, "tt_100C_1v80")));
+    fs::remove(target);
+    fs::copy_file("tests/cases/check/scale_floor_inside.lib", target);
+    REQUIRE(run_scale(kCases + "/ebufn_2", {100, 150}, out, err) == 0);
+    CHECK(check::writer_of(liberty::parse_file(target), target) == check::Writer::Scale);
+    CHECK(liberty::parse_file(target).group("cell", kCell) != nullptr);
 }
 
 TEST_CASE("scale: extrapolation notes - 150 C names the device models and the fit, 10 C the fit, 100 C neither (DR5)") {

@@ -127,9 +127,12 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   target in the kit's naming, by rename at the end; it runs no ngspice. A target above 125 C says in the
   header comment, each cell's comment, on stderr and in `scale_results.json` that the device models are
   extrapolated; one outside the characterised temperatures that the fit is. A model whose netlist no
-  longer has its SHA-256 is refused. `--pending` leaves out the cells its `sileak:left-out:KIND:CELL`
-  rows name, each named on stderr; `--plot` draws per cell a gnuplot script and its PNG (char's points,
-  the model's curve, and check's direct points from `--check-json`).
+  longer has its SHA-256 is refused. A characterised corner is char's to write: a target whose corner
+  name is one the model was characterised at (85 or 85.2 against 85 C, both tt_085C_1v80) is refused with
+  exit 2 naming char's library for it, and so is an `--out` that holds a library of the target's name
+  written by char, which scale never replaces. `--pending` leaves out the cells its
+  `sileak:left-out:KIND:CELL` rows name, each named on stderr; `--plot` draws per cell a gnuplot script
+  and its PNG (char's points, the model's curve, and check's direct points from `--check-json`).
 - The P1 gate (`scripts/p1_gate.sh`, in CI for both netlists): the six cells scaled to 40, 60, 105, 115
   and 150 C and held by `check --spice` to max(5 % of direct, 20 pA x vdd); it fails CI when missed.
   The flow writes the 150 C corner that both signoff configurations read (build/lib150/).
