@@ -245,7 +245,10 @@ int run_char(const CharOptions& opt) {
         model::CellModel cm;
         if (refused[i].empty() && caps[i].ok) cm = cell_model(specs[i], leak_decks[i], leak[i], caps[i], opt.temps, opt.vdd);
         else cm.name = specs[i].name, cm.error = "char failed: " + (!leak[i].ok ? leak[i].error : caps[i].error);
-        cm.netlist = shown_path(nets[i].source);
+        // under the kit $PDK_ROOT/..., any other netlist relative to the model file, so scale reads it from
+        // any working folder
+        const std::string shown = shown_path(nets[i].source);
+        cm.netlist = shown.rfind("$PDK_ROOT/", 0) == 0 ? shown : model::path_from_folder(nets[i].source, opt.out);
         cm.netlist_sha256 = net_sha[i];
         if (!cm.ok) rj["model_failed"].push_back({{"cell", cm.name}, {"reason", cm.error}});
         if (!cm.ok && leak[i].ok && caps[i].ok && opt.temps.size() > 1)

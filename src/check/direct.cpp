@@ -2,7 +2,9 @@
 
 #include <algorithm>
 #include <cctype>
+#include <filesystem>
 #include <fstream>
+#include <memory>
 #include <sstream>
 
 #include "char/states.h"
@@ -134,11 +136,20 @@ DirectDeck direct_deck(const chr::CellSpec& cell, const DirectContext& ctx) {
             }
         }
     }
+    std::ifstream in(ctx.netlist_file, std::ios::binary);
+    std::ostringstream netlist;
+    netlist << in.rdbuf();
+    if (!in) throw std::runtime_error("check: cannot read netlist " + ctx.netlist_file);
+    const std::string copy = "netlist.spice";
+    d.files.push_back({copy, std::make_shared<const std::string>(netlist.str())});
+
     std::string temps;
     for (size_t i = 0; i < ctx.temps.size(); ++i) temps += (i ? "," : "") + text_of(ctx.temps[i]);
     std::map<std::string, std::string> values = {
-        {"cell", cell.name},          {"netlist_kind", ctx.netlist_kind},   {"netlist_path", ctx.netlist_file},
-        {"netlist_sha256", ctx.netlist_sha256}, {"model_lib", ctx.model_lib}, {"corner", ctx.corner},
+        {"cell", cell.name},          {"netlist_kind", ctx.netlist_kind},
+        {"netlist_name", std::filesystem::path(ctx.netlist_file).filename().string()},
+        {"netlist_copy", copy},       {"netlist_sha256", sim::sha256_hex(*d.files.back().text)},
+        {"model_lib", ctx.model_lib}, {"corner", ctx.corner},
         {"model_sha256", ctx.model_sha256},     {"spiceinit_sha256", sim::sha256_hex(sim::spiceinit_text())},
         {"state_count", std::to_string(n)},     {"temps", temps},             {"sources", src.str()},
         {"instances", inst.str()},              {"solves", solves.str()}};

@@ -8,13 +8,13 @@
 
 #include "char/cell.h"
 #include "char/judge.h"
+#include "sim/ngspice.h"
 
 namespace sileak::check {
 
 struct DirectContext {
     std::string netlist_kind;    // plain | extracted
-    std::string netlist_file;    // absolute path of the file that holds the cell's subckt, included as it is
-    std::string netlist_sha256;
+    std::string netlist_file;    // the file that holds the cell's subckt, included as it is
     std::string model_lib, corner, model_sha256;
     double vdd = 1.8;
     std::vector<double> temps;
@@ -24,10 +24,14 @@ struct DirectDeck {
     std::string text;
     std::vector<bool> held;      // per state: a three-state output is disabled, so the state is held
     std::string held_output;     // "" for a cell without a three-state output
+    // The netlist file's text, for the run folder. The deck includes it by a plain name and names only
+    // its file name and SHA-256, so the same netlist in another folder (a copied tree) makes the same
+    // deck and hits the cache.
+    std::vector<sim::RunFile> files;
 };
 
-// Throws std::runtime_error when the netlist file has no subckt of the cell, or its ports are not the
-// cell's pins.
+// Throws std::runtime_error when the netlist file cannot be read, has no subckt of the cell, or its
+// ports are not the cell's pins.
 DirectDeck direct_deck(const chr::CellSpec& cell, const DirectContext& ctx);
 
 // The ports of `.subckt CELL` in FILE (name case-insensitive, '+' continuation lines joined), in order.

@@ -145,11 +145,10 @@ int run_check(const CheckOptions& opt) {
     std::vector<int> job_of(specs.size(), -1);
     for (size_t i = 0; i < specs.size() && !temps.empty(); ++i) {
         fs::path file = fs::is_directory(opt.netlist) ? fs::path(opt.netlist) / (specs[i].name + ".spice") : fs::path(opt.netlist);
-        ctx[i] = {kind, fs::absolute(file).lexically_normal().string(), "", kit.model_lib, opt.corner, models.sha256,
+        ctx[i] = {kind, fs::absolute(file).lexically_normal().string(), kit.model_lib, opt.corner, models.sha256,
                   opt.vdd, temps};
         try {
             if (!fs::is_regular_file(file)) throw std::runtime_error("check: netlist not found for " + specs[i].name + ": " + file.string());
-            ctx[i].netlist_sha256 = sim::sha256_file(file.string());
             decks[i] = direct_deck(specs[i], ctx[i]);
         } catch (const std::exception& e) {
             no_netlist[i] = e.what();
@@ -160,7 +159,8 @@ int run_check(const CheckOptions& opt) {
         const DirectDeck* dk = &decks[i];
         const DirectContext* cx = &ctx[i];
         jobs.push_back({specs[i].name + " direct check (" + kind + ")", decks[i].text,
-                        [sp, dk, cx](const std::string& out) { return read_direct(out, *sp, *dk, *cx).error; }});
+                        [sp, dk, cx](const std::string& out) { return read_direct(out, *sp, *dk, *cx).error; },
+                        decks[i].files});
     }
     sim::PoolOptions po;
     po.workers = opt.workers;

@@ -66,6 +66,13 @@ struct Reader {
 
 }  // namespace
 
+std::string path_from_folder(const std::string& file, const std::string& folder) {
+    const fs::path f = fs::weakly_canonical(fs::absolute(file));
+    const fs::path d = fs::weakly_canonical(fs::absolute(folder));
+    const fs::path rel = f.lexically_relative(d);
+    return rel.empty() ? f.string() : rel.string();
+}
+
 void write_model_file(const ModelFile& m, const std::string& path) {
     json j = {{"generator", m.generator}, {"command", m.command}, {"kit", m.kit}, {"netlist_kind", m.netlist_kind},
               {"library_base", m.library_base},

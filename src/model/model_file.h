@@ -24,7 +24,8 @@ struct PinCapPoints {            // char's values, F, at the characterised tempe
 
 struct CellModel {
     std::string name;            // full cell name
-    std::string netlist;         // the file its subckt came from ($PDK_ROOT/... where under the kit)
+    std::string netlist;         // the file its subckt came from: $PDK_ROOT/... under the kit, else relative
+                                 // to the model file's folder (path_from_folder)
     std::string netlist_sha256;
     bool ok = false;             // false: the fit failed (error says why); scale leaves the cell out
     std::string error;
@@ -44,6 +45,10 @@ struct ModelFile {
     std::vector<double> temps;   // the characterised temperatures, C
     std::vector<CellModel> cells;
 };
+
+// `file` as a path relative to `folder`, both taken as they lie on disk (links resolved), so that the path
+// read from the folder reaches the file from any working folder and in a copy of the tree that holds both.
+std::string path_from_folder(const std::string& file, const std::string& folder);
 
 // Throws std::runtime_error naming the file: a missing or garbled file, a missing field, a law or
 // parameter that does not read, a state whose components are not finite.

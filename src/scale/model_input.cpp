@@ -20,6 +20,11 @@ std::string expand_pdk_root(const std::string& path, const std::string& pdk_root
     return path;
 }
 
+std::string netlist_of(const model::CellModel& cell, const std::string& model_folder, const std::string& pdk_root) {
+    const fs::path net = expand_pdk_root(cell.netlist, pdk_root);
+    return net.is_absolute() ? net.string() : (fs::path(model_folder) / net).lexically_normal().string();
+}
+
 model::ModelFile read_checked_model(const std::string& dir, const std::string& pdk_root) {
     const std::string file = (fs::path(dir) / kModelFileName).string();
     std::error_code ec;
@@ -37,16 +42,17 @@ model::ModelFile read_checked_model(const std::string& dir, const std::string& p
     for (auto& c : m.cells) {
         const std::string where = file + ": cell " + c.name;
         if (c.netlist.empty()) throw InputError(where + " names no netlist");
-        const std::string net = expand_pdk_root(c.netlist, pdk_root);
+        const std::string net = netlist_of(c, dir, pdk_root);
+        const std::string named = net == c.netlist ? net : c.netlist + " (read as " + net + ")";
         std::string sha;
         try {
             sha = sim::sha256_file(net);
         } catch (const std::exception&) {
-            throw InputError(where + ": its netlist " + c.netlist + " cannot be read");
+            throw InputError(where + ": its netlist " + named + " cannot be read");
         }
         if (sha != c.netlist_sha256)
-            throw InputError(where + ": its netlist " + c.netlist + " has SHA-256 " + sha + ", not " +
-                             c.netlist_sha256 + " as when the model was fitted; run sileak char again");
+            throw InputError(where + ": its netlist " + named + " has SHA-256 " + sha + ", not " + c.netlist_sha256 +
+                             " as when the model was fitted; run sileak char again");
         if (!c.ok) continue;
         try {
             state_entries(c);

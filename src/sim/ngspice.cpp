@@ -103,8 +103,15 @@ std::string ngspice_version(const std::string& ngspice) {
     throw std::runtime_error("ngspice did not print its version (" + ngspice + " -v, status " + std::to_string(st) + ")");
 }
 
-RunResult run_ngspice(const std::string& deck_text, const std::string& folder, const std::string& ngspice) {
+RunResult run_ngspice(const std::string& deck_text, const std::string& folder, const std::string& ngspice,
+                      const std::vector<RunFile>& files) {
     RunResult r;
+    for (auto& f : files)
+        if (!f.text || f.name.empty() || f.name.find('/') != std::string::npos || f.name == "deck.sp" ||
+            f.name == ".spiceinit" || f.name == "stdout.txt" || f.name == "stderr.txt") {
+            r.err = "the deck's file '" + f.name + "' cannot go into a run folder\n";
+            return r;
+        }
     std::error_code ec;
     const fs::path dir = fs::absolute(folder, ec);
     if (ec) {
@@ -162,8 +169,9 @@ RunResult run_ngspice(const std::string& deck_text, const std::string& folder, c
             r.err = "not started: sileak is stopping\n";
         } else if (fs::create_directories(dir, ec); ec) {
             r.err = "cannot make run folder " + dir.string() + ": " + ec.message() + "\n";
-        } else if (!write_text(dir / "deck.sp", deck_text) || !write_text(dir / ".spiceinit", spiceinit_text())) {
-            r.err = "cannot write deck.sp and .spiceinit in " + dir.string() + "\n";
+        } else if (!write_text(dir / "deck.sp", deck_text) || !write_text(dir / ".spiceinit", spiceinit_text()) ||
+                   std::any_of(files.begin(), files.end(), [&](const RunFile& f) { return !write_text(dir / f.name, *f.text); })) {
+            r.err = "cannot write deck.sp, .spiceinit and the deck's files in " + dir.string() + "\n";
         } else {
             fs::remove(dir / "stdout.txt", ec);
             fs::remove(dir / "stderr.txt", ec);

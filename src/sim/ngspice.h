@@ -3,6 +3,7 @@
 #pragma once
 #include <sys/types.h>
 
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -23,11 +24,19 @@ struct RunResult {
 // Throws std::runtime_error when ngspice cannot be run.
 std::string ngspice_version(const std::string& ngspice = "ngspice");
 
-// Writes deck.sp and .spiceinit into `folder` (created) and runs `ngspice -b deck.sp` there: its own
-// process group, stdin /dev/null, stdout and stderr to stdout.txt and stderr.txt in the folder,
+// A file that the deck reads from its run folder by a plain name (check's netlist), so that the deck text,
+// the cache key, names no folder of the machine. The deck names the file's SHA-256 in its place.
+struct RunFile {
+    std::string name;                         // no '/', and none of the run's own files (deck.sp, ...)
+    std::shared_ptr<const std::string> text;
+};
+
+// Writes deck.sp, .spiceinit and `files` into `folder` (created) and runs `ngspice -b deck.sp` there: its
+// own process group, stdin /dev/null, stdout and stderr to stdout.txt and stderr.txt in the folder,
 // HOME=. (no user .spiceinit) and OMP_NUM_THREADS=1. Blocks until ngspice ends. Once sileak is
 // stopping, returns exit_code -1 and stopped without starting ngspice.
-RunResult run_ngspice(const std::string& deck_text, const std::string& folder, const std::string& ngspice = "ngspice");
+RunResult run_ngspice(const std::string& deck_text, const std::string& folder, const std::string& ngspice = "ngspice",
+                      const std::vector<RunFile>& files = {});
 
 // The ngspice processes running now (their pids; each is its own process group's leader).
 std::vector<pid_t> live_children();

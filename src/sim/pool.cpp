@@ -141,7 +141,7 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolOptions&
         // Only a run killed by a signal runs again, at most opt.retries times; never one sileak stopped.
         RunResult run;
         for (int attempt = 0;; ++attempt) {
-            run = run_ngspice(job.deck, folder, opt.ngspice);
+            run = run_ngspice(job.deck, folder, opt.ngspice, job.files);
             ++r.runs;
             if (run.signal == 0 || run.stopped || attempt >= opt.retries) break;
         }

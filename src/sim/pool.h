@@ -12,6 +12,7 @@
 #include <vector>
 
 #include "sim/cache.h"
+#include "sim/ngspice.h"
 #include "sim/run_root.h"
 
 namespace sileak::sim {
@@ -23,6 +24,9 @@ struct Job {
     // from worker threads, several at once. A cached result it refuses is deleted and the deck runs
     // once more; a fresh result it refuses is not cached and fails the job. Empty: every result is used.
     std::function<std::string(const std::string& stdout_text)> judge;
+    // Files the deck reads from its run folder (RunFile); the deck names their SHA-256, since the cache
+    // key is the deck's alone.
+    std::vector<RunFile> files;
 };
 
 struct JobResult {

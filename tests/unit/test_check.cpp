@@ -8,6 +8,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iterator>
 #include <limits>
 
 #include "char/kit.h"
@@ -15,6 +16,7 @@
 #include "check/bound.h"
 #include "check/direct.h"
 #include "liberty/reader.h"
+#include "sim/hash.h"
 #include "sim/ngspice.h"
 #include "support.h"
 
@@ -53,7 +55,6 @@ check::DirectContext direct_ctx(const std::string& netlist_file, std::vector<dou
     check::DirectContext c;
     c.netlist_kind = "extracted";
     c.netlist_file = fs::absolute(netlist_file).lexically_normal().string();
-    c.netlist_sha256 = "0";
     c.model_lib = std::string(std::getenv("PDK_ROOT")) + "/sky130A/libs.tech/combined/sky130.lib.spice";
     c.corner = "tt";
     c.model_sha256 = "0";
@@ -212,7 +213,7 @@ TEST_CASE("check: direct deck on nand3_1 of resistors - every state V^2/R summed
     auto c = direct_ctx("tests/cases/check/resistors/sky130_fd_sc_hd__nand3_1.spice", {25, 150});
     auto deck = check::direct_deck(cell, c);
     CHECK(deck.held_output.empty());
-    auto run = sim::run_ngspice(deck.text, sileak::testing::fresh("check-direct-nand3"));
+    auto run = sim::run_ngspice(deck.text, sileak::testing::fresh("check-direct-nand3"), "ngspice", deck.files);
     REQUIRE(run.exit_code == 0);
     auto r = check::read_direct(run.out, cell, deck, c);
     INFO(r.error);
@@ -235,7 +236,7 @@ TEST_CASE("check: direct deck counts the holder - ebufn_2 with Z to VGND through
     auto deck = check::direct_deck(cell, c);
     REQUIRE(deck.held_output == "Z");
     CHECK(deck.held == std::vector<bool>{false, true, false, true});  // TE_B high: the driver off
-    auto run = sim::run_ngspice(deck.text, sileak::testing::fresh("check-direct-ebufn2"));
+    auto run = sim::run_ngspice(deck.text, sileak::testing::fresh("check-direct-ebufn2"), "ngspice", deck.files);
     REQUIRE(run.exit_code == 0);
     auto r = check::read_direct(run.out, cell, deck, c);
     INFO(r.error);
@@ -253,6 +254,32 @@ TEST_CASE("check: direct deck counts the holder - ebufn_2 with Z to VGND through
             CHECK(std::fabs(st.power) <= 0.2e-12 * vdd);  // Z unloaded and undriven
         }
     }
+}
+
+TEST_CASE("check: the direct deck of one netlist in two folders is one text, naming the file and its SHA-256 only") {
+    REQUIRE(std::getenv("PDK_ROOT") != nullptr);
+    const std::string from = "tests/cases/check/resistors/sky130_fd_sc_hd__nand3_1.spice";
+    const std::string dir = sileak::testing::fresh("check-deck-two-folders");
+    fs::create_directories(dir + "/a");
+    fs::create_directories(dir + "/b/deeper");
+    fs::copy_file(from, dir + "/a/sky130_fd_sc_hd__nand3_1.spice");
+    fs::copy_file(from, dir + "/b/deeper/sky130_fd_sc_hd__nand3_1.spice");
+    auto cell = kit_cell("nand3_1");
+    auto a = check::direct_deck(cell, direct_ctx(dir + "/a/sky130_fd_sc_hd__nand3_1.spice", {25}));
+    auto b = check::direct_deck(cell, direct_ctx(dir + "/b/deeper/sky130_fd_sc_hd__nand3_1.spice", {25}));
+    CHECK(a.text == b.text);
+    CHECK_THAT(a.text, !ContainsSubstring(dir));
+    CHECK_THAT(a.text, ContainsSubstring("* netlist sky130_fd_sc_hd__nand3_1.spice sha256 " + sim::sha256_file(from)));
+    CHECK_THAT(a.text, ContainsSubstring("\n.include netlist.spice\n"));
+    REQUIRE(a.files.size() == 1);
+    CHECK(a.files[0].name == "netlist.spice");
+    std::ifstream in(from, std::ios::binary);
+    const std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    CHECK(*a.files[0].text == text);
+
+    // a changed netlist is another deck
+    std::ofstream(dir + "/b/deeper/sky130_fd_sc_hd__nand3_1.spice", std::ios::app) << "* changed\n";
+    CHECK(check::direct_deck(cell, direct_ctx(dir + "/b/deeper/sky130_fd_sc_hd__nand3_1.spice", {25})).text != a.text);
 }
 
 TEST_CASE("check: direct_deck refuses a netlist whose subckt lacks a pin of the cell") {

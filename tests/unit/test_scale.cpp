@@ -377,6 +377,7 @@ TEST_CASE("scale: a model negative at one target leaves its cell out there only"
     // -2.5 nA at 150 C, where it outweighs the rest of the state
     const std::string dir = testing::fresh("scale_negative");
     json m = read_json(kCases + "/ebufn_2/leakage_model.json");
+    m["cells"][0]["netlist"] = fs::absolute(kCases + "/sky130_fd_sc_hd__ebufn_2.spice").string();
     for (auto& c : m["cells"][0]["states"][0]["components"])
         if (c["law"] == "linear" && c["significant"].get<bool>()) c["params"] = {{"g_a", 1e-8}, {"slope_per_k", -0.01}, {"t0_k", 298.15}};
     std::ofstream(dir + "/leakage_model.json") << m.dump(1);

@@ -11,7 +11,6 @@ import math
 import os
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-REL = "tests/cases/model"
 K = 8.617333262e-5      # k/q, V/K
 T0 = 298.15             # K
 VDD = 1.8
@@ -110,7 +109,7 @@ def write(folder, text):
 
 
 def main():
-    net = REL + "/sky130_fd_sc_hd__ebufn_2.spice"
+    net = "../sky130_fd_sc_hd__ebufn_2.spice"  # as char writes it: relative to the model file
     with open(os.path.join(HERE, "sky130_fd_sc_hd__ebufn_2.spice"), "rb") as f:
         sha = hashlib.sha256(f.read()).hexdigest()
     good = model([cell(net, sha)])

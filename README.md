@@ -121,7 +121,9 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   that does not activate (fitted Eg below 0.6 eV; the plain netlists' flat ~30 fA at 25 C) is fitted with
   the linear law, as tunnelling, and a component significant at one temperature only is held constant.
   The fit goes to `leakage_model.json` beside the libraries (netlist path and SHA-256, kit, model file,
-  corner, vdd, temperatures, and per state each component's law, parameters and residual).
+  corner, vdd, temperatures, and per state each component's law, parameters and residual). A netlist
+  under the kit is stored as `$PDK_ROOT/...`; any other netlist path is stored relative to the model
+  file's folder, so scale reads the model from any working folder and in a copy of the tree.
 - `scale` evaluates it at each target, the larger holder level of a disabled state at that temperature,
   pin capacitance on the least-squares line in T through char's values, and writes one library per
   target in the kit's naming, by rename at the end; it runs no ngspice. A target above 125 C says in the
@@ -148,7 +150,9 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   input sources, a disabled three-state output held at 0 and at vdd (the larger kept, DR2's definition),
   one op per state at gmin 1e-18 and again at 1e-15 for the op checks, and the power of all sources. It
   shares nothing with char's instrumented deck beyond the netlist file, so a fault in char's netlist
-  handling shows as a miss (F4).
+  handling shows as a miss (F4). The netlist file is copied into the run folder under a plain name, so the
+  deck text, which is the cache key, names the file's name and SHA-256 but no folder, and a copied tree
+  hits the cache.
 - The bound, per state: a library written by char is held to the deck-hygiene bound,
   |library - direct| <= max(1 % of direct, 0.2 pA x vdd), since both simulate one netlist; a library
   written by scale to P1's, max(5 % of direct, 20 pA x vdd) (DR18). The library's header comment says
