@@ -99,6 +99,7 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   SHA-256 of its own stdout: another version runs again; an entry that does not parse, whose stdout does
   not match its SHA-256, or whose result fails the op checks is deleted, named on stderr, and its deck runs
   once more. Default cache: `${XDG_CACHE_HOME:-$HOME/.cache}/sileak`; CI uses `build/simcache`.
+  `--cache` and `--no-cache` together are a usage error, in char, check and chain alike.
 - Exit status: 0 done, 1 a cell, state or check failed, 2 a usage or input error (CLI11's own codes too).
   `sileak char --help` shows the defaults.
 
@@ -120,15 +121,20 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   that does not activate (fitted Eg below 0.6 eV; the plain netlists' flat ~30 fA at 25 C) is fitted with
   the linear law, as tunnelling, and a component significant at one temperature only is held constant.
   The fit goes to `leakage_model.json` beside the libraries (netlist path and SHA-256, kit, model file,
-  corner, vdd, temperatures, and per state each component's law, parameters and residual).
+  corner, vdd, temperatures, and per state each component's law, parameters and residual). A netlist
+  under the kit is stored as `$PDK_ROOT/...`; any other netlist path is stored relative to the model
+  file's folder, so scale reads the model from any working folder and in a copy of the tree.
 - `scale` evaluates it at each target, the larger holder level of a disabled state at that temperature,
   pin capacitance on the least-squares line in T through char's values, and writes one library per
   target in the kit's naming, by rename at the end; it runs no ngspice. A target above 125 C says in the
   header comment, each cell's comment, on stderr and in `scale_results.json` that the device models are
   extrapolated; one outside the characterised temperatures that the fit is. A model whose netlist no
-  longer has its SHA-256 is refused. `--pending` leaves out the cells its `sileak:left-out:KIND:CELL`
-  rows name; `--plot` draws per cell a gnuplot script and its PNG (char's points, the model's curve, and
-  check's direct points from `--check-json`).
+  longer has its SHA-256 is refused. A characterised corner is char's to write: a target whose corner
+  name is one the model was characterised at (85 or 85.2 against 85 C, both tt_085C_1v80) is refused with
+  exit 2 naming char's library for it, and so is an `--out` that holds a library of the target's name
+  written by char, which scale never replaces. `--pending` leaves out the cells its
+  `sileak:left-out:KIND:CELL` rows name, each named on stderr; `--plot` draws per cell a gnuplot script
+  and its PNG (char's points, the model's curve, and check's direct points from `--check-json`).
 - The P1 gate (`scripts/p1_gate.sh`, in CI for both netlists): the six cells scaled to 40, 60, 105, 115
   and 150 C and held by `check --spice` to max(5 % of direct, 20 pA x vdd); it fails CI when missed.
   The flow writes the 150 C corner that both signoff configurations read (build/lib150/).
@@ -144,7 +150,9 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   input sources, a disabled three-state output held at 0 and at vdd (the larger kept, DR2's definition),
   one op per state at gmin 1e-18 and again at 1e-15 for the op checks, and the power of all sources. It
   shares nothing with char's instrumented deck beyond the netlist file, so a fault in char's netlist
-  handling shows as a miss (F4).
+  handling shows as a miss (F4). The netlist file is copied into the run folder under a plain name, so the
+  deck text, which is the cache key, names the file's name and SHA-256 but no folder, and a copied tree
+  hits the cache.
 - The bound, per state: a cell written by char is held to the deck-hygiene bound,
   |library - direct| <= max(1 % of direct, 0.2 pA x vdd), since both simulate one netlist; a cell
   written by scale to P1's, max(5 % of direct, 20 pA x vdd) (DR18). Each cell's origin comment says which
@@ -179,10 +187,11 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   its drive 1, and the output says so.
 - Every state, each (k, m) and temperature, with char's op checks on every op, through the pool and the
   cache; per state the k x m grid of the DUT's leakage and its ratio to char's isolated value, the largest
-  effect and whether it exceeds P1's bound. Counts read "1..5", "3" or "1,2,5" within 1..32; anything else
-  exits 2. CI runs a sample (`scripts/chain_ci.sh`: inv, k and m in {1, 5}, 125 C); reports/fanout.md
-  holds inv and nand3_1 at 25, 125 and 150 C from both netlists (`bash scripts/chain_ci.sh report`, then
-  scripts/report_fanout.py).
+  effect and whether it exceeds P1's bound. A sequential DUT or driver (dfxtp_1, whose Q follows the
+  flip-flop's state) has no combinational output and is refused, naming --driver only when it was given.
+  Counts read "1..5", "3" or "1,2,5" within 1..32; anything else exits 2. CI runs a sample
+  (`scripts/chain_ci.sh`: inv, k and m in {1, 5}, 125 C); reports/fanout.md holds inv and nand3_1 at 25,
+  125 and 150 C from both netlists (`bash scripts/chain_ci.sh report`, then scripts/report_fanout.py).
 
 ## Library edits and the round trip
 
@@ -206,12 +215,22 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
 - `roundtrip` proves parse(write(parse(x))) == parse(x) and a stable written text for each file. The
   proof over every kit Liberty on the machine is a ctest test (tests/roundtrip/).
 
+A UTF-8 byte-order mark at the start of a Liberty file is read as the file's encoding and skipped, with a
+note on stderr; anywhere else it is a stray byte.
+
 merge, subset and diff read every cell's values and `when` strings one way: each value one number, each
 `when` a Boolean expression over the cell's own pins. A garbled Liberty, value or `when` fails with
 FILE:LINE:COL and nothing written: exit 2 for merge, subset and diff (an input error), and exit 1 for
 roundtrip, whose check it fails; a path that is no regular file (a folder) is exit 2 everywhere. Units
 (leakage_power_unit, capacitive_load_unit and the rest) have one reader in src/liberty for char and the
 library edits.
+
+## Reports
+
+Each report under reports/ is written by a script of scripts/report_*.py from the JSON of the runs it
+names, with the commands and the commit that made them. A script refuses a missing output folder, a
+missing input and an input that is no JSON or not of the run it expects with a message and exit status
+2, never a traceback.
 
 ## Layout
 
