@@ -46,12 +46,6 @@ std::string fmt(const char* f, double v) {
 std::string pw(double w) { return fmt("%.6g", w * 1e12); }
 std::string num(double v) { return fmt("%g", v); }
 
-std::string quote_sh(const std::string& s) {
-    std::string q = "'";
-    for (char c : s) q += c == '\'' ? std::string("'\\''") : std::string(1, c);
-    return q + "'";
-}
-
 // The file of `cell` in the netlist: DIR/<cell>.spice for a folder, else the file itself.
 std::string netlist_file(const std::string& netlist, const std::string& cell) {
     fs::path f = fs::is_directory(netlist) ? fs::path(netlist) / (cell + ".spice") : fs::path(netlist);
@@ -59,16 +53,18 @@ std::string netlist_file(const std::string& netlist, const std::string& cell) {
     return fs::absolute(f).lexically_normal().string();
 }
 
-// The extraction step (magic/extract_cells.sh) for the cells into `dir`; its output goes to stderr.
+// The extraction step (magic/extract_cells.sh) for the cells into `dir`, a child that a stop ends; its
+// output goes to stderr.
 bool extract(const std::vector<std::string>& cells, const std::string& dir) {
     std::string list;
     for (auto& c : cells) list += (list.empty() ? "" : ",") + c;
     const std::string script = std::string(SILEAK_SOURCE_DIR) + "/magic/extract_cells.sh";
-    const std::string cmd = "cd " + quote_sh(SILEAK_SOURCE_DIR) + " && bash " + quote_sh(script) + " --cells " +
-                            quote_sh(list) + " --out " + quote_sh(dir) + " 1>&2";
     std::cerr << "sileak chain: extracting " << list << " into " << dir << "\n";
-    const int rc = std::system(cmd.c_str());
-    return rc == 0;
+    const sim::RunResult r =
+        sim::run_child({"the extraction step", {"bash", script, "--cells", list, "--out", dir}, SILEAK_SOURCE_DIR, "", false});
+    if (r.stopped) sim::wait_for_stop();
+    if (r.exit_code < 0) std::cerr << "sileak chain: " << r.err;
+    return r.exit_code == 0;
 }
 
 struct Run {
@@ -142,10 +138,6 @@ int run_chain(const ChainOptions& opt) {
             return 1;
         }
     }
-
-    // From here ngspice runs: SIGINT and SIGTERM end its children before sileak exits. Not before the
-    // extraction step, whose children would inherit the signals blocked.
-    sim::install_signal_handlers();
 
     ChainContext ctx;
     ctx.netlist_kind = kind;

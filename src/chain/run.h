@@ -32,9 +32,8 @@ struct ChainOptions {
 //
 // 0 when every op of every chain and of char's deck passed its op checks; 1 when one failed or the
 // extraction step failed; throws chr::InputError, chr::KitError or spice::NetlistError for an input
-// error (exit 2), found before any ngspice run or extraction. Installs sileak's signal handlers
-// (sim::install_signal_handlers) after the extraction step and before any ngspice run, so the caller must
-// not have started a thread.
+// error (exit 2), found before any ngspice run or extraction. The caller installs sileak's signal handlers
+// first (sim::install_signal_handlers), so that a stop ends the extraction step and the ngspice runs.
 int run_chain(const ChainOptions& opt);
 
 // P1's bound, the state tolerance: max(5 % of P, 20 pA x vdd), W.

@@ -136,7 +136,11 @@ int main(int argc, char** argv) {
         return rc == 0 ? 0 : 2; // CLI11's own codes (105, 106, 109, ...) are usage errors
     }
     try {
-        if (libops_run) return libops_run();
+        if (libops_run) {
+            // before chain's extraction step, a child that a stop ends with the rest
+            sileak::sim::install_signal_handlers();
+            return libops_run();
+        }
         if (*ch) {
             sileak::chr::check_vdd(co.vdd);
             co.temps = sileak::chr::parse_temperatures(temps, co.corner, co.vdd);

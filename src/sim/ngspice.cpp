@@ -17,6 +17,8 @@
 #include <cstring>
 #include <filesystem>
 #include <fstream>
+#include <functional>
+#include <map>
 #include <mutex>
 #include <set>
 #include <sstream>
@@ -37,21 +39,12 @@ std::string slurp(const fs::path& p) {
     return ss.str();
 }
 
-std::string shell_quote(const std::string& s) {
-    std::string q = "'";
-    for (char c : s) {
-        if (c == '\'') q += "'\\''";
-        else q += c;
-    }
-    return q + "'";
-}
-
-// The live ngspice children. A child leaves `live` (under the lock) before it is reaped, so
-// end_children never signals a pid that the system may already have given to another process.
+// The live children, ngspice and the others. A child leaves `live` (under the lock) before it is reaped,
+// so end_children never signals a pid that the system may already have given to another process.
 struct Children {
     std::mutex m;
     std::condition_variable cv;
-    std::set<pid_t> live;
+    std::map<pid_t, std::string> live;     // pid -> what it is ("ngspice run", "the extraction step")
     std::set<pid_t> ended;                 // signalled by end_children
     bool stopping = false;
     std::vector<std::string> stop_folders; // removed when a signal stops sileak
@@ -83,62 +76,46 @@ const std::string& spiceinit_text() {
     return text;
 }
 
-std::string ngspice_version(const std::string& ngspice) {
-    std::string cmd = shell_quote(ngspice) + " -v 2>&1";
-    FILE* p = popen(cmd.c_str(), "r");
-    if (!p) throw std::runtime_error("cannot run " + ngspice);
-    std::array<char, 512> buf{};
-    std::string text;
-    while (fgets(buf.data(), buf.size(), p)) text += buf.data();
-    int st = pclose(p);
-    std::istringstream is(text);
-    std::string line;
-    while (std::getline(is, line)) {
-        auto at = line.find("ngspice-");
-        if (at != std::string::npos) {
-            while (!line.empty() && (line.back() == ' ' || line.back() == '\r')) line.pop_back();
-            return line.substr(at);
-        }
-    }
-    throw std::runtime_error("ngspice did not print its version (" + ngspice + " -v, status " + std::to_string(st) + ")");
-}
+namespace {
 
-RunResult run_ngspice(const std::string& deck_text, const std::string& folder, const std::string& ngspice) {
+// Starts `args` as a tracked child and waits for it: its own process group, no signal blocked, the stop
+// signals at their default action. `prepare` runs under the lock just before the start and returns ""
+// or why the child cannot start; with `capture` the child's stdout and stderr are read into RunResult::out.
+RunResult start_and_wait(const std::string& what, const std::vector<std::string>& args, const std::string& folder,
+                         const std::string& out_path, const std::string& err_path, bool capture,
+                         const std::vector<std::string>& env, const std::function<std::string()>& prepare) {
     RunResult r;
-    std::error_code ec;
-    const fs::path dir = fs::absolute(folder, ec);
-    if (ec) {
-        r.err = "cannot make run folder " + folder + ": " + ec.message() + "\n";
+    std::vector<std::string> a = args, e = env;
+    std::vector<char*> argv, envp;
+    for (auto& x : a) argv.push_back(x.data());
+    argv.push_back(nullptr);
+    for (auto& x : e) envp.push_back(x.data());
+    envp.push_back(nullptr);
+    const std::string& program = args.at(0);
+    const bool has_slash = program.find('/') != std::string::npos;
+
+    int pipe_fds[2] = {-1, -1};
+    if (capture && ::pipe2(pipe_fds, O_CLOEXEC) != 0) {
+        r.err = "cannot start " + what + ": " + std::strerror(errno) + "\n";
         return r;
     }
-    // Everything the child needs is made before it starts: a program path with a '/' is taken from
-    // sileak's own folder (ngspice starts in the run folder); a bare name is searched on PATH.
-    const bool has_slash = ngspice.find('/') != std::string::npos;
-    const std::string program = has_slash ? fs::absolute(ngspice, ec).string() : ngspice;
-    std::vector<std::string> args = {program, "-b", "deck.sp"};
-    std::vector<std::string> env;
-    for (char** e = environ; e && *e; ++e) {
-        std::string s(*e);
-        if (s.rfind("HOME=", 0) == 0 || s.rfind("OMP_NUM_THREADS=", 0) == 0) continue;
-        env.push_back(std::move(s));
-    }
-    env.push_back("HOME=.");  // the run folder: no user .spiceinit is read
-    env.push_back("OMP_NUM_THREADS=1");
-    std::vector<char*> argv, envp;
-    for (auto& a : args) argv.push_back(a.data());
-    argv.push_back(nullptr);
-    for (auto& e : env) envp.push_back(e.data());
-    envp.push_back(nullptr);
-    const std::string out_path = (dir / "stdout.txt").string(), err_path = (dir / "stderr.txt").string();
-
     posix_spawn_file_actions_t fa;
     posix_spawnattr_t attr;
     posix_spawn_file_actions_init(&fa);
     posix_spawnattr_init(&attr);
-    posix_spawn_file_actions_addchdir_np(&fa, dir.c_str());
+    if (!folder.empty()) posix_spawn_file_actions_addchdir_np(&fa, folder.c_str());
     posix_spawn_file_actions_addopen(&fa, 0, "/dev/null", O_RDONLY, 0);
-    posix_spawn_file_actions_addopen(&fa, 1, out_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    posix_spawn_file_actions_addopen(&fa, 2, err_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    if (capture) {
+        posix_spawn_file_actions_adddup2(&fa, pipe_fds[1], 1);
+        posix_spawn_file_actions_adddup2(&fa, pipe_fds[1], 2);
+    } else {
+        // no file given: sileak's stderr, so nothing the child says mixes into sileak's stdout
+        if (out_path.empty()) posix_spawn_file_actions_adddup2(&fa, 2, 1);
+        else posix_spawn_file_actions_addopen(&fa, 1, out_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        if (err_path == out_path && !out_path.empty()) posix_spawn_file_actions_adddup2(&fa, 1, 2);
+        else if (!err_path.empty())
+            posix_spawn_file_actions_addopen(&fa, 2, err_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    }
     // Its own process group (a terminal's Ctrl-C reaches sileak only, which ends its children itself);
     // no signal blocked, and the stop signals at their default action.
     sigset_t none, dfl;
@@ -154,27 +131,36 @@ RunResult run_ngspice(const std::string& deck_text, const std::string& folder, c
     pid_t pid = -1;
     int spawn_err = 0;
     {
-        // The folder is written and the child started under the lock, so a stop either sees this child
-        // or keeps it from starting, and never races a run folder being written while it removes them.
+        // Prepared and started under the lock, so a stop either sees this child or keeps it from
+        // starting, and never races a run folder being written while it removes them.
         std::lock_guard<std::mutex> lk(c.m);
         if (c.stopping) {
             r.stopped = true;
             r.err = "not started: sileak is stopping\n";
-        } else if (fs::create_directories(dir, ec); ec) {
-            r.err = "cannot make run folder " + dir.string() + ": " + ec.message() + "\n";
-        } else if (!write_text(dir / "deck.sp", deck_text) || !write_text(dir / ".spiceinit", spiceinit_text())) {
-            r.err = "cannot write deck.sp and .spiceinit in " + dir.string() + "\n";
+        } else if (std::string why = prepare ? prepare() : std::string(); !why.empty()) {
+            r.err = why;
         } else {
-            fs::remove(dir / "stdout.txt", ec);
-            fs::remove(dir / "stderr.txt", ec);
             spawn_err = has_slash ? posix_spawn(&pid, program.c_str(), &fa, &attr, argv.data(), envp.data())
                                   : posix_spawnp(&pid, program.c_str(), &fa, &attr, argv.data(), envp.data());
-            if (spawn_err == 0) c.live.insert(pid);
-            else r.err = "cannot start " + ngspice + ": " + std::strerror(spawn_err) + "\n";
+            if (spawn_err == 0) c.live.emplace(pid, what);
+            else r.err = "cannot start " + program + ": " + std::strerror(spawn_err) + "\n";
         }
     }
     posix_spawn_file_actions_destroy(&fa);
     posix_spawnattr_destroy(&attr);
+    if (capture) {
+        ::close(pipe_fds[1]);
+        if (pid > 0) {
+            // read to the end: a stop kills the whole group, so every writer goes
+            std::array<char, 4096> buf{};
+            for (;;) {
+                const ssize_t n = ::read(pipe_fds[0], buf.data(), buf.size());
+                if (n > 0) r.out.append(buf.data(), static_cast<size_t>(n));
+                else if (n == 0 || errno != EINTR) break;
+            }
+        }
+        ::close(pipe_fds[0]);
+    }
     if (spawn_err != 0 || pid <= 0) return r;
 
     // Wait without reaping, take the child off the list, then reap it.
@@ -196,21 +182,95 @@ RunResult run_ngspice(const std::string& deck_text, const std::string& folder, c
         r.signal = WTERMSIG(st);
         r.exit_code = 128 + r.signal;
     }
-    r.out = slurp(dir / "stdout.txt");
-    r.err = slurp(dir / "stderr.txt");
+    return r;
+}
+
+std::vector<std::string> own_environment() {
+    std::vector<std::string> env;
+    for (char** e = environ; e && *e; ++e) env.emplace_back(*e);
+    return env;
+}
+
+}  // namespace
+
+RunResult run_child(const ChildRun& run) {
+    if (run.argv.empty()) throw std::invalid_argument("run_child: no program");
+    std::string log;
+    if (!run.log.empty()) log = fs::absolute(run.log).string();
+    return start_and_wait(run.what, run.argv, run.folder, log, log, run.capture, own_environment(), nullptr);
+}
+
+std::string ngspice_version(const std::string& ngspice) {
+    const RunResult r = run_child({"the ngspice version query", {ngspice, "-v"}, "", "", true});
+    if (r.stopped) wait_for_stop();
+    if (r.exit_code < 0) throw std::runtime_error("cannot run " + ngspice + " -v: " + r.err);
+    std::istringstream is(r.out);
+    std::string line;
+    while (std::getline(is, line)) {
+        auto at = line.find("ngspice-");
+        if (at != std::string::npos) {
+            while (!line.empty() && (line.back() == ' ' || line.back() == '\r')) line.pop_back();
+            return line.substr(at);
+        }
+    }
+    throw std::runtime_error("ngspice did not print its version (" + ngspice + " -v, status " +
+                             std::to_string(r.exit_code) + ")");
+}
+
+RunResult run_ngspice(const std::string& deck_text, const std::string& folder, const std::string& ngspice) {
+    std::error_code ec;
+    const fs::path dir = fs::absolute(folder, ec);
+    if (ec) {
+        RunResult r;
+        r.err = "cannot make run folder " + folder + ": " + ec.message() + "\n";
+        return r;
+    }
+    // Everything the child needs is made before it starts: a program path with a '/' is taken from
+    // sileak's own folder (ngspice starts in the run folder); a bare name is searched on PATH.
+    const bool has_slash = ngspice.find('/') != std::string::npos;
+    const std::string program = has_slash ? fs::absolute(ngspice, ec).string() : ngspice;
+    std::vector<std::string> env;
+    for (auto& s : own_environment()) {
+        if (s.rfind("HOME=", 0) == 0 || s.rfind("OMP_NUM_THREADS=", 0) == 0) continue;
+        env.push_back(s);
+    }
+    env.push_back("HOME=.");  // the run folder: no user .spiceinit is read
+    env.push_back("OMP_NUM_THREADS=1");
+    const std::string out_path = (dir / "stdout.txt").string(), err_path = (dir / "stderr.txt").string();
+    auto prepare = [&]() -> std::string {
+        std::error_code e;
+        if (fs::create_directories(dir, e); e) return "cannot make run folder " + dir.string() + ": " + e.message() + "\n";
+        if (!write_text(dir / "deck.sp", deck_text) || !write_text(dir / ".spiceinit", spiceinit_text()))
+            return "cannot write deck.sp and .spiceinit in " + dir.string() + "\n";
+        fs::remove(dir / "stdout.txt", e);
+        fs::remove(dir / "stderr.txt", e);
+        return "";
+    };
+    RunResult r = start_and_wait("ngspice run", {program, "-b", "deck.sp"}, dir.string(), out_path, err_path, false,
+                                 env, prepare);
+    if (r.exit_code != -1) {
+        r.out = slurp(dir / "stdout.txt");
+        r.err = slurp(dir / "stderr.txt");
+    }
     return r;
 }
 
 std::vector<pid_t> live_children() {
     Children& c = children();
     std::lock_guard<std::mutex> lk(c.m);
-    return {c.live.begin(), c.live.end()};
+    std::vector<pid_t> pids;
+    for (auto& [p, what] : c.live) pids.push_back(p);
+    return pids;
 }
 
-int end_children() {
+int end_children(std::vector<std::string>* what) {
     Children& c = children();
     std::unique_lock<std::mutex> lk(c.m);
-    const std::vector<pid_t> pids(c.live.begin(), c.live.end());
+    std::vector<pid_t> pids;
+    for (auto& [p, name] : c.live) {
+        pids.push_back(p);
+        if (what) what->push_back(name);
+    }
     for (pid_t p : pids) {
         c.ended.insert(p);
         // SIGKILL at once: a batch run keeps nothing worth saving, and no timed grace is needed (limits
@@ -271,7 +331,8 @@ void install_signal_handlers() {
             while (sigwait(&set, &sig) != 0) {
             }
             begin_stop();
-            const int n = end_children();
+            std::vector<std::string> ended;
+            end_children(&ended);
             {
                 // Under the lock: no run folder is being written meanwhile, and none is after (stopping).
                 Children& c = children();
@@ -281,8 +342,12 @@ void install_signal_handlers() {
                     fs::remove_all(f, ec);
                 }
             }
-            std::fprintf(stderr, "sileak: stopped by %s; %d ngspice run(s) ended\n",
-                         sig == SIGINT ? "SIGINT" : "SIGTERM", n);
+            const auto runs = std::count(ended.begin(), ended.end(), std::string("ngspice run"));
+            std::string said = runs ? std::to_string(runs) + " ngspice run(s) ended" : "";
+            for (auto& w : ended)
+                if (w != "ngspice run") said += (said.empty() ? "" : ", ") + w + " ended";
+            if (said.empty()) said = "no child was running";
+            std::fprintf(stderr, "sileak: stopped by %s; %s\n", sig == SIGINT ? "SIGINT" : "SIGTERM", said.c_str());
             std::fflush(stderr);
             // Ends sileak by the same signal, so its parent sees 128+signal.
             std::signal(sig, SIG_DFL);

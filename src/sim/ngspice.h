@@ -1,8 +1,9 @@
-// Runs ngspice in batch mode on one deck in one run folder, with sileak's own .spiceinit; ends every
-// running ngspice when sileak is stopped (SIGINT, SIGTERM).
+// Runs ngspice in batch mode on one deck in one run folder, with sileak's own .spiceinit, and the other
+// programs sileak starts; ends every one of them when sileak is stopped (SIGINT, SIGTERM).
 #pragma once
 #include <sys/types.h>
 
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -19,8 +20,21 @@ struct RunResult {
     std::string err;           // stderr
 };
 
-// The first line ngspice prints for `-v` (e.g. "ngspice-45 : Circuit level simulation program").
-// Throws std::runtime_error when ngspice cannot be run.
+// Another program, started and ended as ngspice is (below): its own process group, tracked, so that a
+// stop ends it and whatever it started.
+struct ChildRun {
+    std::string what;                // named when a stop ends it: "the extraction step"
+    std::vector<std::string> argv;   // argv[0] is searched on PATH when it holds no '/'
+    std::string folder;              // where it starts; "" = sileak's own folder
+    std::string log;                 // file for its stdout and stderr; "" = sileak's stderr
+    bool capture = false;            // stdout and stderr into RunResult::out instead
+};
+// Blocks until the program ends. stdin is /dev/null. Once sileak is stopping, returns exit_code -1 and
+// stopped without starting it.
+RunResult run_child(const ChildRun& run);
+
+// The first line ngspice prints for `-v` (e.g. "ngspice-45 : Circuit level simulation program"), asked
+// as a tracked child. Throws std::runtime_error when ngspice cannot be run.
 std::string ngspice_version(const std::string& ngspice = "ngspice");
 
 // Writes deck.sp and .spiceinit into `folder` (created) and runs `ngspice -b deck.sp` there: its own
@@ -29,12 +43,13 @@ std::string ngspice_version(const std::string& ngspice = "ngspice");
 // stopping, returns exit_code -1 and stopped without starting ngspice.
 RunResult run_ngspice(const std::string& deck_text, const std::string& folder, const std::string& ngspice = "ngspice");
 
-// The ngspice processes running now (their pids; each is its own process group's leader).
+// The children running now, ngspice and the others (their pids; each is its own process group's leader).
 std::vector<pid_t> live_children();
 
-// Ends every running ngspice: SIGKILL to its process group, and returns once all of them are reaped.
-// Their RunResults say `stopped`. Returns how many were running. New runs may still start afterwards (see begin_stop).
-int end_children();
+// Ends every running child: SIGKILL to its process group, and returns once all of them are reaped.
+// Their RunResults say `stopped`. Returns how many were running, and adds what each was to `what`. New
+// runs may still start afterwards (see begin_stop).
+int end_children(std::vector<std::string>* what = nullptr);
 
 // From now on run_ngspice starts nothing; true once called (the signal thread calls it).
 void begin_stop();
@@ -47,7 +62,7 @@ bool stopping();
 // Call once, first thing in main, before any thread starts: blocks SIGINT and SIGTERM in this thread
 // (and so in every thread started later) and starts a thread that waits for them. On either it calls
 // begin_stop and end_children, removes the folders given to remove_at_stop, and ends sileak with that
-// signal (exit status 128+signal). Without it a signal ends sileak with its ngspice runs left running.
+// signal (exit status 128+signal). Without it a signal ends sileak with its children left running.
 void install_signal_handlers();
 
 // Folders removed when a signal stops sileak (run roots); forget_at_stop takes one back off the list.
