@@ -265,10 +265,10 @@ int run_char(const CharOptions& opt) {
     rj["decks_from_cache"] = hits;
     rj["failed"] = nlohmann::json::array();
     for (auto& [cell, why] : failed) rj["failed"].push_back({{"cell", cell}, {"reason", why}});
+    files.emplace_back(model_path, model::model_file_text(mf, model_path.string()));
     files.emplace_back(fs::path(opt.out) / "char_results.json", rj.dump(1) + "\n");
     if (sim::stopping()) sim::wait_for_stop();  // a stop writes nothing
-    sim::write_by_rename(files);
-    model::write_model_file(mf, model_path.string());
+    sim::write_by_rename(files, {opt.out});
     for (auto& [f, text] : files)
         if (f.extension() == ".lib") std::cout << f.string() << "\n";
 

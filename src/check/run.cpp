@@ -22,6 +22,7 @@
 #include "liberty/units.h"
 #include "libops/cell_values.h"
 #include "libops/corner.h"
+#include "sim/files.h"
 #include "sim/hash.h"
 #include "sim/models.h"
 #include "sim/ngspice.h"
@@ -299,11 +300,7 @@ int run_check(const CheckOptions& opt) {
     js["decks_from_cache"] = hits;
     js["states"] = n_states;
     js["misses"] = n_miss;
-    if (!opt.json.empty()) {
-        std::ofstream o(opt.json);
-        o << js.dump(1) << "\n";
-        if (!o) throw std::runtime_error("cannot write " + opt.json);
-    }
+    if (!opt.json.empty()) sim::write_by_rename({{fs::path(opt.json), js.dump(1) + "\n"}});
     std::cout << "check (" << kind << "): " << specs.size() << " cells at " << opt.temps.size() << " temperature(s), "
               << n_states << " states compared, " << results.size() << " decks (" << hits << " from cache), "
               << num(secs) << " s; ";

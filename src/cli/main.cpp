@@ -137,7 +137,7 @@ int main(int argc, char** argv) {
     }
     try {
         if (libops_run) {
-            // before chain's extraction step, a child that a stop ends with the rest
+            // merge, subset, diff, scale and chain: a stop puts back what they were writing, and ends chain's children
             sileak::sim::install_signal_handlers();
             return libops_run();
         }

@@ -6,8 +6,8 @@
 
 namespace sileak::libops {
 
-// Writes each (path, text) to a temporary file beside its path, then renames them all into place.
-// A failure while writing removes every temporary file and throws LibopsError; nothing is renamed.
+// Writes each (path, text) to a temporary file beside its path, then renames them all into place
+// (sim::write_by_rename). A failure leaves the folders as they were and throws LibopsError.
 void write_all_or_nothing(const std::vector<std::pair<std::string, std::string>>& files);
 
 // True when both paths name the same file (compared as absolute, normalised paths; the files need

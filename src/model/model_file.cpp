@@ -1,7 +1,5 @@
 #include "model/model_file.h"
 
-#include <unistd.h>
-
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -66,7 +64,7 @@ struct Reader {
 
 }  // namespace
 
-void write_model_file(const ModelFile& m, const std::string& path) {
+std::string model_file_text(const ModelFile& m, const std::string& /*path*/) {
     json j = {{"generator", m.generator}, {"command", m.command}, {"kit", m.kit}, {"netlist_kind", m.netlist_kind},
               {"library_base", m.library_base},
               {"models", {{"lib", m.models_lib}, {"section", m.models_section}, {"sha256", m.models_sha256}}},
@@ -85,13 +83,7 @@ void write_model_file(const ModelFile& m, const std::string& path) {
         for (auto& [pin, p] : c.capacitance) cj["capacitance"][pin] = {{"rise_f", p.rise}, {"fall_f", p.fall}};
         j["cells"].push_back(cj);
     }
-    fs::path tmp = path + ".tmp." + std::to_string(::getpid());
-    {
-        std::ofstream o(tmp);
-        o << j.dump(1) << "\n";
-        if (!o) throw std::runtime_error("cannot write " + tmp.string());
-    }
-    fs::rename(tmp, path);
+    return j.dump(1) + "\n";
 }
 
 ModelFile read_model_file(const std::string& path) {

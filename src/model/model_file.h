@@ -48,6 +48,7 @@ struct ModelFile {
 // Throws std::runtime_error naming the file: a missing or garbled file, a missing field, a law or
 // parameter that does not read, a state whose components are not finite.
 ModelFile read_model_file(const std::string& path);
-void write_model_file(const ModelFile& m, const std::string& path);  // by rename from a temporary file
+// The file's text, to be written at `path` (char writes it with its libraries, all or nothing).
+std::string model_file_text(const ModelFile& m, const std::string& path);
 
 }  // namespace sileak::model

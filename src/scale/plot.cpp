@@ -1,7 +1,5 @@
 #include "scale/plot.h"
 
-#include <fcntl.h>
-#include <sys/wait.h>
 #include <unistd.h>
 
 #include <algorithm>
@@ -16,6 +14,7 @@
 
 #include "liberty/writer.h"
 #include "scale/model_input.h"
+#include "sim/ngspice.h"
 
 namespace fs = std::filesystem;
 
@@ -159,33 +158,26 @@ std::string find_gnuplot() {
     return "";
 }
 
-void draw(const std::string& gnuplot, const std::string& dir, const std::string& script, const std::string& png) {
+void draw(const std::string& gnuplot, const std::string& dir, const std::string& script, const std::string& png,
+          const std::string& shown_dir) {
     const fs::path log = fs::path(dir) / (script + ".log");
     const fs::path out = fs::path(dir) / png;
     std::error_code ec;
     fs::remove(out, ec);
-    pid_t pid = ::fork();
-    if (pid < 0) throw PlotError("cannot start gnuplot for " + script);
-    if (pid == 0) {
-        int fd = ::open(log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-        if (fd >= 0) ::dup2(fd, 1), ::dup2(fd, 2);
-        if (::chdir(dir.c_str()) != 0) ::_exit(126);
-        ::execl(gnuplot.c_str(), "gnuplot", script.c_str(), static_cast<char*>(nullptr));
-        ::_exit(127);
-    }
-    int status = 0;
-    while (::waitpid(pid, &status, 0) < 0 && errno == EINTR) {
-    }
+    // A tracked child, so that a stop ends it
+    const sim::RunResult r = sim::run_child({"gnuplot", {gnuplot, script}, dir, log.string(), false});
+    if (r.stopped) sim::wait_for_stop();
+    if (r.exit_code < 0) throw PlotError("cannot start gnuplot for " + script + ": " + r.err);
     std::string said;
     {
         std::ifstream in(log);
         std::string line;
         for (int n = 0; n < 5 && std::getline(in, line); ++n) said += (said.empty() ? "" : " | ") + line;
     }
-    const bool ran = WIFEXITED(status) && WEXITSTATUS(status) == 0;
+    const bool ran = r.exit_code == 0;
     if (!ran || !fs::is_regular_file(out, ec) || fs::file_size(out, ec) == 0)
-        throw PlotError((fs::path(dir) / script).string() + ": gnuplot " +
-                        (ran ? "wrote no " + png : "exit status " + std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : -1)) +
+        throw PlotError((fs::path(shown_dir) / script).string() + ": gnuplot " +
+                        (ran ? "wrote no " + png : "exit status " + std::to_string(r.signal ? -1 : r.exit_code)) +
                         (said.empty() ? "" : ": " + said));
     // gnuplot's log is kept only when it said something: a warning is worth reading
     if (said.empty()) fs::remove(log, ec);

@@ -33,8 +33,9 @@ std::string plot_script(const model::ModelFile& m, const model::CellModel& c, co
 // The gnuplot on PATH, or "" when there is none.
 std::string find_gnuplot();
 
-// Runs gnuplot on dir/script (from dir). Throws PlotError with gnuplot's first lines when it fails or
-// writes no PNG.
-void draw(const std::string& gnuplot, const std::string& dir, const std::string& script, const std::string& png);
+// Runs gnuplot on dir/script (from dir), as a child that a stop ends. Throws PlotError naming the script
+// in `shown_dir` (where it is written in the end) with gnuplot's first lines when it fails or writes no PNG.
+void draw(const std::string& gnuplot, const std::string& dir, const std::string& script, const std::string& png,
+          const std::string& shown_dir);
 
 }  // namespace sileak::scale

@@ -7,6 +7,8 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <memory>
+#include <sstream>
 #include <nlohmann/json.hpp>
 
 #include "char/kit.h"
@@ -18,6 +20,7 @@
 #include "liberty/writer.h"
 #include "scale/evaluate.h"
 #include "sim/files.h"
+#include "sim/run_root.h"
 #include "scale/model_input.h"
 #include "scale/plot.h"
 
@@ -52,6 +55,14 @@ Synthetic synthetic(const CellAtTemp& v) {
 }
 
 std::string num(double x) { return liberty::fmt_number(x); }
+
+std::string read_bytes(const fs::path& p) {
+    std::ifstream in(p, std::ios::binary);
+    std::ostringstream ss;
+    ss << in.rdbuf();
+    if (!in) throw std::runtime_error("cannot read " + p.string());
+    return ss.str();
+}
 
 }  // namespace
 
@@ -241,33 +252,44 @@ int run_scale(const ScaleOptions& opt) {
     for (auto& [t, list] : failed_at)
         for (auto& [cell, why] : list) rj["left_out"].push_back({{"cell", cell}, {"reason", why}, {"temps", {t}}});
 
-    // The plots, drawn before the libraries are renamed into place; one that cannot be drawn fails the run.
+    // The plots, drawn in this run's own folder (outside --plot) and written with the libraries; one that
+    // cannot be drawn fails the run.
     rj["plots"] = nlohmann::json::array();
+    std::unique_ptr<sim::RunRoot> scratch;
+    if (!opt.plot.empty()) scratch = std::make_unique<sim::RunRoot>();
     if (!opt.plot.empty())
         for (auto& c : m.cells) {
             auto it = values.find(c.name);
             if (it == values.end()) continue;
-            const std::string script = c.name + ".gp", png = c.name + ".png";
+            const std::string script = c.name + ".gp", png = c.name + ".png", log = script + ".log";
             auto d = direct.find(c.name);
+            const std::string text = plot_script(m, c, it->second, d == direct.end() ? nullptr : &d->second, png, model_file);
             {
-                std::ofstream o(fs::path(opt.plot) / script);
-                o << plot_script(m, c, it->second, d == direct.end() ? nullptr : &d->second, png, model_file);
-                if (!o) throw std::runtime_error("cannot write " + (fs::path(opt.plot) / script).string());
+                std::ofstream o(fs::path(scratch->path()) / script);
+                o << text;
+                if (!o) throw std::runtime_error("cannot write " + (fs::path(scratch->path()) / script).string());
             }
+            files.emplace_back(fs::path(opt.plot) / script, text);
             try {
-                draw(gnuplot, opt.plot, script, png);
+                draw(gnuplot, scratch->path(), script, png, opt.plot);
+                files.emplace_back(fs::path(opt.plot) / png, read_bytes(fs::path(scratch->path()) / png));
                 rj["plots"].push_back((fs::path(opt.plot) / png).string());
             } catch (const PlotError& e) {
                 std::cerr << "sileak scale: PLOT FAILED " << e.what() << "\n";
-                rj["plot_failures"].push_back(e.what());
+                rj["plot_failures"].push_back(std::string(e.what()));
                 status = 1;
             }
+            // gnuplot's log is kept only when it said something (draw removes it otherwise)
+            if (fs::exists(fs::path(scratch->path()) / log))
+                files.emplace_back(fs::path(opt.plot) / log, read_bytes(fs::path(scratch->path()) / log));
         }
 
     const double secs = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     rj["seconds"] = secs;
     files.emplace_back(fs::path(opt.out) / "scale_results.json", rj.dump(1) + "\n");
-    sim::write_by_rename(files);
+    std::vector<fs::path> folders{opt.out};
+    if (!opt.plot.empty()) folders.emplace_back(opt.plot);
+    sim::write_by_rename(files, folders);
     for (auto& [f, text] : files)
         if (f.extension() == ".lib") std::cout << f.string() << "\n";
 

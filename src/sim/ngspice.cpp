@@ -48,6 +48,8 @@ struct Children {
     std::set<pid_t> ended;                 // signalled by end_children
     bool stopping = false;
     std::vector<std::string> stop_folders; // removed when a signal stops sileak
+    std::map<int, std::function<void()>> stop_undo;  // outputs half written, undone when a signal stops sileak
+    int next_undo = 0;
 };
 
 Children& children() {
@@ -316,6 +318,27 @@ void forget_at_stop(const std::string& folder) {
     v.erase(std::remove(v.begin(), v.end(), folder), v.end());
 }
 
+int at_stop(std::function<void()> undo) {
+    Children& c = children();
+    std::lock_guard<std::mutex> lk(c.m);
+    c.stop_undo.emplace(c.next_undo, std::move(undo));
+    return c.next_undo++;
+}
+
+void drop_at_stop(int id) {
+    Children& c = children();
+    std::lock_guard<std::mutex> lk(c.m);
+    c.stop_undo.erase(id);
+}
+
+bool unless_stopping(const std::function<void()>& step) {
+    Children& c = children();
+    std::lock_guard<std::mutex> lk(c.m);
+    if (c.stopping) return false;
+    step();
+    return true;
+}
+
 void install_signal_handlers() {
     static std::once_flag once;
     std::call_once(once, [] {
@@ -334,9 +357,12 @@ void install_signal_handlers() {
             std::vector<std::string> ended;
             end_children(&ended);
             {
-                // Under the lock: no run folder is being written meanwhile, and none is after (stopping).
+                // Under the lock: no run folder or output is being written meanwhile, and none is after
+                // (stopping). Outputs half written go back first, then the run folders.
                 Children& c = children();
                 std::lock_guard<std::mutex> lk(c.m);
+                for (auto& [id, undo] : c.stop_undo) undo();
+                c.stop_undo.clear();
                 for (auto& f : c.stop_folders) {
                     std::error_code ec;
                     fs::remove_all(f, ec);

@@ -61,12 +61,21 @@ bool stopping();
 
 // Call once, first thing in main, before any thread starts: blocks SIGINT and SIGTERM in this thread
 // (and so in every thread started later) and starts a thread that waits for them. On either it calls
-// begin_stop and end_children, removes the folders given to remove_at_stop, and ends sileak with that
-// signal (exit status 128+signal). Without it a signal ends sileak with its children left running.
+// begin_stop and end_children, runs the undo steps given to at_stop, removes the folders given to
+// remove_at_stop, and ends sileak with that signal (exit status 128+signal). Without it a signal ends
+// sileak with its children left running.
 void install_signal_handlers();
 
 // Folders removed when a signal stops sileak (run roots); forget_at_stop takes one back off the list.
 void remove_at_stop(const std::string& folder);
 void forget_at_stop(const std::string& folder);
+
+// A step that puts back what a half-finished write changed, run by the signal thread under the stop lock
+// when a signal stops sileak; drop_at_stop takes it back off the list. Returns its id.
+int at_stop(std::function<void()> undo);
+void drop_at_stop(int id);
+// Runs `step` under the stop lock and returns true, unless sileak is stopping: then false, and the step
+// is not run. A step must not call the functions of this file.
+bool unless_stopping(const std::function<void()>& step);
 
 }  // namespace sileak::sim

@@ -85,15 +85,20 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   kit's tables do not say. reports/hot6.md has them for both netlists (scripts/hot6_report.sh makes it).
 - Capacitance: charge over swing, the pin ramped with the other inputs in a state in which the pin sets
   the output; rise and fall apart, `capacitance` their mean.
-- One library per corner, named in the kit's manner (tt_125C_1v80), with its own operating_conditions,
-  written when the run ends by rename from a temporary file. A library that would hold no cell is not
-  written. A cell that failed is named with its reason in each library's header comment and in
-  `char_results.json`, which holds every state's power, gmin share, KCL residual and source currents, and
-  lists the libraries this run wrote; char warns naming every other `.lib` already in `--out`.
-- ngspice runs in a pool of two workers (one thread a run, sileak's own `.spiceinit`). Each run has its own
-  run folders under `${TMPDIR:-/tmp}/sileak-run.XXXXXX`, outside `--out`, removed at the end; a failed
-  deck's folder (deck, stdout, stderr) is kept there and its path is in the message, which gives
-  ngspice's first lines whole. SIGINT and SIGTERM end the ngspice children before sileak exits.
+- One library per corner, named in the kit's manner (tt_125C_1v80), with its own operating_conditions. The
+  libraries, `leakage_model.json` and `char_results.json` are written together when the run ends, all or
+  nothing: each to a temporary name beside it, then all renamed into place. A failure or a stop at any
+  step puts `--out` back as it was (an earlier file of the same name restored, no temporary file left). A
+  library that would hold no cell is not written. A cell that failed is named with its reason in each
+  library's header comment and in `char_results.json`, which holds every state's power, gmin share, KCL
+  residual and source currents, and lists the libraries this run wrote; char warns naming every other
+  `.lib` already in `--out`.
+- ngspice runs in a pool of two workers (one thread a run, sileak's own `.spiceinit`). Each run has its
+  own run folders under `${TMPDIR:-/tmp}/sileak-run.XXXXXX`, outside `--out`, removed at the end; a failed
+  deck's folder (deck, stdout, stderr) is kept there and its path is in the message, which gives ngspice's
+  first lines whole. SIGINT and SIGTERM end every child before sileak exits: the ngspice runs, the
+  `ngspice -v` version query, chain's extraction step and scale's gnuplot, each in a process group of its
+  own with whatever it started.
 - Results are cached under the SHA-256 of the deck text, which holds the netlist inline, the hash of the
   model include tree and of the `.spiceinit`. An entry holds the ngspice version that made it and the
   SHA-256 of its own stdout: another version runs again; an entry that does not parse, whose stdout does
@@ -122,13 +127,14 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   The fit goes to `leakage_model.json` beside the libraries (netlist path and SHA-256, kit, model file,
   corner, vdd, temperatures, and per state each component's law, parameters and residual).
 - `scale` evaluates it at each target, the larger holder level of a disabled state at that temperature,
-  pin capacitance on the least-squares line in T through char's values, and writes one library per
-  target in the kit's naming, by rename at the end; it runs no ngspice. A target above 125 C says in the
-  header comment, each cell's comment, on stderr and in `scale_results.json` that the device models are
-  extrapolated; one outside the characterised temperatures that the fit is. A model whose netlist no
-  longer has its SHA-256 is refused. `--pending` leaves out the cells its `sileak:left-out:KIND:CELL`
-  rows name; `--plot` draws per cell a gnuplot script and its PNG (char's points, the model's curve, and
-  check's direct points from `--check-json`).
+  pin capacitance on the least-squares line in T through char's values, and writes one library per target
+  in the kit's naming; it runs no ngspice. The libraries, the plots (drawn in the run's own folder under
+  `${TMPDIR:-/tmp}` first) and `scale_results.json` are written all or nothing as char writes. A target
+  above 125 C says in the header comment, each cell's comment, on stderr and in `scale_results.json` that
+  the device models are extrapolated; one outside the characterised temperatures that the fit is. A model
+  whose netlist no longer has its SHA-256 is refused. `--pending` leaves out the cells its
+  `sileak:left-out:KIND:CELL` rows name; `--plot` draws per cell a gnuplot script and its PNG (char's
+  points, the model's curve, and check's direct points from `--check-json`).
 - The P1 gate (`scripts/p1_gate.sh`, in CI for both netlists): the six cells scaled to 40, 60, 105, 115
   and 150 C and held by `check --spice` to max(5 % of direct, 20 pA x vdd); it fails CI when missed.
   The flow writes the 150 C corner that both signoff configurations read (build/lib150/).
@@ -155,8 +161,9 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   holds, a row without a number or a temperature, and a library that holds none of the listed cells are
   misses too (DR16).
 - Prints a table per cell and temperature (library, direct, error, ratio to the bound), the worst state of
-  each and a summary line; exit 1 on any miss, naming cell, state and temperature. CI runs it on both
-  netlists' 25, 85 and 125 C libraries (`scripts/check_ci.sh`): an accuracy gate, never on the pending list.
+  each and a summary line; `--json` is written by rename; exit 1 on any miss, naming cell, state and
+  temperature. CI runs it on both netlists' 25, 85 and 125 C libraries (`scripts/check_ci.sh`): an
+  accuracy gate, never on the pending list.
 
 ## chain
 
@@ -189,6 +196,8 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   listed, hottest first. A cell present twice with different values is an error naming both files unless
   `--prefer` names the winner; headers that disagree (units, voltage_map) are an error.
 - `subset` keeps the header and the named cells (short or full names); an unknown cell is an error.
+- merge, subset and diff write their files all or nothing as char writes, into folders that exist, and a
+  stop (SIGINT, SIGTERM) leaves them as they were.
 - `diff` prints both libraries' corners first (and says plainly when they differ), matches cells and
   `when` conditions as Boolean functions, and per cell prints the median |A/B - 1| of per-state leakage, a
   histogram of log10(A/B), the worst state and pin capacitance; B may be a kit corner name such as
