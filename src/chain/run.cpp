@@ -119,10 +119,7 @@ int run_chain(const ChainOptions& opt) {
     } else if (!fs::exists(netlist)) {
         throw chr::InputError("chain: netlist not found: " + netlist);
     }
-    if (!opt.json.empty()) {
-        const fs::path parent = fs::absolute(opt.json).parent_path();
-        if (!fs::is_directory(parent)) throw chr::InputError("--json " + opt.json + ": no folder " + parent.string());
-    }
+    chr::check_out_file(opt.json, "--json");
     const sim::ModelTree models = sim::resolve_models(kit.model_lib, opt.corner);
     const sim::Cache cache = chr::open_cache(opt.cache, opt.no_cache);
     // Netlists given are read now; an extraction runs only after every input has passed.

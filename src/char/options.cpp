@@ -6,7 +6,11 @@
 #include <map>
 #include <sstream>
 
+#include <fcntl.h>
 #include <unistd.h>
+
+#include <cerrno>
+#include <cstring>
 
 #include <filesystem>
 #include <fstream>
@@ -104,19 +108,60 @@ void check_distinct_cells(const std::vector<std::string>& given, const std::vect
     }
 }
 
+namespace {
+
+// "" when a file can be made in `dir` (a probe file is made and removed), else why not.
+std::string cannot_write_in(const std::filesystem::path& dir) {
+    const std::filesystem::path probe = dir / (".sileak-probe." + std::to_string(::getpid()));
+    const int fd = ::open(probe.c_str(), O_WRONLY | O_CREAT | O_EXCL | O_CLOEXEC, 0600);
+    if (fd < 0) return std::strerror(errno);
+    ::close(fd);
+    ::unlink(probe.c_str());
+    return "";
+}
+
+}  // namespace
+
 void check_out_folder(const std::string& dir, const std::string& option) {
     namespace fs = std::filesystem;
+    if (dir.empty()) throw InputError(option + " names no folder");
     std::error_code ec;
-    fs::create_directories(dir, ec);
-    if (ec || !fs::is_directory(dir))
-        throw InputError(option + " " + dir + " cannot be made: " + (ec ? ec.message() : "not a folder"));
-    fs::path probe = fs::path(dir) / (".sileak-probe." + std::to_string(::getpid()));
-    {
-        std::ofstream f(probe);
-        f << "probe\n";
-        if (!f) throw InputError(option + " " + dir + " cannot be written");
+    const fs::path want = fs::absolute(dir).lexically_normal();
+    fs::path have = want;
+    while (!fs::exists(have, ec) && have != have.parent_path()) have = have.parent_path();
+    if (!fs::is_directory(have, ec)) {
+        if (have == want || (!want.has_filename() && have == want.parent_path()))
+            throw InputError(option + " " + dir + " is a file, not a folder");
+        throw InputError(option + " " + dir + " cannot be made: " + have.string() + " is a file, not a folder");
     }
-    fs::remove(probe, ec);
+    const std::string why = cannot_write_in(have);
+    if (why.empty()) return;
+    if (have == want || (!want.has_filename() && have == want.parent_path()))
+        throw InputError(option + " " + dir + " cannot be written: " + why);
+    throw InputError(option + " " + dir + " cannot be made in " + have.string() + ": " + why);
+}
+
+void check_out_file(const std::string& file, const std::string& option) {
+    namespace fs = std::filesystem;
+    if (file.empty()) return;
+    std::error_code ec;
+    const fs::path p = fs::absolute(file);
+    const fs::file_status st = fs::status(p, ec);
+    if (fs::is_directory(st)) throw InputError(option + " " + file + " is a folder; it must name a file");
+    if (fs::exists(st) && !fs::is_regular_file(st)) throw InputError(option + " " + file + " is not a regular file");
+    const fs::path parent = p.parent_path();
+    if (!fs::exists(parent, ec)) throw InputError(option + " " + file + ": no folder " + parent.string());
+    if (!fs::is_directory(parent, ec)) throw InputError(option + " " + file + ": " + parent.string() + " is not a folder");
+    const std::string why = cannot_write_in(parent);
+    if (!why.empty()) throw InputError(option + " " + file + ": its folder " + parent.string() + " cannot be written: " + why);
+}
+
+void check_out_names(const std::string& dir, const std::vector<std::string>& names, const std::string& option) {
+    namespace fs = std::filesystem;
+    std::error_code ec;
+    for (auto& n : names)
+        if (fs::is_directory(fs::path(dir) / n, ec))
+            throw InputError(option + " " + dir + " holds a folder " + n + " where this run writes a file of that name");
 }
 
 sim::Cache open_cache(const std::string& cache_option, bool no_cache) {

@@ -34,9 +34,13 @@ void check_vdd(double vdd);
 // both spellings.
 void check_distinct_cells(const std::vector<std::string>& given, const std::vector<std::string>& full);
 
-// A folder the run writes into (--out, --plot) must take files before anything runs: it is made if
-// missing and a probe file is written there. Throws InputError naming `option` and the folder.
+// The outputs, checked before anything runs; nothing is made. A folder the run writes into (--out,
+// --plot, --extract-to) is a folder that takes files, or is missing in a folder that does (it is made
+// when the run writes); a file (--json) is no folder, and its folder exists and takes files; the names
+// a run writes in its folder are no folders there. Each throws InputError naming `option` and the path.
 void check_out_folder(const std::string& dir, const std::string& option = "--out");
+void check_out_file(const std::string& file, const std::string& option);
+void check_out_names(const std::string& dir, const std::vector<std::string>& names, const std::string& option = "--out");
 
 // The result cache as --cache and --no-cache ask (default ${XDG_CACHE_HOME:-$HOME/.cache}/sileak), checked
 // writable before any simulation. Throws InputError.

@@ -59,7 +59,13 @@ int run_char(const CharOptions& opt) {
     sim::ModelTree models = sim::resolve_models(kit.model_lib, opt.corner);
     const std::string models_text = shown_path(kit.model_lib) + ", section " + opt.corner + " (include tree of " +
                                     std::to_string(models.files.size()) + " files, SHA-256 " + models.sha256 + ")";
+    // Every output is checked before any deck runs; the folder is made only when the run writes. Each
+    // netlist kind has its own library name, so OpenSTA can load both in one session (section 2, fact 11).
+    const std::string libname = "sileak_" + kit.library + "_" + kind;
+    std::vector<std::string> out_names{"char_results.json", "leakage_model.json"};
+    for (double t : opt.temps) out_names.push_back(libname + "__" + corner_name(opt.corner, t, opt.vdd) + ".lib");
     check_out_folder(opt.out);
+    check_out_names(opt.out, out_names);
     sim::Cache cache = open_cache(opt.cache, opt.no_cache);
     const std::string version = sim::ngspice_version();
 
@@ -210,8 +216,6 @@ int run_char(const CharOptions& opt) {
     std::vector<CellData> good;
     for (size_t i = 0; i < specs.size(); ++i)
         if (leak[i].ok && caps[i].ok) good.push_back({specs[i], &leak[i], &caps[i], kind});
-    // Each netlist kind has its own library name, so OpenSTA can load both in one session (section 2, fact 11).
-    const std::string libname = "sileak_" + kit.library + "_" + kind;
     std::vector<std::pair<fs::path, std::string>> files;
     rj["libraries"] = nlohmann::json::array();
     if (!good.empty())

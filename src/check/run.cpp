@@ -103,6 +103,7 @@ int run_check(const CheckOptions& opt) {
     chr::check_vdd(opt.vdd);
     chr::check_temperatures(opt.temps, opt.corner, opt.vdd);
     if (opt.dir.empty() || !fs::is_directory(opt.dir)) throw chr::InputError("check: no library folder " + opt.dir);
+    chr::check_out_file(opt.json, "--json");
     if (!fs::exists(opt.netlist)) throw chr::InputError("check: netlist not found: " + opt.netlist);
     const std::string kind =
         !opt.netlist_kind.empty() ? opt.netlist_kind : (fs::is_directory(opt.netlist) ? "extracted" : "plain");

@@ -95,8 +95,18 @@ int run_scale(const ScaleOptions& opt) {
     } catch (const chr::KitError& e) {
         throw InputError(model_file + ": " + e.what());
     }
+    // The outputs, checked before anything is written; the folders are made only when the run writes.
+    std::vector<std::string> out_names{"scale_results.json"}, plot_names;
+    for (double t : opt.temps) out_names.push_back(m.library_base + "__" + chr::corner_name(m.corner, t, m.vdd) + ".lib");
+    for (auto& c : m.cells)
+        for (auto* ext : {".gp", ".png", ".gp.log"}) plot_names.push_back(c.name + ext);
     try {
         chr::check_out_folder(opt.out, "--out");
+        chr::check_out_names(opt.out, out_names, "--out");
+        if (!opt.plot.empty()) {
+            chr::check_out_folder(opt.plot, "--plot");
+            chr::check_out_names(opt.plot, plot_names, "--plot");
+        }
     } catch (const chr::InputError& e) {
         throw InputError(e.what());
     }
@@ -107,11 +117,6 @@ int run_scale(const ScaleOptions& opt) {
         if (gnuplot.empty())
             throw InputError("--plot needs gnuplot (Debian's gnuplot-nox; scripts/setup.sh installs it), "
                              "and there is none on PATH");
-        try {
-            chr::check_out_folder(opt.plot, "--plot");
-        } catch (const chr::InputError& e) {
-            throw InputError(e.what());
-        }
         if (!opt.check_json.empty()) direct = read_check_json(opt.check_json, m.netlist_kind);
     }
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # One refused input (architecture, section 5, "Inputs, outputs and failures"): the command must exit
-# with STATUS, say TEXT on stderr (the input named), run no ngspice, and leave nothing in OUT: no
-# library, no char_results.json, no temporary file. A stub ngspice first on PATH records any call.
+# with STATUS, say TEXT on stderr (the input named), run no ngspice, and leave no OUT behind: no
+# library, no char_results.json, no temporary file, not even the empty folder. A stub ngspice first on
+# PATH records any call.
 # Usage: refused.sh STATUS TEXT OUT COMMAND [ARGS...]      (OUT may be "-" when the command writes none)
 set -u
 want=$1 text=$2 out=$3; shift 3
@@ -22,7 +23,7 @@ echo "--- exit $got; stderr:"; cat "$stub/stderr"
 grep -qF -- "$text" "$stub/stderr" || { echo "refused.sh: stderr does not say: $text" >&2; bad=1; }
 [ ! -e "$stub/calls" ] || { echo "refused.sh: ngspice ran: $(cat "$stub/calls")" >&2; bad=1; }
 if [ "$out" != - ] && [ -e "$out" ]; then
-  left=$(find "$out" -type f | head -5)
-  [ -z "$left" ] || { echo "refused.sh: files were written in $out: $left" >&2; bad=1; }
+  left=$(find "$out" | head -5)
+  echo "refused.sh: the refusal left $out behind: $left" >&2; bad=1
 fi
 exit $bad

@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
 # A stop ends every child of sileak, not only its ngspice decks, and writes nothing. A stub first on
 # PATH sleeps where the real program would work: ngspice -v for the version query (char), magic for the
-# extraction step (chain --extract-to). Once the stub's sleep runs under sileak, sileak gets SIGNAL; it
-# must exit 128 + SIGNAL, leave no process that ran under it, and leave its outputs unwritten. Polls are
-# counted (at most 400 of 0.05 s).
-# Usage: stop_children.sh SILEAK version|extraction [TERM|INT]
+# extraction step (chain --extract-to), gnuplot for the plots (scale --plot). Once the stub's sleep runs
+# under sileak, sileak gets SIGNAL; it must exit 128 + SIGNAL, leave no process that ran under it, and
+# leave its outputs unmade (no file, no folder). Polls are counted (at most 400 of 0.05 s).
+# Usage: stop_children.sh SILEAK version|extraction|plot [TERM|INT]
 set -u
 sileak=$(realpath "$1") what=$2 sig=${3:-TERM}
 w=$PWD/build/unit-tests/cli/stop_children_${what}_$sig
@@ -20,7 +20,7 @@ case $what in
   version)
     printf '#!/bin/sh\n[ "$1" = -v ] && sleep 300\nexit 1\n' >"$w/bin/ngspice"
     chmod +x "$w/bin/ngspice"
-    outs=()
+    outs=("$w/out")
     cmd=(char --cells inv_8 --netlist "$netlist" --temp 25 --out "$w/out" --no-cache) ;;
   extraction)
     printf '#!/bin/sh\nsleep 300\n' >"$w/bin/magic"
@@ -28,6 +28,11 @@ case $what in
     outs=("$w/chain.json")
     cmd=(chain inv_1 --fanin-fanout 1 --fanout 1 --temp 25 --netlist-kind extracted --extract-to "$w/extracted"
          --json "$w/chain.json" --no-cache) ;;
+  plot)
+    printf '#!/bin/sh\nsleep 300\n' >"$w/bin/gnuplot"
+    chmod +x "$w/bin/gnuplot"
+    outs=("$w/lib" "$w/plot")
+    cmd=(scale tests/cases/model/ebufn_2 --temp 100 --out "$w/lib" --plot "$w/plot") ;;
   *) fail "no case $what" ;;
 esac
 PATH="$w/bin:$PATH" TMPDIR=$w/tmp "$sileak" "${cmd[@]}" >/dev/null 2>"$w/stderr" &

@@ -204,6 +204,14 @@ TEST_CASE("stop: scale stopped by SIGTERM at its first finished library leaves -
     CHECK(snapshot(base) == before);
 }
 
+TEST_CASE("stop: scale stopped by SIGINT at its first finished library makes neither --out nor --plot") {
+    const fs::path base = fresh("write-stop-scale-int"), log = fresh("write-stop-scale-int-log") + "/log";
+    const int st = stopped_at(SIGINT, WriteStep::placed, log,
+                              [&] { scale::run_scale(scale_options(base / "new" / "out", base / "new" / "plot")); });
+    stopped_by(st, SIGINT, log);
+    CHECK(fs::is_empty(base));
+}
+
 TEST_CASE("stop: char stopped by SIGTERM at its first temporary file leaves --out as it was") {
     const fs::path base = fresh("write-stop-char-temporary"), log = fresh("write-stop-char-temporary-log") + "/log";
     earlier_run(base / "out", kCharLib);
@@ -220,6 +228,13 @@ TEST_CASE("stop: char stopped by SIGTERM at its first finished library leaves --
     const int st = stopped_at(SIGTERM, WriteStep::placed, log, [&] { chr::run_char(char_options(base / "out")); });
     stopped_by(st, SIGTERM, log);
     CHECK(snapshot(base) == before);
+}
+
+TEST_CASE("stop: char stopped by SIGINT at its first finished library makes no --out") {
+    const fs::path base = fresh("write-stop-char-int"), log = fresh("write-stop-char-int-log") + "/log";
+    const int st = stopped_at(SIGINT, WriteStep::placed, log, [&] { chr::run_char(char_options(base / "new" / "out")); });
+    stopped_by(st, SIGINT, log);
+    CHECK(fs::is_empty(base));
 }
 
 TEST_CASE("stop: merge stopped by SIGTERM at its first finished file leaves -o's folder as it was") {

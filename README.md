@@ -58,10 +58,11 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   `--netlist` is a folder of `<cell>.spice` or one SPICE file holding the subckts (the kit's
   `sky130_fd_sc_hd.spice`).
 - Everything given is checked before any simulation, and a refusal names the input and exits 2 with
-  nothing written: temperatures are plain decimals, finite, distinct (also in their corner name) and within
-  -40..175 C; vdd is positive; `--corner` is a section of the model library; every device value of the
-  netlist reads as a SPICE number (scale suffixes allowed), else file and line are named; `--out` and the
-  cache folder must take files.
+  nothing written: temperatures are plain decimals, finite, distinct (also in their corner name) and
+  within -40..175 C; vdd is positive; `--corner` is a section of the model library; every device value of
+  the netlist reads as a SPICE number (scale suffixes allowed), else file and line are named; the cache
+  folder must take files, and so must `--out`, or the folder it would be made in (it is made only when the
+  run writes); no name the run writes there may be a folder.
 - Device models: the kit's `libs.tech/combined/sky130.lib.spice`, section `--corner` (tt), as signoff uses.
   The kit's older `libs.tech/ngspice` tree gives 2.6 times the leakage on states with the pfets off (the
   architecture, section 2, fact 10), so sileak never mixes the two: every deck header, library header
@@ -88,11 +89,11 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
 - One library per corner, named in the kit's manner (tt_125C_1v80), with its own operating_conditions. The
   libraries, `leakage_model.json` and `char_results.json` are written together when the run ends, all or
   nothing: each to a temporary name beside it, then all renamed into place. A failure or a stop at any
-  step puts `--out` back as it was (an earlier file of the same name restored, no temporary file left). A
-  library that would hold no cell is not written. A cell that failed is named with its reason in each
-  library's header comment and in `char_results.json`, which holds every state's power, gmin share, KCL
-  residual and source currents, and lists the libraries this run wrote; char warns naming every other
-  `.lib` already in `--out`.
+  step puts `--out` back as it was (an earlier file of the same name restored, no temporary file left, no
+  folder made). A library that would hold no cell is not written. A cell that failed is named with its
+  reason in each library's header comment and in `char_results.json`, which holds every state's power,
+  gmin share, KCL residual and source currents, and lists the libraries this run wrote; char warns naming
+  every other `.lib` already in `--out`.
 - ngspice runs in a pool of two workers (one thread a run, sileak's own `.spiceinit`). Each run has its
   own run folders under `${TMPDIR:-/tmp}/sileak-run.XXXXXX`, outside `--out`, removed at the end; a failed
   deck's folder (deck, stdout, stderr) is kept there and its path is in the message, which gives ngspice's
@@ -129,12 +130,13 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
 - `scale` evaluates it at each target, the larger holder level of a disabled state at that temperature,
   pin capacitance on the least-squares line in T through char's values, and writes one library per target
   in the kit's naming; it runs no ngspice. The libraries, the plots (drawn in the run's own folder under
-  `${TMPDIR:-/tmp}` first) and `scale_results.json` are written all or nothing as char writes. A target
-  above 125 C says in the header comment, each cell's comment, on stderr and in `scale_results.json` that
-  the device models are extrapolated; one outside the characterised temperatures that the fit is. A model
-  whose netlist no longer has its SHA-256 is refused. `--pending` leaves out the cells its
-  `sileak:left-out:KIND:CELL` rows name; `--plot` draws per cell a gnuplot script and its PNG (char's
-  points, the model's curve, and check's direct points from `--check-json`).
+  `${TMPDIR:-/tmp}` first) and `scale_results.json` are written all or nothing as char writes, and `--out`
+  and `--plot` are checked as char checks `--out`. A target above 125 C says in the header comment, each
+  cell's comment, on stderr and in `scale_results.json` that the device models are extrapolated; one
+  outside the characterised temperatures that the fit is. A model whose netlist no longer has its SHA-256
+  is refused. `--pending` leaves out the cells its `sileak:left-out:KIND:CELL` rows name; `--plot` draws
+  per cell a gnuplot script and its PNG (char's points, the model's curve, and check's direct points from
+  `--check-json`).
 - The P1 gate (`scripts/p1_gate.sh`, in CI for both netlists): the six cells scaled to 40, 60, 105, 115
   and 150 C and held by `check --spice` to max(5 % of direct, 20 pA x vdd); it fails CI when missed.
   The flow writes the 150 C corner that both signoff configurations read (build/lib150/).
@@ -161,9 +163,10 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   holds, a row without a number or a temperature, and a library that holds none of the listed cells are
   misses too (DR16).
 - Prints a table per cell and temperature (library, direct, error, ratio to the bound), the worst state of
-  each and a summary line; `--json` is written by rename; exit 1 on any miss, naming cell, state and
-  temperature. CI runs it on both netlists' 25, 85 and 125 C libraries (`scripts/check_ci.sh`): an
-  accuracy gate, never on the pending list.
+  each and a summary line; `--json` is checked before any deck runs (an existing folder that takes files,
+  the name no folder) and written by rename; exit 1 on any miss, naming cell, state and temperature. CI
+  runs it on both netlists' 25, 85 and 125 C libraries (`scripts/check_ci.sh`): an accuracy gate, never on
+  the pending list.
 
 ## chain
 
@@ -179,9 +182,10 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
 - Every state, each (k, m) and temperature, with char's op checks on every op, through the pool and the
   cache; per state the k x m grid of the DUT's leakage and its ratio to char's isolated value, the largest
   effect and whether it exceeds P1's bound. Counts read "1..5", "3" or "1,2,5" within 1..32; anything else
-  exits 2. CI runs a sample (`scripts/chain_ci.sh`: inv, k and m in {1, 5}, 125 C); reports/fanout.md
-  holds inv and nand3_1 at 25, 125 and 150 C from both netlists (`bash scripts/chain_ci.sh report`, then
-  scripts/report_fanout.py).
+  exits 2. `--json` and `--extract-to` are checked as check's `--json` and char's `--out` are, before the
+  extraction step or any deck runs. CI runs a sample (`scripts/chain_ci.sh`: inv, k and m in {1, 5},
+  125 C); reports/fanout.md holds inv and nand3_1 at 25, 125 and 150 C from both netlists
+  (`bash scripts/chain_ci.sh report`, then scripts/report_fanout.py).
 
 ## Library edits and the round trip
 
