@@ -25,6 +25,7 @@
 #include "libops/cell_values.h"
 #include "libops/corner.h"
 #include "libops/origin.h"
+#include "sim/files.h"
 #include "sim/hash.h"
 #include "sim/models.h"
 #include "sim/ngspice.h"
@@ -174,6 +175,7 @@ int run_check(const CheckOptions& opt) {
     chr::check_vdd(opt.vdd);
     chr::check_temperatures(opt.temps, opt.corner, opt.vdd);
     if (opt.dir.empty() || !fs::is_directory(opt.dir)) throw chr::InputError("check: no library folder " + opt.dir);
+    chr::check_out_file(opt.json, "--json");
     if (!fs::exists(opt.netlist)) throw chr::InputError("check: netlist not found: " + opt.netlist);
     const std::string kind =
         !opt.netlist_kind.empty() ? opt.netlist_kind : (fs::is_directory(opt.netlist) ? "extracted" : "plain");
@@ -417,11 +419,7 @@ int run_check(const CheckOptions& opt) {
     js["decks_from_cache"] = hits;
     js["states"] = n_states;
     js["misses"] = n_miss;
-    if (!opt.json.empty()) {
-        std::ofstream o(opt.json);
-        o << js.dump(1) << "\n";
-        if (!o) throw std::runtime_error("cannot write " + opt.json);
-    }
+    if (!opt.json.empty()) sim::write_by_rename({{fs::path(opt.json), js.dump(1) + "\n"}});
     std::cout << "check (" << kind << "): " << specs.size() << " cells at " << opt.temps.size() << " temperature(s), "
               << n_states << " states compared, " << results.size() << " decks (" << hits << " from cache), "
               << num(secs) << " s; ";

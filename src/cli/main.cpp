@@ -137,7 +137,11 @@ int main(int argc, char** argv) {
         return rc == 0 ? 0 : 2; // CLI11's own codes (105, 106, 109, ...) are usage errors
     }
     try {
-        if (libops_run) return libops_run();
+        if (libops_run) {
+            // merge, subset, diff, scale and chain: a stop puts back what they were writing, and ends chain's children
+            sileak::sim::install_signal_handlers();
+            return libops_run();
+        }
         if (*ch) {
             sileak::chr::check_vdd(co.vdd);
             co.temps = sileak::chr::parse_temperatures(temps, co.corner, co.vdd);

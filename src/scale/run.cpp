@@ -7,8 +7,9 @@
 #include <fstream>
 #include <iostream>
 #include <map>
-#include <nlohmann/json.hpp>
+#include <memory>
 #include <sstream>
+#include <nlohmann/json.hpp>
 
 #include "char/kit.h"
 #include "char/library.h"
@@ -19,6 +20,7 @@
 #include "liberty/writer.h"
 #include "scale/evaluate.h"
 #include "sim/files.h"
+#include "sim/run_root.h"
 #include "scale/model_input.h"
 #include "scale/plot.h"
 
@@ -63,6 +65,14 @@ bool written_by_char(const fs::path& path) {
     text << in.rdbuf();
     if (!in) throw InputError(path.string() + " cannot be read, so whether sileak char wrote it is not known");
     return text.str().find("written by sileak char") != std::string::npos;
+}
+
+std::string read_bytes(const fs::path& p) {
+    std::ifstream in(p, std::ios::binary);
+    std::ostringstream ss;
+    ss << in.rdbuf();
+    if (!in) throw std::runtime_error("cannot read " + p.string());
+    return ss.str();
 }
 
 }  // namespace
@@ -111,8 +121,18 @@ int run_scale(const ScaleOptions& opt) {
     } catch (const chr::KitError& e) {
         throw InputError(model_file + ": " + e.what());
     }
+    // The outputs, checked before anything is written; the folders are made only when the run writes.
+    std::vector<std::string> out_names{"scale_results.json"}, plot_names;
+    for (double t : opt.temps) out_names.push_back(m.library_base + "__" + chr::corner_name(m.corner, t, m.vdd) + ".lib");
+    for (auto& c : m.cells)
+        for (auto* ext : {".gp", ".png", ".gp.log"}) plot_names.push_back(c.name + ext);
     try {
         chr::check_out_folder(opt.out, "--out");
+        chr::check_out_names(opt.out, out_names, "--out");
+        if (!opt.plot.empty()) {
+            chr::check_out_folder(opt.plot, "--plot");
+            chr::check_out_names(opt.plot, plot_names, "--plot");
+        }
     } catch (const chr::InputError& e) {
         throw InputError(e.what());
     }
@@ -123,11 +143,6 @@ int run_scale(const ScaleOptions& opt) {
         if (gnuplot.empty())
             throw InputError("--plot needs gnuplot (Debian's gnuplot-nox; scripts/setup.sh installs it), "
                              "and there is none on PATH");
-        try {
-            chr::check_out_folder(opt.plot, "--plot");
-        } catch (const chr::InputError& e) {
-            throw InputError(e.what());
-        }
         if (!opt.check_json.empty()) direct = read_check_json(opt.check_json, m.netlist_kind);
     }
 
@@ -269,33 +284,44 @@ int run_scale(const ScaleOptions& opt) {
     for (auto& [t, list] : failed_at)
         for (auto& [cell, why] : list) rj["left_out"].push_back({{"cell", cell}, {"reason", why}, {"temps", {t}}});
 
-    // The plots, drawn before the libraries are renamed into place; one that cannot be drawn fails the run.
+    // The plots, drawn in this run's own folder (outside --plot) and written with the libraries; one that
+    // cannot be drawn fails the run.
     rj["plots"] = nlohmann::json::array();
+    std::unique_ptr<sim::RunRoot> scratch;
+    if (!opt.plot.empty()) scratch = std::make_unique<sim::RunRoot>();
     if (!opt.plot.empty())
         for (auto& c : m.cells) {
             auto it = values.find(c.name);
             if (it == values.end()) continue;
-            const std::string script = c.name + ".gp", png = c.name + ".png";
+            const std::string script = c.name + ".gp", png = c.name + ".png", log = script + ".log";
             auto d = direct.find(c.name);
+            const std::string text = plot_script(m, c, it->second, d == direct.end() ? nullptr : &d->second, png, model_file);
             {
-                std::ofstream o(fs::path(opt.plot) / script);
-                o << plot_script(m, c, it->second, d == direct.end() ? nullptr : &d->second, png, model_file);
-                if (!o) throw std::runtime_error("cannot write " + (fs::path(opt.plot) / script).string());
+                std::ofstream o(fs::path(scratch->path()) / script);
+                o << text;
+                if (!o) throw std::runtime_error("cannot write " + (fs::path(scratch->path()) / script).string());
             }
+            files.emplace_back(fs::path(opt.plot) / script, text);
             try {
-                draw(gnuplot, opt.plot, script, png);
+                draw(gnuplot, scratch->path(), script, png, opt.plot);
+                files.emplace_back(fs::path(opt.plot) / png, read_bytes(fs::path(scratch->path()) / png));
                 rj["plots"].push_back((fs::path(opt.plot) / png).string());
             } catch (const PlotError& e) {
                 std::cerr << "sileak scale: PLOT FAILED " << e.what() << "\n";
-                rj["plot_failures"].push_back(e.what());
+                rj["plot_failures"].push_back(std::string(e.what()));
                 status = 1;
             }
+            // gnuplot's log is kept only when it said something (draw removes it otherwise)
+            if (fs::exists(fs::path(scratch->path()) / log))
+                files.emplace_back(fs::path(opt.plot) / log, read_bytes(fs::path(scratch->path()) / log));
         }
 
     const double secs = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     rj["seconds"] = secs;
     files.emplace_back(fs::path(opt.out) / "scale_results.json", rj.dump(1) + "\n");
-    sim::write_by_rename(files);
+    std::vector<fs::path> folders{opt.out};
+    if (!opt.plot.empty()) folders.emplace_back(opt.plot);
+    sim::write_by_rename(files, folders);
     for (auto& [f, text] : files)
         if (f.extension() == ".lib") std::cout << f.string() << "\n";
 
