@@ -43,6 +43,10 @@ std::string ngspice_version(const std::string& ngspice = "ngspice");
 struct RunFile {
     std::string name;                         // no '/', and none of the run's own files (deck.sp, ...)
     std::shared_ptr<const std::string> text;
+    // A file that lies apart (the derived device models): the pool reads it from `path` before each run
+    // and runs the deck only when its SHA-256 is the one the deck header names.
+    std::string path;
+    std::string sha256;
 };
 
 // Writes deck.sp, .spiceinit and `files` into `folder` (created) and runs `ngspice -b deck.sp` there: its

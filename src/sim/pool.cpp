@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <atomic>
 #include <filesystem>
+#include <fstream>
 #include <memory>
 #include <sstream>
 #include <thread>
@@ -138,10 +139,30 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolOptions&
                            (del.empty() ? "deleted" : del) + ", deck runs again";
         }
 
+        // A file that lies apart is read now and must be the one the deck header names.
+        std::vector<RunFile> files = job.files;
+        for (auto& f : files) {
+            if (f.path.empty()) continue;
+            std::ifstream in(f.path, std::ios::binary);
+            std::stringstream text;
+            text << in.rdbuf();
+            if (!in) {
+                r.error = job.name + ": cannot read " + f.path + ", which the deck includes as " + f.name;
+                return;
+            }
+            const std::string sha = sha256_hex(text.str());
+            if (!f.sha256.empty() && sha != f.sha256) {
+                r.error = job.name + ": " + f.path + " has SHA-256 " + sha + ", and the deck header names " + f.sha256 +
+                          ": it changed after the deck was written; the deck is not run";
+                return;
+            }
+            f.text = std::make_shared<const std::string>(text.str());
+        }
+
         // Only a run killed by a signal runs again, at most opt.retries times; never one sileak stopped.
         RunResult run;
         for (int attempt = 0;; ++attempt) {
-            run = run_ngspice(job.deck, folder, opt.ngspice, job.files);
+            run = run_ngspice(job.deck, folder, opt.ngspice, files);
             ++r.runs;
             if (run.signal == 0 || run.stopped || attempt >= opt.retries) break;
         }
