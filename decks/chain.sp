@@ -13,7 +13,7 @@
 * gminsteps=0: gmin stepping walks gmin down to 1e-18 and gives up on a chain's stacks of off devices
 * (nand3_1 A&B&C at 25 C, k 1, m 2, plain); source stepping, at the solve's gmin throughout, reaches the op.
 * It leaves that gmin on every node for the ops after it, so every solve at 1e-18 comes before any at 1e-15.
-.lib {{model_lib}} {{corner}}
+*@@device-models
 .option gmin=1e-18 abstol=1e-18 gminsteps=0
 {{includes}}
 {{sources}}

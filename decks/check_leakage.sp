@@ -6,7 +6,7 @@
 * {{state_count}} input states x temperatures {{temps}} C; each op at gmin 1e-18, again at 1e-15 for the
 * op checks. The leakage of a state is the power delivered by all sources; a disabled three-state output
 * is held by an ideal source at 0 and at vdd in turn (a second instance), the holder counted (DR2).
-.lib {{model_lib}} {{corner}}
+*@@device-models
 .option gmin=1e-18 abstol=1e-18
 .include {{netlist_copy}}
 {{sources}}

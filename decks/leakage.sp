@@ -1,11 +1,11 @@
 * sileak leakage deck (instrumented): {{cell}} from {{netlist_kind}} netlist
-* netlist {{netlist_path}} sha256 {{netlist_sha256}}
+* netlist {{netlist_name}} sha256 {{netlist_sha256}}
 * device models {{model_lib}} section {{corner}}, include tree sha256 {{model_sha256}}
 * run with sileak's .spiceinit, sha256 {{spiceinit_sha256}}
 * {{state_count}} input states x temperatures {{temps}} C x gmin 1e-18 and 1e-15
 * Each channel-connected stage reaches the rails through its own 0 V-referenced sources, so each
 * stage's current is read directly; the leakage of a state is the power delivered by all sources.
-.lib {{model_lib}} {{corner}}
+*@@device-models
 .option gmin=1e-18 abstol=1e-18
 {{preamble}}
 {{subckt}}

@@ -1,7 +1,10 @@
 #include "chain/deck.h"
 
 #include <algorithm>
+#include <filesystem>
+#include <fstream>
 #include <map>
+#include <memory>
 #include <sstream>
 #include <stdexcept>
 
@@ -194,10 +197,18 @@ ChainDeck chain_deck(const chr::CellSpec& dut, const chr::CellSpec& driver, int 
                 }
             }
         }
+    // Each netlist file goes into the run folder under a plain name, so the deck names no folder of the machine.
     std::string netlists, includes, temps;
     for (auto& [file, sha] : ctx.files) {
-        netlists += "* netlist " + file + " sha256 " + sha + "\n";
-        includes += ".include " + file + "\n";
+        std::ifstream in(file, std::ios::binary);
+        std::ostringstream text;
+        text << in.rdbuf();
+        if (!in) throw std::runtime_error("chain: cannot read netlist " + file);
+        const std::string copy = "netlist" + std::to_string(d.files.size() + 1) + ".spice";
+        d.files.push_back({copy, std::make_shared<const std::string>(text.str())});
+        netlists += "* netlist " + std::filesystem::path(file).filename().string() + " sha256 " +
+                    sim::sha256_hex(*d.files.back().text) + ", copied into the run folder as " + copy + "\n";
+        includes += ".include " + copy + "\n";
     }
     for (size_t i = 0; i < ctx.temps.size(); ++i) temps += (i ? "," : "") + num(ctx.temps[i]);
     std::map<std::string, std::string> values = {

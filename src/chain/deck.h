@@ -9,12 +9,13 @@
 
 #include "char/cell.h"
 #include "char/judge.h"
+#include "sim/ngspice.h"
 
 namespace sileak::chain {
 
 struct ChainContext {
     std::string netlist_kind;                                // plain | extracted
-    std::vector<std::pair<std::string, std::string>> files;  // netlist files included (absolute), SHA-256 of each
+    std::vector<std::pair<std::string, std::string>> files;  // netlist files (each copied into the run folder), SHA-256
     std::string model_lib, corner, model_sha256;
     double vdd = 1.8;
     std::vector<double> temps;
@@ -37,6 +38,7 @@ struct ChainDeck {
     std::vector<std::string> out_of_dut;                       // 0 V ammeters: current out of its outputs
     std::vector<unsigned> driver_for_level;                    // the driver's input state giving 0, giving 1
     int cells = 0;                                             // instances in the chain, the DUT included
+    std::vector<sim::RunFile> files;                           // the netlist files, for the run folder
 };
 
 // Throws std::runtime_error when a netlist's ports are not the cell's pins, when the driver cannot drive a

@@ -126,6 +126,8 @@ int run_chain(const ChainOptions& opt) {
     chr::check_out_file(opt.json, "--json");
     const sim::ModelTree models = sim::resolve_models(kit.model_lib, opt.corner);
     const sim::Cache cache = chr::open_cache(opt.cache, opt.no_cache);
+    sim::RunRoot run_root;  // this run's own folders; removed at the end but for failed decks
+    const sim::DeviceModels device_models = chr::open_device_models(kit.model_lib, models, cache, run_root.path());
     // Netlists given are read now; an extraction runs only after every input has passed.
     if (opt.extract_to.empty()) {
         netlist_file(netlist, dut.name);
@@ -142,7 +144,7 @@ int run_chain(const ChainOptions& opt) {
 
     ChainContext ctx;
     ctx.netlist_kind = kind;
-    ctx.model_lib = kit.model_lib;
+    ctx.model_lib = shown_path(kit.model_lib);
     ctx.corner = opt.corner;
     ctx.model_sha256 = models.sha256;
     ctx.vdd = opt.vdd;
@@ -159,7 +161,7 @@ int run_chain(const ChainOptions& opt) {
 
     // char's isolated value: char's own deck for the DUT, every state at every temperature.
     const spice::Subckt net = spice::read_cell(netlist, dut.name);
-    const chr::DeckContext cctx{kind, net.source, sim::sha256_file(net.source), kit.model_lib, opt.corner,
+    const chr::DeckContext cctx{kind, net.source, sim::sha256_file(net.source), shown_path(kit.model_lib), opt.corner,
                                 models.sha256, opt.vdd, opt.temps};
     const chr::LeakageDeck iso_deck = chr::leakage_deck(dut, net, cctx);
     std::vector<sim::Job> jobs;
@@ -182,13 +184,15 @@ int run_chain(const ChainOptions& opt) {
                 const ChainDeck* d = &runs.back().deck;
                 jobs.push_back({dut.name + " chain k " + std::to_string(k) + " m " + std::to_string(m) +
                                     (held ? " held" : "") + " (" + kind + ")",
-                                d->text, [d, &dut, &ctx](const std::string& out) { return read_chain(out, dut, *d, ctx).error; }});
+                                d->text, [d, &dut, &ctx](const std::string& out) { return read_chain(out, dut, *d, ctx).error; },
+                                d->files});
             }
+    // a device the models lack fails here, before any simulation
+    for (auto& j : jobs) device_models.bind(j);
 
     const std::string version = sim::ngspice_version();
     sim::PoolOptions po;
     po.workers = opt.workers;
-    sim::RunRoot run_root;  // this run's own folders; removed at the end but for failed decks
     po.run_root = run_root.path();
     const auto results = sim::run_jobs(jobs, po, cache, version);
     if (sim::stopping()) sim::wait_for_stop();  // a stop writes nothing

@@ -1,6 +1,7 @@
 #include "char/deck_common.h"
 
 #include <cctype>
+#include <filesystem>
 #include <sstream>
 
 #include "sim/deck.h"
@@ -33,7 +34,7 @@ std::map<std::string, std::string> deck_header_values(const CellSpec& cell, cons
     for (auto& p : net.preamble) preamble += p + "\n";
     return {{"cell", cell.name},
             {"netlist_kind", ctx.netlist_kind},
-            {"netlist_path", ctx.netlist_path},
+            {"netlist_name", std::filesystem::path(ctx.netlist_path).filename().string()},
             {"netlist_sha256", ctx.netlist_sha256},
             {"model_lib", ctx.model_lib},
             {"corner", ctx.corner},

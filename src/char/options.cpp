@@ -177,6 +177,12 @@ sim::Cache open_cache(const std::string& cache_option, bool no_cache) {
     return cache;
 }
 
+sim::DeviceModels open_device_models(const std::string& model_lib, const sim::ModelTree& tree,
+                                     const sim::Cache& cache, const std::string& run_root) {
+    const std::string folder = cache.enabled() ? (std::filesystem::path(cache.folder()) / "models").string() : run_root;
+    return sim::DeviceModels(tree, shown_path(model_lib), folder);
+}
+
 std::string shown_path(const std::string& p) {
     const char* root = std::getenv("PDK_ROOT");
     std::string r = root ? root : "";

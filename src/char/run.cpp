@@ -67,7 +67,9 @@ int run_char(const CharOptions& opt) {
     check_out_folder(opt.out);
     check_out_names(opt.out, out_names);
     sim::Cache cache = open_cache(opt.cache, opt.no_cache);
-    const std::string version = sim::ngspice_version();
+    sim::RunRoot runs;  // this run's own folders, outside --out; removed at the end but for failed decks
+    // Each deck includes the section cut to its own devices; a device the models lack fails here.
+    const sim::DeviceModels device_models = open_device_models(kit.model_lib, models, cache, runs.path());
 
     std::vector<DeckContext> ctx;
     std::vector<LeakageDeck> leak_decks;
@@ -77,7 +79,8 @@ int run_char(const CharOptions& opt) {
     ctx.reserve(specs.size());
     leak_decks.reserve(specs.size());
     for (size_t i = 0; i < specs.size(); ++i) {
-        ctx.push_back({kind, nets[i].source, net_sha[i], kit.model_lib, opt.corner, models.sha256, opt.vdd, opt.temps});
+        ctx.push_back({kind, nets[i].source, net_sha[i], shown_path(kit.model_lib), opt.corner, models.sha256, opt.vdd,
+                       opt.temps});
         first_job[i] = jobs.size();
         leak_decks.push_back(refused[i].empty() ? leakage_deck(specs[i], nets[i], ctx[i]) : LeakageDeck{});
         if (!refused[i].empty()) continue;
@@ -88,12 +91,14 @@ int run_char(const CharOptions& opt) {
         const DeckContext* c = &ctx[i];
         jobs.push_back({specs[i].name + " leakage (" + kind + ")", leak_decks[i].text,
                         [spec, deck, c](const std::string& out) { return read_leakage(out, *spec, *deck, *c).error; }});
+        device_models.bind(jobs.back());
         jobs.push_back({specs[i].name + " capacitance (" + kind + ")", capacitance_deck(specs[i], nets[i], ctx[i]),
                         [spec, c](const std::string& out) { return read_capacitance(out, *spec, *c).error; }});
+        device_models.bind(jobs.back());
     }
+    const std::string version = sim::ngspice_version();
     sim::PoolOptions po;
     po.workers = opt.workers;
-    sim::RunRoot runs;  // this run's own folders, outside --out; removed at the end but for failed decks
     po.run_root = runs.path();
     auto results = sim::run_jobs(jobs, po, cache, version);
 

@@ -210,6 +210,8 @@ int run_check(const CheckOptions& opt) {
         if (libs[t].file.empty()) failures.push_back("no " + kind + " library of corner " + want.corner + " in " + opt.dir);
     }
     sim::Cache cache = chr::open_cache(opt.cache, opt.no_cache);
+    sim::RunRoot runs;
+    const sim::DeviceModels device_models = chr::open_device_models(kit.model_lib, models, cache, runs.path());
 
     // One direct deck a cell, every temperature whose library is there.
     std::vector<double> temps;
@@ -222,26 +224,28 @@ int run_check(const CheckOptions& opt) {
     std::vector<int> job_of(specs.size(), -1);
     for (size_t i = 0; i < specs.size() && !temps.empty(); ++i) {
         fs::path file = fs::is_directory(opt.netlist) ? fs::path(opt.netlist) / (specs[i].name + ".spice") : fs::path(opt.netlist);
-        ctx[i] = {kind, fs::absolute(file).lexically_normal().string(), kit.model_lib, opt.corner, models.sha256,
-                  opt.vdd, temps};
+        ctx[i] = {kind, fs::absolute(file).lexically_normal().string(), chr::shown_path(kit.model_lib), opt.corner,
+                  models.sha256, opt.vdd, temps};
+        const chr::CellSpec* sp = &specs[i];
+        const DirectDeck* dk = &decks[i];
+        const DirectContext* cx = &ctx[i];
+        sim::Job job;
         try {
             if (!fs::is_regular_file(file)) throw std::runtime_error("check: netlist not found for " + specs[i].name + ": " + file.string());
             decks[i] = direct_deck(specs[i], ctx[i]);
+            job = {specs[i].name + " direct check (" + kind + ")", decks[i].text,
+                   [sp, dk, cx](const std::string& out) { return read_direct(out, *sp, *dk, *cx).error; }, decks[i].files};
+            // a device the models lack fails the cell here, before any simulation
+            device_models.bind(job);
         } catch (const std::exception& e) {
             no_netlist[i] = e.what();
             continue;
         }
         job_of[i] = static_cast<int>(jobs.size());
-        const chr::CellSpec* sp = &specs[i];
-        const DirectDeck* dk = &decks[i];
-        const DirectContext* cx = &ctx[i];
-        jobs.push_back({specs[i].name + " direct check (" + kind + ")", decks[i].text,
-                        [sp, dk, cx](const std::string& out) { return read_direct(out, *sp, *dk, *cx).error; },
-                        decks[i].files});
+        jobs.push_back(std::move(job));
     }
     sim::PoolOptions po;
     po.workers = opt.workers;
-    sim::RunRoot runs;
     po.run_root = runs.path();
     const std::string version = jobs.empty() ? "" : sim::ngspice_version();
     auto results = sim::run_jobs(jobs, po, cache, version);

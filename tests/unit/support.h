@@ -2,11 +2,17 @@
 #pragma once
 #include <catch2/catch_test_macros.hpp>
 
+#include <cstdlib>
 #include <filesystem>
 #include <sstream>
 #include <string>
+#include <utility>
+#include <vector>
 
 #include "sim/deck.h"
+#include "sim/derived_models.h"
+#include "sim/models.h"
+#include "sim/ngspice.h"
 
 namespace sileak::testing {
 
@@ -32,6 +38,27 @@ inline double printed(const std::string& out, const std::string& want) {
         if (sim::parse_assignment(line, name, v) && name == want) return v;
     FAIL("the second deck printed no " << want);
     return 0;
+}
+
+// The kit's model library ($PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice).
+inline std::string kit_model_lib() {
+    const char* root = std::getenv("PDK_ROOT");
+    REQUIRE(root != nullptr);
+    return std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice";
+}
+
+// Its tt section as the commands read it, once a test process; derived includes go to build/unit-tests/models.
+inline const sim::DeviceModels& kit_models() {
+    static const sim::DeviceModels models(sim::resolve_models(kit_model_lib(), "tt"),
+                                          "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice", "build/unit-tests/models");
+    return models;
+}
+
+// A deck of char, check or chain run once in `folder`, its device models bound as the commands bind them.
+inline sim::RunResult run_deck(const std::string& deck, const std::string& folder, std::vector<sim::RunFile> files = {}) {
+    sim::Job job{"test deck", deck, nullptr, std::move(files)};
+    kit_models().bind(job);
+    return sim::run_ngspice(job.deck, folder, "ngspice", job.files);
 }
 
 }  // namespace sileak::testing

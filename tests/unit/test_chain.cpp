@@ -182,8 +182,12 @@ TEST_CASE("chain: chain_deck - nand3_1 k 3, m 2: the DUT's own pg sources, one d
     CHECK(d.out_of_dut == std::vector<std::string>{"vam_out0"});
     CHECK(d.holder.empty());
     CHECK(d.text.find("vhold") == std::string::npos);
-    // the netlist included as it is, every state at both temperatures and both gmin values
-    CHECK(d.text.find(".include " + ctx.files[0].first + "\n") != std::string::npos);
+    // the netlist included as it is, from the run folder under a plain name, every state at both
+    // temperatures and both gmin values
+    CHECK(d.text.find(".include netlist1.spice\n") != std::string::npos);
+    REQUIRE(d.files.size() == 1);
+    CHECK(d.files[0].name == "netlist1.spice");
+    CHECK(d.text.find(ctx.files[0].first) == std::string::npos);
     CHECK(count_of(d.text, std::regex("echo @@chain .*")) == 8 * 2 * 2);
     CHECK(count_of(d.text, std::regex("op")) == 8 * 2 * 2);
     // every solve at gmin 1e-18 before any at 1e-15: ngspice 45's source stepping leaves its gmin on the

@@ -58,7 +58,7 @@ chr::DeckContext ctx125() {
     c.netlist_sha256 = "0";
     c.model_lib = model_lib();
     c.corner = "tt";
-    c.model_sha256 = "0";
+    c.model_sha256 = sileak::testing::kit_models().tree().sha256;
     c.vdd = 1.8;
     c.temps = {125};
     return c;
@@ -235,7 +235,7 @@ TEST_CASE("capacitance: a known 2 fF capacitor reads within 2 %") {
     auto ctx = ctx125();
     ctx.temps = {25};
     auto deck = chr::capacitance_deck(c, net, ctx);
-    auto run = sim::run_ngspice(deck, "build/unit-tests/cap2f");
+    auto run = sileak::testing::run_deck(deck, "build/unit-tests/cap2f");
     REQUIRE(run.exit_code == 0);
     auto r = chr::read_capacitance(run.out, c, ctx);
     INFO(r.error);
@@ -315,7 +315,7 @@ TEST_CASE("char: a cell whose deck ngspice fails is left out - named - and char 
     CHECK(j["cells"]["sky130_fd_sc_hd__inv_8"]["ok"] == false);
     // the failed run's deck and output are kept outside --out, and the message names the folder (items 3, 14)
     const std::string err = j["cells"]["sky130_fd_sc_hd__inv_8"]["error"];
-    // both of inv_8's decks (leakage, then capacitance) fail on the unknown model: two folders are kept
+    // both of inv_8's decks (leakage, then capacitance) fail on the short nfet: two folders are kept
     auto kept_all = j["cells"]["sky130_fd_sc_hd__inv_8"]["kept_run_folders"];
     REQUIRE(kept_all.size() == 2);
     const std::string kept = kept_all[0];
@@ -323,8 +323,10 @@ TEST_CASE("char: a cell whose deck ngspice fails is left out - named - and char 
     CHECK(fs::path(kept_all[1].get<std::string>()).parent_path() == root);
     CHECK_THAT(err, ContainsSubstring(kept));
     bool deck = fs::exists(fs::path(kept) / "deck.sp"), stderr_kept = fs::exists(fs::path(kept) / "stderr.txt");
-    // the message keeps ngspice's lines whole: the unknown model is named in full
-    bool named = err.find("sky130_fd_pr__nfet_nokit") != std::string::npos;
+    // the message keeps ngspice's lines whole: the device and its model family are named in full
+    bool named = err.find("could not find a valid modelname") != std::string::npos &&
+                 err.find("msky130_fd_pr__nfet_01v8") != std::string::npos &&
+                 err.find("nshort_model") != std::string::npos;
     fs::remove_all(root);  // before the checks, so a failing check leaves no run folder behind
     CHECK(deck);
     CHECK(stderr_kept);
@@ -341,7 +343,7 @@ TEST_CASE("capacitance: nand3_1 pin A (plain - 25 C) against a second deck writt
     auto net = spice::read_cell(kit.spice, spec.name);
     auto ctx = ctx125();
     ctx.temps = {25};
-    auto run = sim::run_ngspice(chr::capacitance_deck(spec, net, ctx), "build/unit-tests/cap-nand3");
+    auto run = sileak::testing::run_deck(chr::capacitance_deck(spec, net, ctx), "build/unit-tests/cap-nand3");
     REQUIRE(run.exit_code == 0);
     auto r = chr::read_capacitance(run.out, spec, ctx);
     INFO(r.error);

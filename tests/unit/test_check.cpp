@@ -58,7 +58,7 @@ check::DirectContext direct_ctx(const std::string& netlist_file, std::vector<dou
     c.netlist_file = fs::absolute(netlist_file).lexically_normal().string();
     c.model_lib = std::string(std::getenv("PDK_ROOT")) + "/sky130A/libs.tech/combined/sky130.lib.spice";
     c.corner = "tt";
-    c.model_sha256 = "0";
+    c.model_sha256 = sileak::testing::kit_models().tree().sha256;
     c.vdd = vdd;
     c.temps = std::move(temps);
     return c;
@@ -283,7 +283,7 @@ TEST_CASE("check: direct deck on nand3_1 of resistors - every state V^2/R summed
     auto c = direct_ctx("tests/cases/check/resistors/sky130_fd_sc_hd__nand3_1.spice", {25, 150});
     auto deck = check::direct_deck(cell, c);
     CHECK(deck.held_output.empty());
-    auto run = sim::run_ngspice(deck.text, sileak::testing::fresh("check-direct-nand3"), "ngspice", deck.files);
+    auto run = sileak::testing::run_deck(deck.text, sileak::testing::fresh("check-direct-nand3"), deck.files);
     REQUIRE(run.exit_code == 0);
     auto r = check::read_direct(run.out, cell, deck, c);
     INFO(r.error);
@@ -306,7 +306,7 @@ TEST_CASE("check: direct deck counts the holder - ebufn_2 with Z to VGND through
     auto deck = check::direct_deck(cell, c);
     REQUIRE(deck.held_output == "Z");
     CHECK(deck.held == std::vector<bool>{false, true, false, true});  // TE_B high: the driver off
-    auto run = sim::run_ngspice(deck.text, sileak::testing::fresh("check-direct-ebufn2"), "ngspice", deck.files);
+    auto run = sileak::testing::run_deck(deck.text, sileak::testing::fresh("check-direct-ebufn2"), deck.files);
     REQUIRE(run.exit_code == 0);
     auto r = check::read_direct(run.out, cell, deck, c);
     INFO(r.error);

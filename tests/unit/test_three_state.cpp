@@ -37,7 +37,7 @@ chr::DeckContext ctx(double temp) {
     c.netlist_sha256 = "0";
     c.model_lib = std::string(std::getenv("PDK_ROOT")) + "/sky130A/libs.tech/combined/sky130.lib.spice";
     c.corner = "tt";
-    c.model_sha256 = "0";
+    c.model_sha256 = sileak::testing::kit_models().tree().sha256;
     c.vdd = 1.8;
     c.temps = {temp};
     return c;
@@ -68,7 +68,7 @@ TEST_CASE("three-state: the holder's power is counted - 1 GOhm to VGND held at 1
     auto c = ctx(25);
     auto deck = chr::leakage_deck(cell, net, c);
     REQUIRE(deck.held_output == "Z");
-    auto run = sim::run_ngspice(deck.text, "build/unit-tests/three-state-1g");
+    auto run = sileak::testing::run_deck(deck.text, "build/unit-tests/three-state-1g");
     REQUIRE(run.exit_code == 0);
     auto r = chr::read_leakage(run.out, cell, deck, c);
     INFO(r.error);
@@ -128,7 +128,7 @@ TEST_CASE("three-state: Z capacitance with the driver off - a linear 2 fF on Z w
     auto cell = ebufn2();
     auto net = spice::read_cell("tests/cases/netlists/three_state_cap", cell.name);
     auto c = ctx(25);
-    auto run = sim::run_ngspice(chr::capacitance_deck(cell, net, c), "build/unit-tests/three-state-cap");
+    auto run = sileak::testing::run_deck(chr::capacitance_deck(cell, net, c), "build/unit-tests/three-state-cap");
     REQUIRE(run.exit_code == 0);
     auto r = chr::read_capacitance(run.out, cell, c);
     INFO(r.error);
@@ -148,7 +148,7 @@ TEST_CASE("three-state: ebufn_2 Z capacitance (plain - 25 C) against a second de
     auto net = spice::read_cell(kit.spice, cell.name);
     auto c = ctx(25);
     c.netlist_kind = "plain";
-    auto run = sim::run_ngspice(chr::capacitance_deck(cell, net, c), "build/unit-tests/three-state-cap-kit");
+    auto run = sileak::testing::run_deck(chr::capacitance_deck(cell, net, c), "build/unit-tests/three-state-cap-kit");
     REQUIRE(run.exit_code == 0);
     auto r = chr::read_capacitance(run.out, cell, c);
     INFO(r.error);
