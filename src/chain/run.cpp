@@ -125,9 +125,10 @@ int run_chain(const ChainOptions& opt) {
     }
     chr::check_out_file(opt.json, "--json");
     const sim::ModelTree models = sim::resolve_models(kit.model_lib, opt.corner);
+    sim::DeviceModels device_models = chr::open_device_models(kit.model_lib, models);
     const sim::Cache cache = chr::open_cache(opt.cache, opt.no_cache);
     sim::RunRoot run_root;  // this run's own folders; removed at the end but for failed decks
-    const sim::DeviceModels device_models = chr::open_device_models(kit.model_lib, models, cache, run_root.path());
+    device_models.set_folder(chr::models_folder(cache, run_root.path()));
     // Netlists given are read now; an extraction runs only after every input has passed.
     if (opt.extract_to.empty()) {
         netlist_file(netlist, dut.name);

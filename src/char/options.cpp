@@ -177,10 +177,12 @@ sim::Cache open_cache(const std::string& cache_option, bool no_cache) {
     return cache;
 }
 
-sim::DeviceModels open_device_models(const std::string& model_lib, const sim::ModelTree& tree,
-                                     const sim::Cache& cache, const std::string& run_root) {
-    const std::string folder = cache.enabled() ? (std::filesystem::path(cache.folder()) / "models").string() : run_root;
-    return sim::DeviceModels(tree, shown_path(model_lib), folder);
+sim::DeviceModels open_device_models(const std::string& model_lib, const sim::ModelTree& tree) {
+    return sim::DeviceModels(tree, shown_path(model_lib));
+}
+
+std::string models_folder(const sim::Cache& cache, const std::string& run_root) {
+    return cache.enabled() ? (std::filesystem::path(cache.folder()) / "models").string() : run_root;
 }
 
 std::string shown_path(const std::string& p) {

@@ -47,11 +47,11 @@ void check_out_names(const std::string& dir, const std::vector<std::string>& nam
 // writable before any simulation. Throws InputError.
 sim::Cache open_cache(const std::string& cache_option, bool no_cache);
 
-// The run's device models (architecture, section 5, "Device models in the deck"): each derived include
-// goes into the cache's models folder, or into the run root under --no-cache. Throws std::runtime_error for
-// a section that draws at random (DR28).
-sim::DeviceModels open_device_models(const std::string& model_lib, const sim::ModelTree& tree,
-                                     const sim::Cache& cache, const std::string& run_root);
+// The run's device models (architecture, section 5, "Device models in the deck"), read before anything
+// is made. Throws std::runtime_error for a section that draws at random (DR28).
+sim::DeviceModels open_device_models(const std::string& model_lib, const sim::ModelTree& tree);
+// Where its derived includes go: the cache's models folder, or the run root under --no-cache.
+std::string models_folder(const sim::Cache& cache, const std::string& run_root);
 
 // A path as the libraries, results and reports record it: under the kit root it reads $PDK_ROOT/..., so no
 // machine path is written.

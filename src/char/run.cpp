@@ -57,6 +57,8 @@ int run_char(const CharOptions& opt) {
         net_sha.push_back(sim::sha256_file(nets.back().source));
     }
     sim::ModelTree models = sim::resolve_models(kit.model_lib, opt.corner);
+    // Each deck includes the section cut to its own devices; a device the models lack fails at its deck.
+    sim::DeviceModels device_models = open_device_models(kit.model_lib, models);
     const std::string models_text = shown_path(kit.model_lib) + ", section " + opt.corner + " (include tree of " +
                                     std::to_string(models.files.size()) + " files, SHA-256 " + models.sha256 + ")";
     // Every output is checked before any deck runs; the folder is made only when the run writes. Each
@@ -66,10 +68,6 @@ int run_char(const CharOptions& opt) {
     for (double t : opt.temps) out_names.push_back(libname + "__" + corner_name(opt.corner, t, opt.vdd) + ".lib");
     check_out_folder(opt.out);
     check_out_names(opt.out, out_names);
-    sim::Cache cache = open_cache(opt.cache, opt.no_cache);
-    sim::RunRoot runs;  // this run's own folders, outside --out; removed at the end but for failed decks
-    // Each deck includes the section cut to its own devices; a device the models lack fails here.
-    const sim::DeviceModels device_models = open_device_models(kit.model_lib, models, cache, runs.path());
 
     std::vector<DeckContext> ctx;
     std::vector<LeakageDeck> leak_decks;
@@ -91,11 +89,14 @@ int run_char(const CharOptions& opt) {
         const DeckContext* c = &ctx[i];
         jobs.push_back({specs[i].name + " leakage (" + kind + ")", leak_decks[i].text,
                         [spec, deck, c](const std::string& out) { return read_leakage(out, *spec, *deck, *c).error; }});
-        device_models.bind(jobs.back());
         jobs.push_back({specs[i].name + " capacitance (" + kind + ")", capacitance_deck(specs[i], nets[i], ctx[i]),
                         [spec, c](const std::string& out) { return read_capacitance(out, *spec, *c).error; }});
-        device_models.bind(jobs.back());
     }
+    for (auto& j : jobs) device_models.check(j);
+    sim::Cache cache = open_cache(opt.cache, opt.no_cache);
+    sim::RunRoot runs;  // this run's own folders, outside --out; removed at the end but for failed decks
+    device_models.set_folder(models_folder(cache, runs.path()));
+    for (auto& j : jobs) device_models.bind(j);
     const std::string version = sim::ngspice_version();
     sim::PoolOptions po;
     po.workers = opt.workers;

@@ -196,6 +196,7 @@ int run_check(const CheckOptions& opt) {
         return nullptr;
     };
     sim::ModelTree models = sim::resolve_models(kit.model_lib, opt.corner);
+    sim::DeviceModels device_models = chr::open_device_models(kit.model_lib, models);
 
     // The libraries, one a temperature. A missing one fails every listed cell there, unless excused.
     std::map<double, CornerLib> libs;
@@ -211,7 +212,7 @@ int run_check(const CheckOptions& opt) {
     }
     sim::Cache cache = chr::open_cache(opt.cache, opt.no_cache);
     sim::RunRoot runs;
-    const sim::DeviceModels device_models = chr::open_device_models(kit.model_lib, models, cache, runs.path());
+    device_models.set_folder(chr::models_folder(cache, runs.path()));
 
     // One direct deck a cell, every temperature whose library is there.
     std::vector<double> temps;

@@ -34,8 +34,8 @@ bool blank(char c) { return c == ' ' || c == '\t'; }
 
 std::string trim(const std::string& s) {
     size_t a = 0, b = s.size();
-    while (a < b && (blank(s[a]) || s[a] == '\r')) ++a;
-    while (b > a && (blank(s[b - 1]) || s[b - 1] == '\r')) --b;
+    while (a < b && (blank(s[a]) || s[a] == '\r' || s[a] == '\n')) ++a;
+    while (b > a && (blank(s[b - 1]) || s[b - 1] == '\r' || s[b - 1] == '\n')) --b;
     return s.substr(a, b - a);
 }
 
@@ -810,6 +810,7 @@ DeviceModels::DeviceModels(const ModelTree& tree, std::string shown_lib, std::st
     : tree_(tree), shown_lib_(std::move(shown_lib)), folder_(std::move(folder)), flat_(tree.top, tree.section, shown_lib_) {}
 
 DerivedFile DeviceModels::derive(const std::vector<DeviceUse>& devices) const {
+    if (folder_.empty()) throw std::runtime_error("the derived device models have no folder to go to");
     const Cut c = flat_.cut(devices);
     const std::string set = devices_line(devices);
     const std::string set_sha = sha256_hex(set);
@@ -852,13 +853,33 @@ DerivedFile DeviceModels::derive(const std::vector<DeviceUse>& devices) const {
     return f;
 }
 
-void DeviceModels::bind(Job& job) const {
+namespace {
+
+// where the mark stands in the deck; throws for a deck that cannot take this library's models
+size_t mark_of(const Job& job, const ModelTree& tree) {
     const std::string mark = std::string(kModelsMark) + "\n";
     const auto at = job.deck.find(mark);
     if (at == std::string::npos || (at > 0 && job.deck[at - 1] != '\n'))
         throw std::runtime_error(job.name + ": the deck has no line " + kModelsMark + " for its device models");
-    if (job.deck.find("include tree sha256 " + tree_.sha256) == std::string::npos)
-        throw std::runtime_error(job.name + ": the deck header does not name the include tree sha256 " + tree_.sha256);
+    if (job.deck.find("include tree sha256 " + tree.sha256) == std::string::npos)
+        throw std::runtime_error(job.name + ": the deck header does not name the include tree sha256 " + tree.sha256);
+    return at;
+}
+
+}  // namespace
+
+void DeviceModels::check(const Job& job) const {
+    mark_of(job, tree_);
+    try {
+        flat_.cut(deck_devices(job.deck, job.files));
+    } catch (const std::exception& e) {
+        throw std::runtime_error(job.name + ": " + e.what());
+    }
+}
+
+void DeviceModels::bind(Job& job) const {
+    const std::string mark = std::string(kModelsMark) + "\n";
+    const size_t at = mark_of(job, tree_);
     DerivedFile f;
     try {
         f = derive(deck_devices(job.deck, job.files));

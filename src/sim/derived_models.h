@@ -116,8 +116,10 @@ struct DerivedFile {
 // cache's models folder, or the run root under --no-cache).
 class DeviceModels {
 public:
-    // `shown_lib` is the library as headers name it ($PDK_ROOT/...). Throws as FlatModels does.
-    DeviceModels(const ModelTree& tree, std::string shown_lib, std::string folder);
+    // `shown_lib` is the library as headers name it ($PDK_ROOT/...). Throws as FlatModels does. The folder
+    // may be given later (set_folder), once the run has one; nothing is made before derive writes.
+    DeviceModels(const ModelTree& tree, std::string shown_lib, std::string folder = "");
+    void set_folder(std::string folder) { folder_ = std::move(folder); }
     const ModelTree& tree() const { return tree_; }
     const FlatModels& flat() const { return flat_; }
     // The derived include for these devices. Its name comes from the rule, the section, the include tree's
@@ -131,6 +133,8 @@ public:
     // std::runtime_error when the deck holds no mark, does not name the tree's SHA-256, or calls a device
     // that no unit defines: all before any simulation.
     void bind(Job& job) const;
+    // bind's refusals alone, with nothing written: for a command that refuses before it makes any folder.
+    void check(const Job& job) const;
 
 private:
     ModelTree tree_;
