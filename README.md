@@ -68,6 +68,16 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   architecture, section 2, fact 10), so sileak never mixes the two: every deck header, library header
   comment, report and `char_results.json` names the model file, its section and the SHA-256 of its
   include tree.
+- A deck does not read the model file by `.lib`, since ngspice 45 then reads all 19 sections of it, about
+  9.5 s a deck. sileak reads the section once a run as ngspice does (every `.include` and nested `.lib`
+  expanded in place, continuations joined, comments dropped) and cuts it for each deck to the subckts,
+  model families and `.param` assignments that the deck's devices reach, every other card kept. Inside a
+  FET subckt that the deck calls directly, only the bins that hold the devices' length and width stay. The
+  deck includes the result, `models-<hash>.spice`, from its run folder and names its SHA-256 in the header.
+  The file lies in the cache's `models` folder and is written again whenever its text differs, never by
+  file times. Every printed value is the same as under `.lib` (ctest "models identity"). A device that the
+  section does not define, and a section that draws at random (`tt_mm`, `mc`), are refused before any
+  simulation. signoff keeps the kit's own `.lib`.
 - Pins, pg_pin groups, voltage_map, units and function strings are read from the kit's Liberty
   (tt_025C_1v80); area from the kit's LEF (SIZE). `--kit nokit` fails with the list of known kits.
 - One leakage deck per cell and netlist holds every input state (2^n DC operating points) at every
@@ -100,8 +110,9 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   first lines whole. SIGINT and SIGTERM end every child before sileak exits: the ngspice runs, the
   `ngspice -v` version query, chain's extraction step and scale's gnuplot, each in a process group of its
   own with whatever it started.
-- Results are cached under the SHA-256 of the deck text, which holds the netlist inline, the hash of the
-  model include tree and of the `.spiceinit`. An entry holds the ngspice version that made it and the
+- Results are cached under the SHA-256 of the deck text, which holds the netlist inline (by its file name,
+  never its folder), the hash of the model include tree and of the derived include, and that of the
+  `.spiceinit`; a copy of the tree at another path hits the same entries. An entry holds the ngspice version that made it and the
   SHA-256 of its own stdout: another version runs again; an entry that does not parse, whose stdout does
   not match its SHA-256, or whose result fails the op checks is deleted, named on stderr, and its deck runs
   once more. Default cache: `${XDG_CACHE_HOME:-$HOME/.cache}/sileak`; CI uses `build/simcache`.
@@ -199,7 +210,8 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   cache; per state the k x m grid of the DUT's leakage and its ratio to char's isolated value, the largest
   effect and whether it exceeds P1's bound. A sequential DUT or driver (dfxtp_1, whose Q follows the
   flip-flop's state) has no combinational output and is refused, naming --driver only when it was given.
-  Counts read "1..5", "3" or "1,2,5" within 1..32; anything else exits 2. `--json` and `--extract-to` are
+  Counts read "1..5", "3" or "1,2,5" within 1..32; anything else exits 2. The netlist files are copied
+  into each run folder under plain names, as check's are, so a copied tree hits the cache. `--json` and `--extract-to` are
   checked as check's `--json` and char's `--out` are, before the extraction step or any deck runs. CI runs
   a sample (`scripts/chain_ci.sh`: inv, k and m in {1, 5}, 125 C); reports/fanout.md holds inv and
   nand3_1 at 25, 125 and 150 C from both netlists (`bash scripts/chain_ci.sh report`, then
@@ -250,7 +262,7 @@ missing input and an input that is no JSON or not of the run it expects with a m
 
     src/liberty  Liberty grammar (bison/flex), ordered model, writer, Boolean expressions
     src/spice    netlist reader, channel-connected stages
-    src/sim      deck templates, job pool, cache, ngspice runner
+    src/sim      deck templates, job pool, cache, ngspice runner, the derived device models
     src/char     states, leakage and capacitance measurement, kit facts, corner libraries
     src/libops   merge, subset, diff
     src/check    check --spice: the direct deck, the bounds, the population
@@ -265,7 +277,7 @@ missing input and an input that is no JSON or not of the run it expects with a m
     tests/       unit/ (Catch2), cli/ (bad inputs and failures through the binary), cases/ (own inputs),
                  fixtures/ (taken from elsewhere), faults/ (planted faults F1, F2), roundtrip/ (the kit
                  round-trip proof)
-    bench/       the Liberty read benchmark (bench/liberty_speed.sh)
+    bench/       the Liberty read benchmark (bench/liberty_speed.sh), the model-load one (bench/models_load.sh)
     reports/     short reports, each naming the run that made it
     docs/        the project's design-review table, small Liberty samples
 

@@ -37,3 +37,12 @@ build/; "signoff" is `signoff run` on the named configuration, as scripts/test.s
 | DR17 | a floating three-state DUT output in a chain | a disabled DUT output in a chain is held at 0 and at vdd as char holds it, the holder's power counted as the DUT's and the larger compared, and every chain op gets char's op checks (src/chain/); ctest "chain: ebufn_2 disabled is held at 0 and vdd and equals char's within 0.5 % (DR17)" (char's 143.986 pW for !A&TE_B at 125 C matched) | fixed |
 | DR18 | check at characterised temperatures with P1's floor misses F4 below 125 C | check holds a library written by char to max(1 % of direct, 0.2 pA x vdd) and one written by scale to P1's bound, read from the library's header (src/check/bound.cpp); ctest "check: char bound, 1 % side - ...", "check: char bound, 0.2 pA x vdd floor - ...", "check: scale bound, ..." (each 0.99 and 1.01 of its bound); F4 caught at 85 C (A&!B&!C&!D 5.217 -> 2.822 pW, 6.65 of char's bound) and 125 C (eight states, 4.2 to 48.6 of the bound), measured with char run from a copy of the tree with the F4 patch applied before the commit that added it, and caught in the hot6_plain fault F4_doubled_stack_length; at 25 C F4 moves that state by 0.068 pW, 0.19 of the floor, so no check of char's bound can see it there | fixed |
 
+
+## Third round of the plan's design review: the device-model include (DR27-DR30)
+
+| id | finding (short) | shown fixed by | state |
+|---|---|---|---|
+| DR27 | each FET subckt holds its binned models, so every instance of a whole netlist sets up every bin | inside a FET subckt that a deck calls directly, only the bins that hold the call's and the MOSFET line's length and width (the width of one finger) are kept (src/sim/derived_models.cpp); ctest "models identity: bins - 300 mapping-cell instances print the same values with the bin cut as with .lib (DR27)" (45 printed values the same; 6.7 s and 152 MB peak against 21.9 s and 1507 MB in one run of it), "derived models: the test tree under .lib and under the derived include print the same values (ngspice)" (a width of two fingers, a length at a bin edge, a MOSFET line that lengthens its device; a rule by the whole width fails it, shown by patching the rule in a working copy), "derived models: the rule on the test tree - the kept units are those a hand reading gives"; bench/models_load.sh measures the whole-netlist deck of about 1000 instances | fixed |
+| DR28 | tt_mm and mc draw at random, so no identity can be shown and a cache entry freezes one draw | a section whose last MC_MM_SWITCH or MC_PR_SWITCH assignment is not 0 is refused before anything runs or is made; ctest "derived models: a section that draws at random is refused - naming it (DR28)" (1e-300 either way and a non-numeric value refused, 0 passes), "inputs: corner tt_mm draws at random", "inputs: corner mc draws at random", "check: corner tt_mm draws at random and is refused", "chain: --corner tt_mm draws at random and exits 2" | fixed |
+| DR29 | the kit's files all carry 1970-01-01, so a rule by file times keeps a stale derived file | the derived file is named after the include tree's SHA-256 and the devices, written again whenever its text differs, and read and checked against the deck header's SHA-256 by the pool before each run; ctest "derived models: a source file changed by one byte, its time set back, renames the derived file and misses the cache (DR29)", "derived models: a derived file of that name whose header names another tree is written again", "derived models: the pool runs no deck whose derived include changed after the deck was written" | fixed |
+| DR30 | a derived file included by its absolute path puts the path in the cache key, so copies of the tree miss | every deck includes the derived file by its bare name from the run folder, char's header names its netlist by file name, and chain copies its netlists into the run folder as check does; ctest "models: a copy of the tree at another path hits the cache for char and chain (DR30)", "check: a copy of the netlist folder hits the cache, a changed netlist misses it" | fixed |
