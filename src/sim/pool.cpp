@@ -189,7 +189,9 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolOptions&
         // A failed deck keeps its folder, and the message names it.
         std::string where;
         try {
-            r.kept = keep_failed(root, folder, job.name);
+            std::vector<std::string> names;
+            for (auto& f : job.files) names.push_back(f.name);
+            r.kept = keep_failed(root, folder, job.name, names);
             where = "\n    deck and output kept in " + r.kept;
         } catch (const std::exception& x) {
             where = "\n    deck and output not kept: " + std::string(x.what());

@@ -48,7 +48,8 @@ std::string worker_folder(const std::string& root, int k) {
     return (fs::path(root) / ("w" + std::to_string(k))).string();
 }
 
-std::string keep_failed(const std::string& root, const std::string& from, const std::string& job_name) {
+std::string keep_failed(const std::string& root, const std::string& from, const std::string& job_name,
+                        const std::vector<std::string>& files) {
     static std::mutex m;
     std::string name;
     for (char c : job_name) name += (std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '-') ? c : '_';
@@ -68,7 +69,9 @@ std::string keep_failed(const std::string& root, const std::string& from, const 
         if (ec) throw std::runtime_error("cannot make " + p.string() + ": " + ec.message());
     }
     if (dst.empty()) throw std::runtime_error("no free " + failed_prefix + name + " folder in " + root);
-    for (auto* f : {"deck.sp", "stdout.txt", "stderr.txt", ".spiceinit"}) {
+    std::vector<std::string> names{"deck.sp", "stdout.txt", "stderr.txt", ".spiceinit"};
+    names.insert(names.end(), files.begin(), files.end());
+    for (auto& f : names) {
         fs::path src = fs::path(from) / f;
         if (!fs::exists(src, ec)) continue;
         fs::rename(src, dst / f, ec);

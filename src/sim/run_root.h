@@ -1,6 +1,7 @@
 // One run's own run folders, outside --out: two runs never share a worker's folder.
 #pragma once
 #include <string>
+#include <vector>
 
 namespace sileak::sim {
 
@@ -23,9 +24,11 @@ private:
 // A worker's folder in a run root: ROOT/wK.
 std::string worker_folder(const std::string& root, int k);
 
-// Moves a failed deck's deck.sp, stdout.txt, stderr.txt and .spiceinit from `from` (a worker's folder)
-// into ROOT/failed-<job name, sanitised> (-2, -3, ... when that name is taken) and returns that folder.
-// Thread-safe. Throws std::runtime_error when the folder cannot be made.
-std::string keep_failed(const std::string& root, const std::string& from, const std::string& job_name);
+// Moves a failed deck's deck.sp, stdout.txt, stderr.txt, .spiceinit and the run files it reads (`files`,
+// its netlist copy and derived device models) from `from` (a worker's folder) into ROOT/failed-<job name,
+// sanitised> (-2, -3, ... when that name is taken), so the deck runs there again by hand, and returns that
+// folder. Thread-safe. Throws std::runtime_error when the folder cannot be made.
+std::string keep_failed(const std::string& root, const std::string& from, const std::string& job_name,
+                        const std::vector<std::string>& files = {});
 
 }  // namespace sileak::sim

@@ -323,6 +323,9 @@ TEST_CASE("char: a cell whose deck ngspice fails is left out - named - and char 
     CHECK(fs::path(kept_all[1].get<std::string>()).parent_path() == root);
     CHECK_THAT(err, ContainsSubstring(kept));
     bool deck = fs::exists(fs::path(kept) / "deck.sp"), stderr_kept = fs::exists(fs::path(kept) / "stderr.txt");
+    // with the derived device models the deck includes, so it runs there again by hand
+    bool models = false;
+    for (auto& e : fs::directory_iterator(kept)) models |= e.path().filename().string().rfind("models-", 0) == 0;
     // the message keeps ngspice's lines whole: the device and its model family are named in full
     bool named = err.find("could not find a valid modelname") != std::string::npos &&
                  err.find("msky130_fd_pr__nfet_01v8") != std::string::npos &&
@@ -330,6 +333,7 @@ TEST_CASE("char: a cell whose deck ngspice fails is left out - named - and char 
     fs::remove_all(root);  // before the checks, so a failing check leaves no run folder behind
     CHECK(deck);
     CHECK(stderr_kept);
+    CHECK(models);
     CHECK(named);
     CHECK_FALSE(fs::exists(fs::path(o.out) / "run"));
 }
