@@ -674,6 +674,16 @@ Cut FlatModels::cut(const std::vector<DeviceUse>& devices) const {
     std::set<std::string> queued;
     for (auto& d : devices)
         if (queued.insert(d.name).second) todo.push_back(d.name);
+    // every other card is kept, so the names it uses are reached too
+    for (auto& unit : units_) {
+        if (unit.kind != Unit::Kind::other) continue;
+        std::set<std::string> used;
+        names_used(unit.text.substr(std::min(unit.text.size(), unit.text.find_first_of(" \t"))), used);
+        for (auto& m : used) {
+            from_units.insert(m);
+            if (queued.insert(m).second) todo.push_back(m);
+        }
+    }
     while (!todo.empty()) {
         const std::string n = todo.front();
         todo.pop_front();
