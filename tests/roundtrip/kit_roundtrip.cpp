@@ -1,16 +1,3 @@
-// R1 round-trip proof over every kit Liberty on the machine (architecture section 1, R1; design review
-// DR13). The population is each file under $PDK_ROOT/*/libs.ref/*/lib (any depth, .lib and .lib.gz) and
-// each file of $PDK_ROOT/sky130_fd_sc_hdll/nldm. A file is Liberty when its first group header, after
-// comments and blanks, is `library (...) {` (stray text before that header does not make it another
-// kind of file); one that starts with another group, or holds no library header, is listed as left out
-// with its reason. For each Liberty file:
-//   parse(write(parse(x))) == parse(x)   (groups, attributes, values, comments, in order)
-//   write(parse(write(m))) == write(m)
-// and, as a check that the parser keeps everything, the model holds as many groups as the text has '{'
-// and as many comments as the text has, both counted outside quotes by a scanner of its own.
-// Exit 0 only when at least one file is proven and none failed; files on the list of misses given as the
-// argument are printed as MISS with their reason and do not fail it. Usage: kit_roundtrip [MISSES].
-#include <fnmatch.h>
 #include <sched.h>
 #include <zlib.h>
 
@@ -25,11 +12,13 @@
 #include <filesystem>
 #include <iostream>
 #include <map>
+#include <set>
 #include <sstream>
 #include <string>
 #include <thread>
 #include <vector>
 
+#include "liberty/error.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
 
@@ -46,15 +35,14 @@ struct Entry {
     std::uintmax_t bytes = 0;
 };
 
-enum class Status { Proven, LeftOut, Failed, KnownMiss };
+enum class Status { Proven, LeftOut, Failed, Refused };
 
-// A listed miss: kit files that fail the proof for a defect of their own, each with its reason. They
-// stay in the population and are printed as MISS; they do not fail the run, but a listed file that
-// passes, or a pattern that matches no file, does (the list must stay true).
-struct Miss {
-    std::string pattern;  // glob on the path relative to $PDK_ROOT
-    std::string reason;
-    int matched = 0;
+// a kit file that is not Liberty and the place where the parser must refuse it
+struct Refusal {
+    std::string file;  // relative to $PDK_ROOT
+    int line = 0, column = 0;
+    bool found = false;
+    std::string at() const { return std::to_string(line) + ":" + std::to_string(column); }
 };
 
 struct Result {
@@ -62,6 +50,7 @@ struct Result {
     std::string detail;
     long groups = 0, comments = 0;
     double seconds = 0;
+    int refused_line = 0, refused_column = 0;  // the parser's refusal of the file itself; 0 when none
 };
 
 std::string shown_path(const fs::path& p, const fs::path& root) {
@@ -72,7 +61,7 @@ bool ends_with(const std::string& s, const std::string& tail) {
     return s.size() >= tail.size() && s.compare(s.size() - tail.size(), tail.size(), tail) == 0;
 }
 
-// Every regular file under dir (any depth) whose name ends in one of exts; sorted.
+// files under dir whose name ends in one of exts, sorted
 void collect(const fs::path& dir, const fs::path& root, const std::vector<std::string>& exts, std::vector<Entry>& out) {
     std::vector<Entry> found;
     for (auto it = fs::recursive_directory_iterator(dir, fs::directory_options::follow_directory_symlink);
@@ -102,8 +91,8 @@ std::vector<Entry> population(const fs::path& root) {
         for (const auto& lib : sorted_dirs(kit / "libs.ref"))
             if (fs::is_directory(lib / "lib")) collect(lib / "lib", root, {".lib", ".lib.gz"}, files);
     }
-    // R1 names this folder: it ships its Liberty only as .lib.gz, outside libs.ref. Every file is taken;
-    // the header decides what is Liberty.
+    // R1 names this folder, which holds its Liberty as .lib.gz outside libs.ref. Every file in it is taken
+    // and its header decides.
     fs::path hdll = root / "sky130_fd_sc_hdll" / "nldm";
     if (!fs::is_directory(hdll))
         throw std::runtime_error("the sky130_fd_sc_hdll nldm folder named by R1 is missing: " + hdll.string());
@@ -111,7 +100,7 @@ std::vector<Entry> population(const fs::path& root) {
     return files;
 }
 
-// The whole file as text; gzip is inflated (zlib reads a plain file as it is).
+// the whole text, gzip inflated
 std::string read_text(const fs::path& p) {
     gzFile f = gzopen(p.c_str(), "rb");
     if (!f) throw std::runtime_error("cannot open");
@@ -142,7 +131,7 @@ struct Cursor {
         ++i;
     }
     std::string at() const { return std::to_string(line) + ":" + std::to_string(col); }
-    // Blanks, backslash-newlines and comments. False at an unclosed comment.
+    // blanks, continuations and comments; false at an unclosed comment
     bool skip_blank() {
         while (!end()) {
             char c = t[i];
@@ -167,7 +156,7 @@ struct Cursor {
 bool name_start(char c) { return (c >= 'A' && c <= 'Z') || (c >= 'a' && c <= 'z') || c == '_'; }
 bool name_char(char c) { return name_start(c) || (c >= '0' && c <= '9') || c == '.'; }
 
-// Where the first `library (` header starts at the beginning of a line, for the left-out reason.
+// the first `library (` header at the start of a line
 std::string library_header_after(const std::string& t, size_t from) {
     Cursor c{t};
     while (!c.end()) {
@@ -181,15 +170,14 @@ std::string library_header_after(const std::string& t, size_t from) {
     return "";
 }
 
-// The file's first group header. Returns "" for `library (...) {`; otherwise why the file is not
-// Liberty. Throws when the text cannot be judged at all (empty, only comments, cut inside the header).
+// why the first group is not `library (...) {`, or "" when it is
 std::string first_group_not_library(const std::string& t) {
     Cursor c{t};
     if (!c.skip_blank()) throw std::runtime_error("a comment is not closed before the first group");
     if (c.end()) throw std::runtime_error("no group: the file is empty or holds only comments");
     if (!name_start(t[c.i])) {
-        // Stray text before a `library (` header: the file's first group is still library, so it is in
-        // the population and goes to the parser, which must read it or fail it; it is never left out.
+        // Stray text before a `library (` header keeps the file in the population. The parser must then
+        // read it or refuse it.
         if (!library_header_after(t, c.i).empty()) return "";
         std::string where = c.at();
         std::string stray = t.substr(c.i, std::min<size_t>(20, t.find_first_of("\r\n", c.i) - c.i));
@@ -218,7 +206,7 @@ std::string first_group_not_library(const std::string& t) {
     return "";
 }
 
-// '{' and comments outside quoted strings, counted without the project's parser.
+// '{' and comments outside quoted strings, counted apart from the parser
 void count_text(const std::string& t, long& braces, long& comments) {
     braces = comments = 0;
     size_t i = 0, n = t.size();
@@ -253,6 +241,7 @@ void count_model(const Group& g, long& groups, long& comments) {
     }
 }
 
+// the proof of one file
 Result prove(const Entry& e) {
     Result r;
     auto t0 = std::chrono::steady_clock::now();
@@ -281,6 +270,11 @@ Result prove(const Entry& e) {
             throw std::runtime_error("the model holds " + std::to_string(r.comments) + " comments, the text has " +
                                      std::to_string(text_comments));
         r.status = Status::Proven;
+    } catch (const sileak::liberty::ParseError& ex) {
+        r.status = Status::Failed;
+        r.detail = ex.what();
+        // an error in the text as written back is a fault of the writer, never the file's refusal
+        if (ex.source() == e.path.string()) r.refused_line = ex.line(), r.refused_column = ex.column();
     } catch (const std::exception& ex) {
         r.status = Status::Failed;
         r.detail = ex.what();
@@ -289,7 +283,7 @@ Result prove(const Entry& e) {
     return r;
 }
 
-// What nproc prints: the CPUs this process may run on (affinity), not all the machine has.
+// the CPUs this process may run on, as nproc counts them
 unsigned cpus_allowed() {
     cpu_set_t set;
     if (sched_getaffinity(0, sizeof set, &set) == 0 && CPU_COUNT(&set) > 0) return static_cast<unsigned>(CPU_COUNT(&set));
@@ -302,34 +296,37 @@ std::string fixed(double x, int digits) {
     return buf;
 }
 
-std::vector<Miss> read_misses(const std::string& path) {
-    std::vector<Miss> out;
+// rows of FILE:LINE:COL, FILE relative to $PDK_ROOT
+std::vector<Refusal> read_refusals(const std::string& path) {
+    std::vector<Refusal> out;
     std::ifstream in(path);
-    if (!in) throw std::runtime_error("cannot read the list of misses " + path);
+    if (!in) throw std::runtime_error("cannot read the list of refusals " + path);
+    std::set<std::string> seen;
     std::string line;
-    while (std::getline(in, line)) {
-        if (line.empty() || line[0] == '#') continue;
-        std::istringstream is(line);
-        Miss m;
-        is >> m.pattern;
-        std::getline(is, m.reason);
-        m.reason.erase(0, m.reason.find_first_not_of(" \t"));
-        if (m.pattern.empty() || m.reason.empty()) throw std::runtime_error(path + ": a miss needs a pattern and a reason: " + line);
-        out.push_back(m);
+    for (int row = 1; std::getline(in, line); ++row) {
+        if (!line.empty() && line.back() == '\r') line.pop_back();
+        if (line.find_first_not_of(" \t") == std::string::npos || line[0] == '#') continue;
+        const std::string where = path + ":" + std::to_string(row) + ": ";
+        const size_t c2 = line.rfind(':');
+        const size_t c1 = c2 == std::string::npos || c2 == 0 ? std::string::npos : line.rfind(':', c2 - 1);
+        if (c1 == std::string::npos || c1 == 0) throw std::runtime_error(where + "not FILE:LINE:COL: " + line);
+        auto number = [&](const std::string& text) {
+            if (text.empty() || text.size() > 9 || text.find_first_not_of("0123456789") != std::string::npos || std::stoi(text) < 1)
+                throw std::runtime_error(where + "'" + text + "' is not a line or column number: " + line);
+            return std::stoi(text);
+        };
+        Refusal r;
+        r.file = line.substr(0, c1);
+        r.line = number(line.substr(c1 + 1, c2 - c1 - 1));
+        r.column = number(line.substr(c2 + 1));
+        if (!seen.insert(r.file).second) throw std::runtime_error(where + r.file + " is listed twice");
+        out.push_back(r);
     }
     return out;
 }
 
-Miss* listed(std::vector<Miss>& misses, const std::string& shown) {
-    const std::string rel = shown.substr(std::string("$PDK_ROOT/").size());
-    for (auto& m : misses)
-        if (fnmatch(m.pattern.c_str(), rel.c_str(), 0) == 0) return &m;
-    return nullptr;
-}
-
 }  // namespace
 
-// Usage: kit_roundtrip [MISSES_FILE]
 int main(int argc, char** argv) {
 #if !defined(__OPTIMIZE__)
     std::cout << "FAIL: R1 asks for the proof on an optimised build; this one was compiled without optimisation\n";
@@ -342,9 +339,9 @@ int main(int argc, char** argv) {
     }
     fs::path root = env;
     std::vector<Entry> files;
-    std::vector<Miss> misses;
+    std::vector<Refusal> refusals;
     try {
-        if (argc > 1) misses = read_misses(argv[1]);
+        if (argc > 1) refusals = read_refusals(argv[1]);
         if (!fs::is_directory(root)) throw std::runtime_error("PDK_ROOT is not a folder: " + root.string());
         files = population(root);
     } catch (const std::exception& ex) {
@@ -353,11 +350,11 @@ int main(int argc, char** argv) {
     }
     if (files.empty()) {
         std::cout << "FAIL: no file under $PDK_ROOT/*/libs.ref/*/lib or $PDK_ROOT/sky130_fd_sc_hdll/nldm\n";
-        std::cout << "0 files proven, 0 left out (not Liberty), 0 listed misses, 0 failed\n";
+        std::cout << "0 files proven, 0 left out (not Liberty), 0 refused as listed, 0 failed\n";
         return 1;
     }
 
-    // Largest first, so the two ~70 MB ccsnoise files do not end the run alone.
+    // largest first, so the two ~70 MB ccsnoise files do not end the run alone
     std::vector<size_t> order(files.size());
     for (size_t i = 0; i < order.size(); ++i) order[i] = i;
     std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return files[a].bytes > files[b].bytes; });
@@ -379,19 +376,31 @@ int main(int argc, char** argv) {
     double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
 
     struct Tally {
-        long proven = 0, left = 0, failed = 0, missed = 0;
+        long proven = 0, left = 0, failed = 0, refused = 0;
     };
+
+    // the listed files: refused exactly where listed, or failed
+    std::map<std::string, Refusal*> listed;
+    for (auto& f : refusals) listed[f.file] = &f;
     for (size_t i = 0; i < files.size(); ++i) {
-        Miss* m = listed(misses, files[i].shown);
-        if (!m) continue;
-        ++m->matched;
+        auto it = listed.find(files[i].shown.substr(std::string("$PDK_ROOT/").size()));
+        if (it == listed.end()) continue;
+        Refusal& want = *it->second;
+        want.found = true;
         Result& r = results[i];
-        if (r.status == Status::Failed) {
-            r.status = Status::KnownMiss;
-            r.detail += " [listed miss: " + m->reason + "]";
-        } else {
+        const std::string listed_at = "listed to be refused at " + want.at() + ", ";
+        if (r.refused_line == want.line && r.refused_column == want.column) {
+            r.status = Status::Refused;
+        } else if (r.status == Status::Proven) {
             r.status = Status::Failed;
-            r.detail = "listed as a miss (" + m->pattern + ") but it no longer fails: take it off the list";
+            r.detail = listed_at + "but it parses and reads back";
+        } else if (r.refused_line > 0) {
+            r.status = Status::Failed;
+            r.detail = listed_at + "but refused at " + std::to_string(r.refused_line) + ":" +
+                       std::to_string(r.refused_column) + ": " + r.detail;
+        } else {
+            r.detail = listed_at + "but " + (r.status == Status::LeftOut ? "left out as " : "") + r.detail;
+            r.status = Status::Failed;
         }
     }
     std::map<std::string, Tally> per_folder;
@@ -417,24 +426,26 @@ int main(int argc, char** argv) {
             ++f.failed, ++all.failed;
             std::cout << "FAIL " << e.shown << ": " << r.detail << "\n";
             break;
-        case Status::KnownMiss:
-            ++f.missed, ++all.missed;
-            std::cout << "MISS " << e.shown << ": " << r.detail << "\n";
+        case Status::Refused:
+            ++f.refused, ++all.refused;
+            std::cout << "REFUSED " << e.shown << " as listed: " << r.detail << "\n";
             break;
         }
     }
-    for (const auto& m : misses)
-        if (m.matched == 0) {
+    for (const auto& want : refusals)
+        if (!want.found) {
             ++all.failed;
-            std::cout << "FAIL listed miss " << m.pattern << " matches no file: take it off the list\n";
+            std::cout << "FAIL $PDK_ROOT/" << want.file << " is listed to be refused at " << want.at()
+                      << ", but the population holds no such file\n";
         }
     std::cout << "per folder:\n";
     for (const auto& [folder, t] : per_folder)
-        std::cout << "  " << folder << ": " << (t.proven + t.left + t.failed + t.missed) << " files, " << t.proven
-                  << " proven, " << t.left << " left out, " << t.missed << " listed misses, " << t.failed << " failed\n";
+        std::cout << "  " << folder << ": " << (t.proven + t.left + t.failed + t.refused) << " files, " << t.proven
+                  << " proven, " << t.left << " left out, " << t.refused << " refused as listed, " << t.failed
+                  << " failed\n";
     std::cout << fixed(mb, 1) << " MB read in " << fixed(wall, 2) << " s wall, " << fixed(busy, 2)
               << " s summed over files, " << workers << " threads\n";
-    std::cout << all.proven << " files proven, " << all.left << " left out (not Liberty), " << all.missed
-              << " listed misses, " << all.failed << " failed\n";
+    std::cout << all.proven << " files proven, " << all.left << " left out (not Liberty), " << all.refused
+              << " refused as listed, " << all.failed << " failed\n";
     return (all.failed == 0 && all.proven > 0) ? 0 : 1;
 }

@@ -239,7 +239,11 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   histogram of log10(A/B), the worst state and pin capacitance; B may be a kit corner name such as
   `sky130_fd_sc_hd__tt_025C_1v80`. reports/kit-medians.md holds the 25 C comparison with the kit (P2).
 - `roundtrip` proves parse(write(parse(x))) == parse(x) and a stable written text for each file. The
-  proof over every kit Liberty on the machine is a ctest test (tests/roundtrip/).
+  proof over every kit Liberty on the machine is a ctest test (tests/roundtrip/). The 40 sky130_fd_io
+  files top_pwrdetv2_* and top_sio_macro_* are not Liberty, because a comment's tail stands before
+  `library (` with its opener missing. The proof holds each of them to its refusal at the line and column
+  given in tests/cases/liberty/kit_refusals.txt, and it fails when one of them reads, is refused anywhere
+  else or is missing.
 
 A UTF-8 byte-order mark at the start of a Liberty file is read as the file's encoding and skipped, with a
 note on stderr; anywhere else it is a stray byte.

@@ -19,7 +19,7 @@ build/; "signoff" is `signoff run` on the named configuration, as scripts/test.s
 | DR10 | each fault copied and rebuilt everything, 40-65 min | signoff: hot6_plain F1 and F2, each rebuilding only the sileak target in build/fault (ccache) and char of nand3_1 at 125 C with the cache under build/ (tests/faults/rebuild_char.sh); both caught (faults 2 of 2 items, 46 s, in the clean-clone run of .ci/run at commit 72d7c20) | fixed |
 | DR11 | step 1 carried the P1 gate that needs scale | the P1 gate landed with scale (scripts/p1_gate.sh, in CI for both netlists); scripts/pending_gate.sh fails CI if an accuracy check stands on the list (ctest: "pending gate: an accuracy row fails") | fixed |
 | DR12 | one deck per cell and temperature: thousands of model loads | one deck per cell and netlist holds every state, temperature and both gmin solves (src/char/leakage.cpp; ctest: "leakage: the deck has one source a stage and rail - one an input"); `char --emit-jobs` shards are not built | one deck a cell built; emit-jobs not built |
-| DR13 | hdll ships .lib.gz; 700+ kit files | the reader inflates gzip by its magic; ctest: "roundtrip proof: every kit Liberty" (every file whose first group is library under $PDK_ROOT/*/libs.ref/*/lib and the hdll nldm folder, on the optimised build, in worker threads): 715 proven, 40 sky130_fd_io files listed as misses for a defect of their own (signoff/pending sileak:parser:roundtrip:kit-defects), 0 failed, about 4 s; "roundtrip command: truncated and corrupt .lib.gz fail" | fixed, 40 kit files listed |
+| DR13 | hdll ships .lib.gz; 700+ kit files | the reader inflates gzip by its magic; ctest: "roundtrip proof: every kit Liberty" (every file whose first group is library under $PDK_ROOT/*/libs.ref/*/lib and the hdll nldm folder, on the optimised build, in worker threads): 715 proven, the 40 sky130_fd_io files that are not Liberty each refused at the line and column listed for it (18:2, a comment's tail before `library (`), 0 failed, 8 to 13 s on 8 threads; "roundtrip proof: own kit trees" (a listed file refused one line or one column away, one that reads, one left out and one missing each fail); "roundtrip command: truncated and corrupt .lib.gz fail" | fixed |
 | DR14 | F4 in the extracted netlist is shared by char, check and signoff | magic/extract_cells.sh compares each extracted netlist's devices with the kit's SPICE in Netgen (device kinds and sizes within 1 %) and fails on a mismatch; ctest: magic.netgen_w_1p02 (W 2 % off fails), magic.netgen_w_1p005 (0.5 % passes), magic.netgen_kind; F4 is planted in char's netlist handling (tests/faults/F4_doubled_stack_length.patch: nor4_2's first A-gated pull-up pfet at twice its length in char's instrumented deck only) and caught by check --spice, whose deck includes the netlist file as it is: signoff: hot6_plain fault F4_doubled_stack_length, whose command checks nor4_2 at 85 and 125 C | fixed |
 
 ## Second review of the plan
