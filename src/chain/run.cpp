@@ -27,6 +27,7 @@
 #include "sim/models.h"
 #include "sim/ngspice.h"
 #include "sim/pool.h"
+#include "sim/progress.h"
 #include "spice/netlist.h"
 
 namespace fs = std::filesystem;
@@ -168,6 +169,8 @@ int run_chain(const ChainOptions& opt) {
     std::vector<sim::Job> jobs;
     jobs.push_back({dut.name + " isolated, char's deck (" + kind + ")", iso_deck.text,
                     [&](const std::string& out) { return chr::read_leakage(out, dut, iso_deck, cctx).error; }});
+    jobs.back().states = chr::state_count(dut.inputs.size());
+    jobs.back().temps = opt.temps.size();
     // One deck a (k, m): the states with the output enabled, and for a three-state DUT the disabled ones
     // with the output held (DR17).
     const unsigned n_states = chr::state_count(dut.inputs.size());
@@ -187,6 +190,8 @@ int run_chain(const ChainOptions& opt) {
                                     (held ? " held" : "") + " (" + kind + ")",
                                 d->text, [d, &dut, &ctx](const std::string& out) { return read_chain(out, dut, *d, ctx).error; },
                                 d->files});
+                jobs.back().states = states.size();
+                jobs.back().temps = opt.temps.size();
             }
     // a device the models lack fails here, before any simulation
     for (auto& j : jobs) device_models.bind(j);
@@ -195,6 +200,7 @@ int run_chain(const ChainOptions& opt) {
     sim::PoolOptions po;
     po.workers = opt.workers;
     po.run_root = run_root.path();
+    if (!opt.quiet) po.finished = sim::deck_printer("chain");
     const auto results = sim::run_jobs(jobs, po, cache, version);
     if (sim::stopping()) sim::wait_for_stop();  // a stop writes nothing
     for (auto& r : results) {
@@ -360,7 +366,9 @@ int run_chain(const ChainOptions& opt) {
     if (worst_of_bound >= 0) std::cout << "largest effect " << worst_what << "; ";
     std::cout << results.size() << " decks (" << hits << " from cache), " << num(secs) << " s";
     if (!failed.empty()) std::cout << "; " << failed.size() << " failed";
-    std::cout << "\n";
+    std::cout << std::endl;
+    const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    if (!opt.quiet) sim::print_line(sim::summary_line("chain", results.size(), hits, wall));
     return failed.empty() ? 0 : 1;
 }
 

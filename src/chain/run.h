@@ -24,6 +24,7 @@ struct ChainOptions {
     std::string cache;              // "" = default folder
     bool no_cache = false;
     std::string json;               // write the results as JSON too; "" none
+    bool quiet = false;             // no progress lines and no summary on stderr
     std::string command_line;
 };
 

@@ -24,6 +24,7 @@
 #include "sim/models.h"
 #include "sim/ngspice.h"
 #include "sim/pool.h"
+#include "sim/progress.h"
 #include "spice/netlist.h"
 
 namespace fs = std::filesystem;
@@ -89,8 +90,12 @@ int run_char(const CharOptions& opt) {
         const DeckContext* c = &ctx[i];
         jobs.push_back({specs[i].name + " leakage (" + kind + ")", leak_decks[i].text,
                         [spec, deck, c](const std::string& out) { return read_leakage(out, *spec, *deck, *c).error; }});
+        jobs.back().states = state_count(specs[i].inputs.size());
+        jobs.back().temps = opt.temps.size();
         jobs.push_back({specs[i].name + " capacitance (" + kind + ")", capacitance_deck(specs[i], nets[i], ctx[i]),
                         [spec, c](const std::string& out) { return read_capacitance(out, *spec, *c).error; }});
+        jobs.back().states = capacitance_pins(specs[i]).size();
+        jobs.back().temps = opt.temps.size();
     }
     for (auto& j : jobs) device_models.check(j);
     sim::Cache cache = open_cache(opt.cache, opt.no_cache);
@@ -101,6 +106,7 @@ int run_char(const CharOptions& opt) {
     sim::PoolOptions po;
     po.workers = opt.workers;
     po.run_root = runs.path();
+    if (!opt.quiet) po.finished = sim::deck_printer("char");
     auto results = sim::run_jobs(jobs, po, cache, version);
 
     std::vector<LeakageResult> leak(specs.size());
@@ -296,16 +302,15 @@ int run_char(const CharOptions& opt) {
     for (auto& o : others)
         std::cerr << "sileak char: warning: " << o << " was not written by this run (char_results.json lists what was)\n";
 
-    std::cerr << "sileak char: " << specs.size() << " cells, " << results.size() << " decks (" << hits
-              << " from cache), " << secs << " s\n";
     if (good.empty()) std::cerr << "sileak char: no cell passed, so no library was written\n";
     if (!failed.empty()) {
         std::cerr << "sileak char: " << failed.size() << " cell(s) failed and were left out:";
         for (auto& f : failed) std::cerr << " " << f.first;
         std::cerr << "\n";
-        return 1;
     }
-    return 0;
+    const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    if (!opt.quiet) sim::print_line(sim::summary_line("char", results.size(), hits, wall));
+    return failed.empty() ? 0 : 1;
 }
 
 }  // namespace sileak::chr

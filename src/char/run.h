@@ -17,6 +17,7 @@ struct CharOptions {
     int workers = 2;
     std::string cache;            // "" = default folder
     bool no_cache = false;
+    bool quiet = false;           // no progress lines and no summary on stderr
     std::string command_line;     // recorded in the libraries and results
 };
 

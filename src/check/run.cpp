@@ -30,6 +30,7 @@
 #include "sim/models.h"
 #include "sim/ngspice.h"
 #include "sim/pool.h"
+#include "sim/progress.h"
 
 namespace fs = std::filesystem;
 
@@ -242,12 +243,15 @@ int run_check(const CheckOptions& opt) {
             no_netlist[i] = e.what();
             continue;
         }
+        job.states = chr::state_count(specs[i].inputs.size());
+        job.temps = temps.size();
         job_of[i] = static_cast<int>(jobs.size());
         jobs.push_back(std::move(job));
     }
     sim::PoolOptions po;
     po.workers = opt.workers;
     po.run_root = runs.path();
+    if (!opt.quiet) po.finished = sim::deck_printer("check");
     const std::string version = jobs.empty() ? "" : sim::ngspice_version();
     auto results = sim::run_jobs(jobs, po, cache, version);
     for (auto& r : results)
@@ -432,10 +436,13 @@ int run_check(const CheckOptions& opt) {
         std::cout << "all within their bounds";
         if (worst_ratio >= 0) std::cout << "; worst " << num(worst_ratio) << " of its bound (" << worst_what << ")";
         std::cout << "\n";
-        return 0;
+    } else {
+        std::cout << n_miss << " miss(es)\n";
     }
-    std::cout << n_miss << " miss(es)\n";
-    return 1;
+    std::cout.flush();
+    const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    if (!opt.quiet) sim::print_line(sim::summary_line("check", results.size(), hits, wall));
+    return n_miss == 0 ? 0 : 1;
 }
 
 }  // namespace sileak::check

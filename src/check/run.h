@@ -20,6 +20,7 @@ struct CheckOptions {
     bool no_cache = false;
     std::string pending;        // the list of unmet figures whose sileak:left-out rows excuse cells; "" none
     std::string json;           // write the results here too; "" none
+    bool quiet = false;         // no progress lines and no summary on stderr
     std::string command_line;
 };
 

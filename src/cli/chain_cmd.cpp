@@ -33,6 +33,7 @@ void add_chain_command(CLI::App& app, std::function<int()>& run, const std::stri
     auto* cache = c->add_option("--cache", co->cache, "result cache folder (default ${XDG_CACHE_HOME:-$HOME/.cache}/sileak)");
     c->add_flag("--no-cache", co->no_cache, "run every deck, read and write no cache")->excludes(cache);
     c->add_option("--json", co->json, "write the results as JSON too");
+    c->add_flag("--quiet", co->quiet, "no progress lines and no closing summary on stderr (errors still print)");
     c->callback([co, text, command_line, &run] {
         run = [co, text, command_line] {
             try {

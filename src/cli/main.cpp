@@ -91,6 +91,7 @@ int main(int argc, char** argv) {
     ch->add_option("-j,--jobs", co.workers, "ngspice workers")->check(CLI::Range(1, 64));
     auto* char_cache = ch->add_option("--cache", co.cache, "result cache folder (default ${XDG_CACHE_HOME:-$HOME/.cache}/sileak)");
     ch->add_flag("--no-cache", co.no_cache, "run every deck, read and write no cache")->excludes(char_cache);
+    ch->add_flag("--quiet", co.quiet, "no progress lines and no closing summary on stderr (errors still print)");
 
     sileak::check::CheckOptions ko;
     std::string check_temps;
@@ -111,6 +112,7 @@ int main(int argc, char** argv) {
     ck->add_flag("--no-cache", ko.no_cache, "run every deck, read and write no cache")->excludes(check_cache);
     ck->add_option("--pending", ko.pending, "the list of unmet figures: its sileak:left-out:KIND:CELL rows excuse those cells");
     ck->add_option("--json", ko.json, "write the results as JSON too");
+    ck->add_flag("--quiet", ko.quiet, "no progress lines and no closing summary on stderr (errors still print)");
 
     std::vector<std::string> rt_files;
     auto* rt = app.add_subcommand("roundtrip", "prove parse(write(parse(x))) == parse(x) and a stable written text");

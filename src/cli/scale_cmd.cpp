@@ -22,6 +22,7 @@ void add_scale_command(CLI::App& app, std::function<int()>& run, const std::stri
         ->needs(plot);
     s->add_option("--pending", so->pending,
                   "the list of unmet figures: cells its sileak:left-out:KIND:CELL rows name are left out");
+    s->add_flag("--quiet", so->quiet, "no progress lines and no closing summary on stderr (errors still print)");
     s->callback([so, temps, command_line, &run] {
         run = [so, temps, command_line] {
             try {

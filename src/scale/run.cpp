@@ -3,6 +3,7 @@
 #include <unistd.h>
 
 #include <chrono>
+#include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -20,6 +21,7 @@
 #include "liberty/writer.h"
 #include "scale/evaluate.h"
 #include "sim/files.h"
+#include "sim/progress.h"
 #include "sim/run_root.h"
 #include "scale/model_input.h"
 #include "scale/plot.h"
@@ -210,8 +212,15 @@ int run_scale(const ScaleOptions& opt) {
 
     const std::string made_from = "the temperature model fitted to char's runs at " + temps_list(m.temps) + " C";
     std::vector<std::pair<fs::path, std::string>> files;
+    struct Built {
+        std::string name;
+        size_t cells;
+        double temp, seconds;
+    };
+    std::vector<Built> built;  // for the progress lines
     int status = 0;
     for (size_t k = 0; k < opt.temps.size(); ++k) {
+        const auto started = std::chrono::steady_clock::now();
         const double t = opt.temps[k];
         const Extrapolation x = extrapolation(t, m.temps, models_max);
         rj["extrapolation"].push_back({{"temp", t}, {"device_models", x.device_models}, {"fit", x.fit}, {"notes", x.notes}});
@@ -275,6 +284,8 @@ int run_scale(const ScaleOptions& opt) {
         }
         files.emplace_back(fs::path(opt.out) / (name + ".lib"), liberty::write(chr::corner_library(kit_lib, name, cd, cells)));
         rj["libraries"].push_back(files.back().first.string());
+        built.push_back({name + ".lib", cells.size(), t,
+                         std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count()});
     }
     rj["left_out"] = nlohmann::json::array();
     for (auto& [cell, why] : failed) rj["left_out"].push_back({{"cell", cell}, {"reason", why}, {"temps", opt.temps}});
@@ -324,9 +335,12 @@ int run_scale(const ScaleOptions& opt) {
     sim::write_by_rename(files, folders);
     for (auto& [f, text] : files)
         if (f.extension() == ".lib") std::cout << f.string() << "\n";
+    std::cout.flush();
+    if (!opt.quiet)
+        for (size_t k = 0; k < built.size(); ++k)
+            sim::print_line(sim::library_line("scale", built[k].name, m.netlist_kind, built[k].cells, built[k].temp, k + 1,
+                                              built.size(), built[k].seconds));
 
-    std::cerr << "sileak scale: " << m.cells.size() << " cells of " << model_file << " at " << opt.temps.size()
-              << " temperature(s), no ngspice run, " << secs << " s\n";
     if (!failed.empty() || !failed_at.empty()) {
         std::cerr << "sileak scale: left out:";
         for (auto& f : failed) std::cerr << " " << f.first;
@@ -335,6 +349,8 @@ int run_scale(const ScaleOptions& opt) {
         std::cerr << "\n";
         status = 1;
     }
+    const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    if (!opt.quiet) sim::print_line(sim::libraries_summary_line("scale", built.size(), m.cells.size(), model_file, wall));
     return status;
 }
 

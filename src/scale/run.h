@@ -14,6 +14,7 @@ struct ScaleOptions {
     std::string plot;            // "" none; else a gnuplot script and PNG per cell
     std::string check_json;      // "" none; else check's direct points for the plots
     std::string pending;         // "" none; else its sileak:left-out:KIND:CELL rows leave those cells out
+    bool quiet = false;          // no progress lines and no summary on stderr
     std::string command_line;
     std::string pdk_root;        // $PDK_ROOT, for model paths written $PDK_ROOT/...
 };

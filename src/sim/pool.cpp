@@ -2,9 +2,11 @@
 
 #include <algorithm>
 #include <atomic>
+#include <chrono>
 #include <filesystem>
 #include <fstream>
 #include <memory>
+#include <mutex>
 #include <sstream>
 #include <thread>
 
@@ -114,6 +116,8 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolOptions&
     if (opt.run_root.empty()) own_root = std::make_unique<RunRoot>();
     const std::string root = own_root ? own_root->path() : opt.run_root;
     std::atomic<size_t> next{0};
+    std::mutex finished_mutex;
+    size_t done = 0;
 
     auto one_job = [&](const Job& job, JobResult& r, const std::string& folder) {
         r.key = sha256_hex(job.deck);
@@ -209,6 +213,7 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolOptions&
         const std::string folder = worker_folder(root, k);
         for (size_t i = next++; i < jobs.size(); i = next++) {
             JobResult& r = results[i];
+            const auto start = std::chrono::steady_clock::now();
             try {
                 one_job(jobs[i], r, folder);
             } catch (const std::exception& x) {
@@ -217,6 +222,14 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolOptions&
             } catch (...) {
                 r.ok = false;
                 r.error = jobs[i].name + ": unknown exception";
+            }
+            if (!opt.finished || stopping()) continue;
+            const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+            std::lock_guard<std::mutex> lock(finished_mutex);
+            try {
+                opt.finished(jobs[i], r, ++done, jobs.size(), seconds);
+            } catch (...) {
+                // a progress line that cannot be written does not fail the deck
             }
         }
     };

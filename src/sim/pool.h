@@ -27,6 +27,9 @@ struct Job {
     // Files the deck reads from its run folder (RunFile); the deck names their SHA-256, since the cache
     // key is the deck's alone.
     std::vector<RunFile> files;
+    // what the deck covers, for its progress line
+    size_t states = 0;
+    size_t temps = 0;
 };
 
 struct JobResult {
@@ -48,6 +51,9 @@ struct PoolOptions {
     // caller's RunRoot removes it. Empty: run_jobs holds a RunRoot of its own for the call, in ${TMPDIR:-/tmp}.
     std::string run_root;
     std::string ngspice = "ngspice";
+    // Called once a deck is finished (served, run or failed), from the worker that finished it. Calls
+    // never overlap, and `done` counts them from 1. Decks a stop leaves unrun are not reported.
+    std::function<void(const Job& job, const JobResult& result, size_t done, size_t total, double seconds)> finished;
 };
 
 // How many lines of ngspice's stderr (or stdout) a failure message holds in full.

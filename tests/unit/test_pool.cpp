@@ -4,8 +4,10 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <atomic>
+#include <chrono>
 #include <cstdlib>
 #include <iterator>
+#include <set>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -110,6 +112,50 @@ TEST_CASE("pool: a good run is cached; the run folder is removed at the end") {
     CHECK(again[0].runs == 0);
     CHECK(again[0].out == res[0].out);
     CHECK(empty_folder(base + "/tmp"));
+}
+
+TEST_CASE("pool: each finished deck is reported once, counted 1 to N in turn, never two reports at once") {
+    const std::string base = fresh("pool-finished");
+    Cache cache(base + "/cache");
+    std::vector<Job> jobs;
+    for (int r2 : {1000, 2000, 3000, 4000, 5000, 6000}) jobs.push_back({"divider " + std::to_string(r2), divider(r2), {}});
+    jobs[4].judge = [](const std::string&) { return std::string("refused"); };
+    struct Report {
+        std::string name;
+        size_t done, total;
+        bool ok, from_cache;
+        double seconds;
+    };
+    std::vector<Report> reports;
+    std::atomic<int> inside{0};
+    std::atomic<bool> overlapped{false};
+    PoolOptions o;
+    o.workers = 3;
+    o.finished = [&](const Job& job, const JobResult& r, size_t done, size_t total, double seconds) {
+        if (++inside > 1) overlapped = true;
+        reports.push_back({job.name, done, total, r.ok, r.from_cache, seconds});
+        std::this_thread::sleep_for(std::chrono::milliseconds(20));
+        --inside;
+    };
+    for (int pass = 0; pass < 2; ++pass) {
+        reports.clear();
+        auto res = run_in(base + "/tmp", jobs, o, cache);
+        CHECK_FALSE(overlapped);
+        REQUIRE(reports.size() == jobs.size());
+        std::set<std::string> names;
+        for (size_t k = 0; k < reports.size(); ++k) {
+            CHECK(reports[k].done == k + 1);
+            CHECK(reports[k].total == jobs.size());
+            CHECK(reports[k].seconds >= 0);
+            names.insert(reports[k].name);
+            const bool refused = reports[k].name == "divider 5000";
+            CHECK(reports[k].ok == !refused);
+            // the refused deck is never cached, so it runs on each pass
+            CHECK(reports[k].from_cache == (pass == 1 && !refused));
+        }
+        CHECK(names.size() == jobs.size());
+        CHECK_FALSE(res[4].ok);
+    }
 }
 
 TEST_CASE("pool: a cache hit the judge refuses is deleted and the deck runs exactly once more") {

@@ -52,7 +52,7 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
 
     build/sileak char --cells cells/hot6.txt --netlist DIR|FILE --temp 25,85,125 --out DIR \
         [--netlist-kind plain|extracted] [--kit sky130hd] [--corner tt] [--vdd 1.8] [-j 2] \
-        [--cache DIR | --no-cache]
+        [--cache DIR | --no-cache] [--quiet]
 
 - Cells by short (`nand3_1`) or full name, one a line or a comma list; a cell named twice is an error.
   `--netlist` is a folder of `<cell>.spice` or one SPICE file holding the subckts (the kit's
@@ -120,10 +120,30 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
 - Exit status: 0 done, 1 a cell, state or check failed, 2 a usage or input error (CLI11's own codes too).
   `sileak char --help` shows the defaults.
 
+### Progress
+
+char, check and chain print one line on stderr as each deck finishes, and a summary when the run ends.
+scale runs no deck, so it prints one line for each library it wrote and the summary. `--quiet` silences
+these lines in all four commands; errors, warnings and notes still print.
+
+    sileak char: 3/12 sky130_fd_sc_hd__inv_8 leakage (plain), 2 states x 3 temperatures, 0.21 s, simulated
+    sileak char: 12 decks, 10 from cache, 35.2 s wall
+    sileak scale: 1/1 sileak_sky130_fd_sc_hd_plain__tt_150C_1v80.lib (plain), 6 cells at 150 C, 0.02 s
+
+| Field | Meaning |
+| --- | --- |
+| 3/12 | decks finished of the run's decks, in the order they finish |
+| deck | the cell, the deck's kind and the netlist kind |
+| states x temperatures | the operating points the deck covers (for a capacitance deck, one state a measured pin) |
+| seconds | the deck's time in its worker, a cache lookup included |
+| last word | `from cache`, `simulated` or `failed` |
+
+Each line is written whole in one write, so lines from the workers never mix.
+
 ## The temperature model and scale
 
     build/sileak scale build/lib/plain --temp 150 --out build/lib150/plain [--pending signoff/pending] \
-        [--plot DIR [--check-json FILE]]
+        [--plot DIR [--check-json FILE]] [--quiet]
 
 - char measures, per state and temperature, each channel-connected stage's parts (its rail sources'
   power, the current into its body rails, its devices' GIDL from @m[igidl] and @m[igisl]), the inputs'
@@ -162,7 +182,7 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
 
     build/sileak check build/lib/plain --spice --temp 25,85,125 --cells cells/hot6.txt \
         --netlist DIR|FILE [--netlist-kind plain|extracted] [--pending signoff/pending] [--json FILE] \
-        [--cache DIR | --no-cache] [-j 2]
+        [--cache DIR | --no-cache] [-j 2] [--quiet]
 
 - Re-simulates every state of every listed cell at each temperature with its own deck
   (decks/check_leakage.sp): the netlist file included as it is, no stage split and no ammeters, the pg and
@@ -198,7 +218,8 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
 ## chain
 
     build/sileak chain CELL --fanin-fanout 1..5 --fanout 1..5 --temp T [--driver CELL] [--netlist DIR|FILE] \
-        [--netlist-kind plain|extracted] [--extract-to DIR] [--json FILE] [-j 2] [--cache DIR | --no-cache]
+        [--netlist-kind plain|extracted] [--extract-to DIR] [--json FILE] [-j 2] [--cache DIR | --no-cache] \
+        [--quiet]
 
 - The reference paper's driver -> DUT -> load chains (II.C, Figures 3 and 4) on sky130 (R5): each DUT input
   driven by a driver cell fed by ideal sources at the state's level, which also drives k-1 further copies of
