@@ -1,5 +1,3 @@
-// Parse state shared by the bison parser, the flex scanner and reader.cpp (one per parse: no globals,
-// so two parses can run in two threads). Not part of the public API.
 #pragma once
 #include <cstring>
 #include <deque>
@@ -12,14 +10,12 @@
 
 namespace sileak::liberty {
 
-// Where a token or rule lies: byte offsets into the scanned buffer. Lines and columns are counted
-// from the buffer only when a line is stored (items, comments) or an error is thrown, so the scanner
-// does no per-token position work.
+// byte offsets into the buffer
 struct Span {
     long begin = 0, end = 0;
 };
 
-// A token's value: where its text lies in the buffer (a value's without its quotes or trailing blanks).
+// token text in the buffer
 struct Tok {
     long off = 0;
     long len = 0;
@@ -30,15 +26,16 @@ struct Driver {
     explicit Driver(std::string source_) : source(std::move(source_)) {}
 
     std::string source;
-    const char* base = nullptr;  // the buffer flex scans in place
-    long size = 0;               // its length before flex's two NULs: the end-of-file offset
 
-    // The separator rule: after an attribute's value or a list's ')', the next name must follow a ';',
-    // a newline, '{' or '}'.
+    // buffer scanned in place
+    const char* base = nullptr;
+    long size = 0;
+
+    // separator rule
     bool need_sep = false;
     bool newline_seen = false;
 
-    // Comments are not grammar tokens: the scanner queues them and the parser places them by offset.
+    // comments queued by the scanner
     struct Pending {
         Comment comment;
         long off;
@@ -47,33 +44,35 @@ struct Driver {
 
     std::string text(const Tok& t) const { return std::string(base + t.off, static_cast<size_t>(t.len)); }
 
-    // The values of the list being read, as model values already (each string made once).
+    // values of the open list
     std::vector<Value> args;
-    long first_arg = -1;  // where the first value's text starts; -1 for an empty list
+    long first_arg = -1;
     void add_arg(const Tok& t) {
         if (args.empty()) first_arg = t.off;
         args.push_back(Value{text(t), t.quoted});
     }
-    // Moves them out in a vector of their own size (args keeps its room for the next list).
     std::vector<Value> take_args() {
         std::vector<Value> v(std::make_move_iterator(args.begin()), std::make_move_iterator(args.end()));
         args.clear();
         return v;
     }
 
-    const Tok* lookahead = nullptr;            // the parser's lookahead value (its error messages)
-    std::unique_ptr<char[]> parser_stacks[3];  // the parser's stacks once past bison's first 200 entries
+    // parser's lookahead and grown stacks
+    const Tok* lookahead = nullptr;
+    std::unique_ptr<char[]> parser_stacks[3];
 
     Group root;
     bool have_root = false;
-    std::vector<Group*> open;   // groups whose '}' is not read yet
-    std::vector<long> open_at;  // where each one's header starts
-    // The items of the open groups, innermost last: a group gets its own, in a vector of their number,
-    // at its '}' (no regrowing of each group's vector while it is read).
-    std::vector<Item> items;
-    std::vector<size_t> items_from;  // where each open group's items start in items
 
-    // The line cursor: offset line_off lies on line line_no, which starts at offset line_start.
+    // open groups and their headers
+    std::vector<Group*> open;
+    std::vector<long> open_at;
+
+    // items of the open groups
+    std::vector<Item> items;
+    std::vector<size_t> items_from;
+
+    // line cursor
     long line_off = 0;
     int line_no = 1;
     long line_start = 0;
@@ -82,9 +81,8 @@ struct Driver {
         int line, col;
     };
 
-    // 1-based line and column of a byte offset. Asked in nearly rising order (the scanner runs one token
-    // ahead of the parser), so a cursor moves over the newlines between two asks, by memchr (a library's
-    // lines are long: quoted tables). Backwards only for a comment inside an item, queued before it.
+    // positions are counted only for stored items and errors. Calls come in nearly rising order, so a
+    // cursor steps over the newlines in between; it moves back only for a comment queued inside an item
     LineCol at(long off) {
         if (off >= line_off) {
             const char* end = base + off;
@@ -106,7 +104,6 @@ struct Driver {
     }
     int line_at(long off) { return at(off).line; }
 
-    // '\n' in [from, to).
     int newlines(long from, long to) const {
         int n = 0;
         const char* end = base + to;
@@ -116,7 +113,7 @@ struct Driver {
         return n;
     }
 
-    // Line and column of an offset, counted from the start (errors only).
+    // from the start, errors only
     LineCol line_col(long off) const {
         int line = 1;
         long last_nl = -1;
@@ -137,8 +134,6 @@ struct Driver {
         pending.push_back(Pending{Comment{std::move(text), line_at(off)}, off});
     }
 
-    // Move queued comments that start before `off` into the innermost open group (or before the file's
-    // top group when none is open yet).
     void flush(long off) {
         while (!pending.empty() && pending.front().off < off) {
             if (open.empty())
@@ -149,10 +144,9 @@ struct Driver {
         }
     }
 
-    // A group whose header `name (args)` was read; its values are in args.
     void open_group(const Tok& name, const Span& head, const Span& brace) {
         flush(head.begin);
-        flush(brace.begin);  // comments inside the header go just before the group
+        flush(brace.begin);
         Group* g;
         if (open.empty()) {
             root.type = text(name);
@@ -197,13 +191,12 @@ struct Driver {
         add_attribute(name, true, take_args(), s, first);
     }
 
-    // Positions are counted here, once an item is stored, never per token.
     void add_attribute(const Tok& name, bool complex, std::vector<Value> values, const Span& s, long value_off) {
         flush(s.begin);
         LineCol n = at(s.begin);
         LineCol v = value_off < 0 ? LineCol{0, 0} : at(value_off);
         items.emplace_back(Attribute{text(name), complex, std::move(values), n.line, n.col, v.line, v.col});
-        flush(s.end);  // comments inside the attribute go just after it
+        flush(s.end);
     }
 
     void finish() { flush(size + 1); }
@@ -212,7 +205,6 @@ struct Driver {
 }  // namespace sileak::liberty
 
 namespace sileak::liberty {
-// Runs the flex scanner and bison parser over text[0, n), which must be followed by two NULs (flex
-// scans it in place and writes into it); in lexer.l.
+// text must be followed by two NULs after its n bytes: flex scans it in place and writes into it
 void scan_and_parse(Driver& drv, char* text, size_t n);
 }  // namespace sileak::liberty

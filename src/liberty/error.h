@@ -1,4 +1,3 @@
-// ParseError: every Liberty and expression parse failure, as FILE:LINE:COL: message.
 #pragma once
 #include <stdexcept>
 #include <string>

@@ -15,7 +15,7 @@ bool pin_char(char c) {
 Expr node(Expr::Op op, Expr a, Expr b) {
     Expr e;
     e.op = op;
-    // Flatten chains of the same operator: A&B&C is one And of three.
+    // flatten same-operator chains
     for (Expr* x : {&a, &b}) {
         if (x->op == op)
             for (auto& y : x->args) e.args.push_back(std::move(y));
@@ -32,8 +32,8 @@ Expr negate(Expr a) {
     return e;
 }
 
-// Recursive descent: or := xor {('|'|'+') xor}; xor := and {'^' and}; and := unary {['&'|'*'] unary};
-// unary := '!' unary | primary {'\''}; primary := pin | 0 | 1 | '(' or ')'.
+// or := xor {('|'|'+') xor}; xor := and {'^' and}; and := unary {['&'|'*'] unary};
+// unary := '!' unary | primary {'\''}; primary := pin | 0 | 1 | '(' or ')'
 class ExprParser {
 public:
     ExprParser(const std::string& t, const std::string& src) : t_(t), src_(src) {}
@@ -51,7 +51,7 @@ private:
     [[noreturn]] void fail(const std::string& msg) const {
         throw ParseError(src_, 1, static_cast<int>(p_) + 1, msg + " in \"" + t_ + "\"");
     }
-    // Blanks, and a backslash-newline (a string continued on the next line, kept as written by the reader).
+    // blanks and backslash-newlines
     void skip() {
         while (p_ < t_.size()) {
             if (std::isspace(static_cast<unsigned char>(t_[p_])))
@@ -145,6 +145,7 @@ private:
     size_t p_ = 0;
 };
 
+// printing with least parentheses
 int prec(Expr::Op op) {
     switch (op) {
     case Expr::Op::Or: return 1;
@@ -193,6 +194,7 @@ void check_shape(const Expr& e) {
     if (!ok) throw std::invalid_argument("expression node with a wrong number of operands");
 }
 
+// truth tables in 64-row words
 using Table = std::vector<std::uint64_t>;
 
 Table table_of(const Expr& e, const std::vector<std::string>& order, size_t words, std::uint64_t mask) {
@@ -252,7 +254,7 @@ bool eval(const Expr& e, const std::map<std::string, bool>& values) {
     case Expr::Op::Not: return !eval(e.args[0], values);
     case Expr::Op::And: {
         bool r = true;
-        for (const auto& a : e.args) r = eval(a, values) && r;  // every operand evaluated: unbound pins throw
+        for (const auto& a : e.args) r = eval(a, values) && r;  // no short circuit, so an unbound pin throws
         return r;
     }
     case Expr::Op::Or: {

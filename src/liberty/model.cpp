@@ -126,7 +126,7 @@ Position value_position(const Attribute& a, size_t index) {
     if (a.value_line == 0 || a.values.empty()) return Position{a.line, a.column};
     const std::string& t = a.values[0].text;
     Position p{a.value_line, a.value_column};
-    size_t from = 0;  // where the line of byte `index` starts in t
+    size_t from = 0;
     for (size_t i = 0; i < index && i < t.size(); ++i)
         if (t[i] == '\n') {
             ++p.line;
@@ -146,7 +146,7 @@ bool Group::operator==(const Group& o) const {
 
 namespace {
 
-// One number in [b, e) after trimming blanks; from_chars is locale-independent.
+// one number, blanks trimmed
 double parse_number(const char* b, const char* e, const std::string& whole) {
     while (b < e && (*b == ' ' || *b == '\t')) ++b;
     while (e > b && (e[-1] == ' ' || e[-1] == '\t')) --e;
@@ -166,7 +166,7 @@ double number(const Value& v) {
 }
 
 std::vector<double> numbers(const Value& v) {
-    // Lists are "a, b, c"; a kit table row may also carry backslash-newline continuations.
+    // continuations become blanks
     std::string t;
     t.reserve(v.text.size());
     for (size_t i = 0; i < v.text.size(); ++i) {
@@ -179,6 +179,8 @@ std::vector<double> numbers(const Value& v) {
         char c = v.text[i];
         t += (c == '\n' || c == '\r') ? ' ' : c;
     }
+
+    // split at commas
     std::vector<double> out;
     const char* p = t.data();
     const char* end = p + t.size();

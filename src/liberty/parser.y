@@ -1,12 +1,6 @@
-/* Liberty grammar: one top-level group holding groups, simple attributes `name : value ;`, complex
-   attributes `name (v1, v2) ;` (define(...) among them). Comments never reach the grammar: the
-   scanner queues them and Driver places them in file order. A pure (reentrant) parser, state in Driver.
-   bison's C skeleton, compiled as C++: its stacks are plain arrays of plain values, so a shift is two
-   stores (callgrind, one parse of the kit's tt_025C_1v80 library: 366 M instructions with lalr1.cc and
-   the same values, 333 M with this skeleton).
-   Token values are places in the scanned buffer (Tok), so the parser stacks hold no strings: a name or
-   value becomes a std::string once, in the model. A list's values gather in Driver::args (one header is
-   read at a time, and its item is built before the next list starts). */
+/* the C skeleton compiled as C++, with buffer offsets for values: its stacks hold plain values, so a
+   shift is two stores (callgrind over the kit's tt_025C_1v80 library: 333 M instructions, 366 M with
+   lalr1.cc) */
 %require "3.6"
 %define api.pure full
 %define api.prefix {sileak_liberty_}
@@ -35,8 +29,7 @@ void sileak_liberty_error(SILEAK_LIBERTY_LTYPE* loc, yyscan_t yyscanner, sileak:
 #include <cstring>
 #include <memory>
 
-// A rule's place runs from its first symbol's start to its last one's end; an empty rule sits at the
-// end of what precedes it (bison's own default, written for offsets).
+// bison's default, for offsets
 #define YYLLOC_DEFAULT(Current, Rhs, N)                                 \
     do {                                                                \
         if (N) {                                                        \
@@ -49,8 +42,8 @@ void sileak_liberty_error(SILEAK_LIBERTY_LTYPE* loc, yyscan_t yyscanner, sileak:
 
 namespace {
 
-// bison's yyoverflow hook. Compiled as C++ the C skeleton does not move its stacks itself and would stop
-// at YYINITDEPTH (200) entries; here each stack doubles into storage the Driver owns, without limit.
+// compiled as C++, the C skeleton cannot move its stacks and stops at YYINITDEPTH (200) entries, so
+// yyoverflow doubles each one into storage the Driver owns
 template <class T>
 void grow_stack(std::unique_ptr<char[]>& store, T** stack, long used, long size) {
     std::unique_ptr<char[]> bigger(new char[static_cast<size_t>(size) * sizeof(T)]);
@@ -84,8 +77,7 @@ file:
     head "{" { drv.open_group($1, @1, @2); } items "}" { drv.close_group(@5); } "end of file"
     ;
 
-/* An item is written into items' own rule, so it needs no item or ';' reductions of its own; each
-   action gives the item's own place, from its name to its value, ')' or ';'. */
+/* items built in this rule */
 items:
     %empty
   | items NAME ":" VALUE { drv.add_simple($2, $4, sileak::liberty::Span{@2.begin, @4.end}); }
@@ -95,7 +87,7 @@ items:
   | items head "{" { drv.open_group($2, @2, @3); } items "}" { drv.close_group(@6); }
   ;
 
-/* $$ is the header's name; its values are in drv.args. */
+/* the name, values in drv.args */
 head:
     NAME "(" list ")" { $$ = $1; }
   ;
@@ -114,7 +106,7 @@ values:
 
 namespace {
 
-// The lookahead as the messages show it: a name or value by its text, punctuation by its symbol.
+// lookahead as messages show it
 std::string describe(yysymbol_kind_t kind, const sileak::liberty::Driver& drv) {
     switch (kind) {
     case YYSYMBOL_NAME:

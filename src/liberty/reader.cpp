@@ -24,10 +24,8 @@ bool blank(const char* t, size_t n) {
     return true;
 }
 
-// text holds n bytes and two NULs after them (flex scans it in place).
 Group parse_buffer(char* text, size_t n, const std::string& source) {
-    // A UTF-8 byte-order mark, as some Windows editors write, names the encoding and is no token. It is
-    // skipped before scanning, so line 1's columns count from the first character after it.
+    // skip a byte-order mark
     const bool bom = n >= 3 && std::memcmp(text, "\xEF\xBB\xBF", 3) == 0;
     if (bom) text += 3, n -= 3;
     if (blank(text, n)) throw ParseError(source, 1, 1, "empty file");
@@ -43,10 +41,8 @@ Group parse_buffer(std::string& text, const std::string& source) {
     return parse_buffer(text.data(), n, source);
 }
 
-// A file's bytes and two NULs. From 2 MB up the buffer is an anonymous mapping advised for transparent
-// huge pages: in 4 KB pages the kit's 12.8 MB library costs some 3,100 page faults to read in (minor
-// faults of the whole parse 10.0k with them, 6.9k without). Where the advice is not taken (THP off) it
-// is an ordinary mapping.
+// from 2 MB up, an anonymous mapping advised for huge pages: in 4 KB pages the kit's 12.8 MB library
+// costs some 3,100 page faults to read in (minor faults of the whole parse 10.0k, against 6.9k)
 class FileBuffer {
 public:
     explicit FileBuffer(size_t n) : n_(n) {
@@ -87,7 +83,7 @@ private:
 
 std::string inflate_gzip(const char* raw, size_t raw_size, const std::string& path) {
     z_stream zs{};
-    // 16 + MAX_WBITS: gzip wrapper. Concatenated members are read one after another.
+    // gzip wrapper, members in turn
     if (inflateInit2(&zs, 16 + MAX_WBITS) != Z_OK) throw ParseError(path, 1, 1, "zlib: cannot start inflate");
     struct End {
         z_stream* z;
@@ -122,8 +118,7 @@ std::string inflate_gzip(const char* raw, size_t raw_size, const std::string& pa
 }  // namespace
 
 Group parse_file(const std::string& path) {
-    // Only a regular file (or a link to one) is read: a folder would open, and its size would be read
-    // as a huge number.
+    // refuse all but a regular file: a folder opens, and its size reads as a huge number
     struct stat st {};
     if (::stat(path.c_str(), &st) != 0)
         throw ParseError(path, 1, 1, std::string("cannot open file: ") + std::strerror(errno));
@@ -134,9 +129,11 @@ Group parse_file(const std::string& path) {
     std::streamoff size = in.tellg();
     if (size < 0) throw ParseError(path, 1, 1, "cannot read file (not a regular file?)");
     in.seekg(0, std::ios::beg);
-    // Read once into the buffer flex scans, never copied.
+    // read into the scan buffer
     FileBuffer raw(static_cast<size_t>(size));
     if (size > 0 && !in.read(raw.data(), size)) throw ParseError(path, 1, 1, "cannot read file");
+
+    // gzip by its magic
     if (raw.size() >= 2 && static_cast<unsigned char>(raw.data()[0]) == 0x1f &&
         static_cast<unsigned char>(raw.data()[1]) == 0x8b) {
         std::string text = inflate_gzip(raw.data(), raw.size(), path);

@@ -9,14 +9,13 @@ namespace sileak::liberty {
 namespace {
 
 struct Prefix {
-    char symbol;  // '\0': none
+    char symbol;
     int exponent;
     double scale;
 };
 constexpr Prefix kPrefixes[] = {{'f', -15, 1e-15}, {'p', -12, 1e-12}, {'n', -9, 1e-9}, {'u', -6, 1e-6},
                                 {'m', -3, 1e-3},   {'\0', 0, 1.0},    {'k', 3, 1e3}};
 
-// Reads text as <1|10|100><prefix><base>; the decimal exponent of its value in `exponent`.
 double read_unit(const std::string& text, const std::string& base, int& exponent) {
     size_t i = 0;
     while (i < text.size() && std::isdigit(static_cast<unsigned char>(text[i]))) ++i;
@@ -36,12 +35,14 @@ double read_unit(const std::string& text, const std::string& base, int& exponent
                                 ", with no blank");
 }
 
+// legal range as decimal exponents
 struct UnitRow {
     const char* attribute;
     const char* base;
-    int low, high;  // decimal exponents of the smallest and largest legal value
+    int low, high;
     const char* legal;
 };
+// the Liberty User Guide's values, with the uW steps of leakage_power_unit taken too: its list skips them
 constexpr UnitRow kUnits[] = {
     {"time_unit", "s", -12, -9, "1ps, 10ps, 100ps or 1ns"},
     {"voltage_unit", "V", -3, 0, "1mV, 10mV, 100mV or 1V"},
@@ -50,6 +51,7 @@ constexpr UnitRow kUnits[] = {
     {"leakage_power_unit", "W", -12, 0, "1pW, 10pW, 100pW, 1nW ... 100mW or 1W"},
 };
 
+// refusals at the value
 std::string shown(const Attribute& a) {
     std::string t;
     for (size_t i = 0; i < a.values.size(); ++i)

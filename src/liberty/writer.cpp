@@ -9,7 +9,7 @@ namespace sileak::liberty {
 
 namespace {
 
-// Lists longer than this are broken one value a line, with the kit's backslash continuations.
+// wider lists break per value
 constexpr size_t kLineWidth = 120;
 
 bool name_ok(const std::string& n) {
@@ -23,7 +23,7 @@ bool name_ok(const std::string& n) {
     throw std::invalid_argument("liberty write: " + what + " (in " + where + ")");
 }
 
-// Mirrors the scanner: a quoted text may hold \" and backslash-newline, nothing bare that ends it.
+// mirrors the scanner's strings
 void check_quoted(const std::string& t, const std::string& where) {
     for (size_t i = 0; i < t.size(); ++i) {
         if (t[i] == '\\') {
@@ -38,8 +38,8 @@ void check_quoted(const std::string& t, const std::string& where) {
     }
 }
 
-// in_list: a value of `name (...)`, where ',' '(' ')' end a value and ':' may appear (bus ranges);
-// otherwise the value after ':', where ':' ends it and parentheses may appear (expressions).
+// in a list ',' and parentheses end a value and ':' may appear (bus ranges); after ':' it is the reverse
+// (expressions)
 void check_raw(const std::string& t, bool in_list, const std::string& where) {
     if (t.empty()) bad("empty unquoted value", where);
     auto blank = [](char c) { return c == ' ' || c == '\t' || c == '\r' || c == '\f' || c == '\v'; };
