@@ -23,14 +23,14 @@ namespace {
 
 std::atomic<unsigned> temp_counter{0};
 
-// A name no other writer (thread or process) uses at the same time.
+// unique per process and thread
 fs::path temp_name(const fs::path& p, const char* what) {
     fs::path t = p;
     t += std::string(".") + what + "." + std::to_string(::getpid()) + "." + std::to_string(temp_counter++);
     return t;
 }
 
-// Writes the whole text with open/write, so a failure carries the OS reason (errno).
+// open and write, for errno
 void write_file(const fs::path& p, const std::string& text) {
     int fd = ::open(p.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
     if (fd < 0) throw std::runtime_error("cannot create " + p.string() + ": " + std::strerror(errno));
@@ -69,12 +69,12 @@ CacheLookup Cache::lookup(const std::string& key, const std::string& version) co
     if (!enabled()) return r;
     r.path = path_for(key);
     std::ifstream in(r.path, std::ios::binary);
-    if (!in) return r;  // no entry
+    if (!in) return r;
     std::stringstream ss;
     ss << in.rdbuf();
     in.close();
 
-    // Everything found at this key's path that is not a whole entry of this deck is deleted.
+    // reject and delete
     auto reject = [&](const std::string& why) {
         r.status = CacheLookup::Status::rejected;
         r.reason = why;
@@ -84,12 +84,14 @@ CacheLookup Cache::lookup(const std::string& key, const std::string& version) co
     auto j = nlohmann::json::parse(ss.str(), nullptr, false);
     if (j.is_discarded()) return reject("does not parse as JSON");
     if (!j.is_object()) return reject("not a JSON object");
+
+    // whole entry of this key
     for (auto* f : {"key", "ngspice_version", "stdout", "stdout_sha256"})
         if (!j.contains(f) || !j[f].is_string()) return reject(std::string("no string field \"") + f + "\"");
     CacheEntry e{j["key"], j["ngspice_version"], j["stdout"]};
     if (e.key != key) return reject("holds key " + e.key + ", not " + key);
     if (j["stdout_sha256"].get<std::string>() != sha256_hex(e.out)) return reject("stdout SHA-256 mismatch");
-    if (e.ngspice_version != version) return r;  // made by another ngspice: a plain miss, replaced on store
+    if (e.ngspice_version != version) return r;
     r.status = CacheLookup::Status::hit;
     r.entry = std::move(e);
     return r;
@@ -105,6 +107,8 @@ void Cache::store(const CacheEntry& e) const {
                         {"ngspice_version", e.ngspice_version},
                         {"stdout_sha256", sha256_hex(e.out)},
                         {"stdout", e.out}};
+
+    // temporary name, then rename
     fs::path tmp = temp_name(p, "tmp");
     try {
         write_file(tmp, j.dump(1) + "\n");
@@ -134,6 +138,8 @@ void Cache::check_writable() const {
     fs::create_directories(folder_, ec);
     if (ec) throw std::runtime_error(head + ec.message());
     if (!fs::is_directory(folder_, ec)) throw std::runtime_error(head + "not a directory");
+
+    // probe file
     fs::path probe = temp_name(fs::path(folder_) / ".probe", "check");
     try {
         write_file(probe, "sileak cache probe\n");

@@ -22,7 +22,7 @@ namespace fs = std::filesystem;
 namespace sileak::sim {
 namespace {
 
-// a change of the rule renames every derived file
+// bump with every change of the cut: the text enters each derived file's name
 constexpr const char* kRule = "sileak derived models, rule 1";
 
 std::string lower(std::string s) {
@@ -54,8 +54,8 @@ std::string unquote(std::string s) {
 
 bool name_char(char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '.'; }
 
-// Words of a card: blanks split them except inside braces, parentheses and quotes, and "k = v", "k =v"
-// and "k= v" are the one word "k=v" (ngspice reads '=' as a separator).
+// "k = v" is the one word "k=v", since ngspice reads '=' as a separator; blanks inside braces,
+// parentheses and quotes split nothing
 std::vector<std::string> words(const std::string& t) {
     std::vector<std::string> raw;
     std::string cur;
@@ -92,7 +92,7 @@ std::string head_of(const std::string& text) {
     return lower(text.substr(0, j));
 }
 
-// key=value words, keys lower case
+// key=value, keys lower case
 std::map<std::string, std::string> params_of(const std::vector<std::string>& w, size_t from) {
     std::map<std::string, std::string> p;
     for (size_t i = from; i < w.size(); ++i) {
@@ -103,9 +103,7 @@ std::map<std::string, std::string> params_of(const std::vector<std::string>& w, 
     return p;
 }
 
-// The assignments of a .param card's text after ".param": each '=' at the top level that is no
-// comparison takes the name just before it; its value runs to the next name. Empty when the text does not
-// read that way (the card is then kept whole).
+// top-level assignments, or none
 std::vector<std::pair<std::string, std::string>> assignments(const std::string& s) {
     std::vector<size_t> eqs;
     int depth = 0;
@@ -124,7 +122,7 @@ std::vector<std::pair<std::string, std::string>> assignments(const std::string& 
         if (before == '=' || before == '!' || before == '<' || before == '>' || after == '=') continue;
         eqs.push_back(i);
     }
-    std::vector<std::pair<size_t, size_t>> names;  // [start, end) of each name
+    std::vector<std::pair<size_t, size_t>> names;
     for (size_t eq : eqs) {
         size_t e = eq;
         while (e > 0 && blank(s[e - 1])) --e;
@@ -145,8 +143,7 @@ std::vector<std::pair<std::string, std::string>> assignments(const std::string& 
     return out;
 }
 
-// Names a text uses: runs of letters, digits, '_' and '.' that begin with a letter or '_', each with every
-// prefix before a '.' (nshort_model.1 uses nshort_model too), lower case.
+// names and their dotted prefixes
 void names_used(const std::string& t, std::set<std::string>& out) {
     for (size_t i = 0; i < t.size();) {
         if (!name_char(t[i])) { ++i; continue; }
@@ -162,7 +159,7 @@ void names_used(const std::string& t, std::set<std::string>& out) {
     }
 }
 
-// base of a bin name: nshort_model.12 -> nshort_model; a name without ".digits" is its own base
+// nshort_model.12 -> nshort_model
 std::string bin_base(const std::string& name) {
     auto dot = name.rfind('.');
     if (dot == std::string::npos || dot + 1 == name.size()) return name;
@@ -171,8 +168,7 @@ std::string bin_base(const std::string& name) {
     return name.substr(0, dot);
 }
 
-// Expression values: numbers with SPICE scale factors, names, + - * / ^ **, parentheses, and min, max,
-// abs, sqrt, exp, log, pow. Anything else gives no value.
+// SPICE expressions, or no value
 class Expression {
 public:
     using Lookup = std::function<std::optional<double>(const std::string&)>;
@@ -292,7 +288,7 @@ private:
     }
 };
 
-// expansion of includes and nested sections
+// includes and nested sections
 class Flattener {
 public:
     std::vector<Card> out;
@@ -318,7 +314,7 @@ public:
         const auto& cards = cards_of(file);
         for (size_t i = 0; i < cards.size(); ++i) {
             const auto w = words(cards[i].text);
-            // a section definition in an included file is read only when a .lib names it
+            // skip a section definition in an included file, as ngspice does: only a .lib reads it
             if (w.size() == 2 && lower(w[0]) == ".lib") {
                 while (i < cards.size() && head_of(cards[i].text) != ".endl") ++i;
                 continue;
@@ -369,8 +365,7 @@ std::string num(double v) {
     return os.str();
 }
 
-// A subckt unit's own parameters: the .subckt line's key=value and its .param cards (outside nested
-// subckts), which a call's own values override.
+// subckt defaults
 std::map<std::string, std::string> subckt_defaults(const std::vector<Card>& cards, const Unit& u) {
     auto d = params_of(words(cards[u.first].text), 2);
     int depth = 0;
@@ -384,7 +379,7 @@ std::map<std::string, std::string> subckt_defaults(const std::vector<Card>& card
     return d;
 }
 
-// lmin, lmax, wmin, wmax of a .model card, when all four read as numbers
+// lmin, lmax, wmin and wmax
 std::optional<std::array<double, 4>> bin_bounds(const std::string& card) {
     std::string t = card;
     for (auto& c : t)
@@ -416,6 +411,9 @@ std::string devices_line(const std::vector<DeviceUse>& devices) {
 
 }  // namespace
 
+// comments as ngspice 45 takes them, each tried there with a .param behind it: a line starting with '*',
+// '$', ';' or '#', or blank, ends no card, and within a line ';' and '//' start a comment anywhere, '$'
+// only after a blank or a tab
 std::vector<Card> read_cards(const std::string& text, const std::string& file) {
     std::vector<Card> out;
     int n = 0;
@@ -441,6 +439,7 @@ std::vector<Card> read_cards(const std::string& text, const std::string& file) {
         }
         line = trim(line.substr(a));
         if (line.empty()) continue;
+        // '+' continues the card
         if (line[0] == '+') {
             if (out.empty()) throw std::runtime_error(file + ":" + std::to_string(n) + ": a '+' line with no card before it");
             const std::string rest = trim(line.substr(1));
@@ -508,7 +507,7 @@ std::vector<Unit> split_units(const std::vector<Card>& cards) {
 }
 
 std::vector<DeviceUse> deck_devices(const std::string& deck, const std::vector<RunFile>& files) {
-    // the deck's cards with the run files it includes in place; the first line is the title
+    // cards, run files included
     const auto eol = deck.find('\n');
     std::vector<Card> cards;
     std::function<void(const std::vector<Card>&, int)> add = [&](const std::vector<Card>& in, int depth) {
@@ -536,10 +535,10 @@ std::vector<DeviceUse> deck_devices(const std::string& deck, const std::vector<R
     };
     add(read_cards(eol == std::string::npos ? "" : deck.substr(eol + 1), "deck"), 0);
 
-    // its own subckts and models, at any depth
-    std::map<std::string, std::pair<size_t, size_t>> subckts;  // name -> body [first, last)
+    // own subckts and models
+    std::map<std::string, std::pair<size_t, size_t>> subckts;
     std::set<std::string> models;
-    std::vector<size_t> top;  // element cards outside every subckt
+    std::vector<size_t> top;
     std::vector<size_t> open;
     for (size_t i = 0; i < cards.size(); ++i) {
         const std::string head = head_of(cards[i].text);
@@ -562,6 +561,7 @@ std::vector<DeviceUse> deck_devices(const std::string& deck, const std::vector<R
         if (open.empty() && !head.empty() && head[0] != '.') top.push_back(i);
     }
 
+    // devices from outside
     std::vector<DeviceUse> uses;
     std::set<std::string> seen_use, walked;
     std::function<void(size_t, const std::string&)> element = [&](size_t i, const std::string& in) {
@@ -579,7 +579,7 @@ std::vector<DeviceUse> deck_devices(const std::string& deck, const std::vector<R
             u.params = params_of(w, first_kv);
             auto local = subckts.find(u.name);
             if (local != subckts.end()) {
-                // a subckt of the deck's own: its body once, whatever the call's values
+                // deck subckts walked once
                 if (!walked.insert(u.name).second) return;
                 int depth = 0;
                 for (size_t j = local->second.first; j < local->second.second; ++j) {
@@ -606,6 +606,8 @@ std::vector<DeviceUse> deck_devices(const std::string& deck, const std::vector<R
     return uses;
 }
 
+// lo <= v < hi as ngspice 45 bins, widened by a millionth of v both ways because ngspice rounds a size it
+// substitutes: a size at a bound keeps the bins on both sides, and ngspice picks between them
 bool bin_holds(double lo, double hi, double v) {
     const double slack = 1e-6 * std::fabs(v);
     return v >= lo - slack && v < hi + slack;
@@ -614,8 +616,11 @@ bool bin_holds(double lo, double hi, double v) {
 FlatModels::FlatModels(const std::string& lib_file, const std::string& section, const std::string& shown_lib)
     : section_(section), lib_(shown_lib.empty() ? lib_file : shown_lib), cards_(flatten_section(lib_file, section)),
       units_(split_units(cards_)) {
+    // units by name
     for (size_t u = 0; u < units_.size(); ++u)
         for (auto& n : units_[u].names) defines_[n].push_back(u);
+
+    // globals and scale
     for (auto& u : units_) {
         if (u.kind == Unit::Kind::param) globals_[u.names[0]] = trim(u.text.substr(u.text.find('=') + 1));
         if (u.kind != Unit::Kind::other) continue;
@@ -630,7 +635,8 @@ FlatModels::FlatModels(const std::string& lib_file, const std::string& section, 
                                      " does not read as a positive number");
         scale_ = *v;
     }
-    // a section that draws at random is refused (DR28)
+    // refuse a section that draws at random: no cut of it can be shown equal, and a cache entry would
+    // freeze one draw (DR28)
     for (const char* sw : {"mc_mm_switch", "mc_pr_switch"}) {
         auto it = globals_.find(sw);
         if (it == globals_.end()) continue;
@@ -649,7 +655,7 @@ std::string FlatModels::flat_text() const {
 }
 
 Cut FlatModels::cut(const std::vector<DeviceUse>& devices) const {
-    // every device defined: a call by a subckt, a MOSFET or diode by a model (or a subckt)
+    // every device defined
     std::vector<std::string> missing;
     for (auto& d : devices) {
         bool ok = false;
@@ -667,14 +673,14 @@ Cut FlatModels::cut(const std::vector<DeviceUse>& devices) const {
         throw std::runtime_error("the device models (" + lib_ + ", section " + section_ + ") define no " + all);
     }
 
-    // the units reachable from the devices' names
+    // units the devices reach
     std::vector<bool> kept(units_.size(), false);
-    std::set<std::string> from_units;  // names some kept unit uses, besides its own
+    std::set<std::string> from_units;
     std::deque<std::string> todo;
     std::set<std::string> queued;
     for (auto& d : devices)
         if (queued.insert(d.name).second) todo.push_back(d.name);
-    // every other card is kept, so the names it uses are reached too
+    // other cards kept, names reached
     for (auto& unit : units_) {
         if (unit.kind != Unit::Kind::other) continue;
         std::set<std::string> used;
@@ -703,9 +709,9 @@ Cut FlatModels::cut(const std::vector<DeviceUse>& devices) const {
         }
     }
 
-    // inside a subckt the devices call directly, the bins of its own families that hold their sizes
+    // bins holding the called sizes
     std::map<size_t, std::map<std::string, std::vector<std::pair<double, double>>>> points;  // unit -> family -> (L, W)
-    std::map<size_t, std::set<std::string>> every_bin;                                      // unit -> families kept whole
+    std::map<size_t, std::set<std::string>> every_bin;
     for (size_t u = 0; u < units_.size(); ++u) {
         const Unit& unit = units_[u];
         if (!kept[u] || unit.kind != Unit::Kind::subckt || from_units.count(unit.names[0])) continue;
@@ -732,7 +738,7 @@ Cut FlatModels::cut(const std::vector<DeviceUse>& devices) const {
             const auto own = params_of(w, 6);
             for (auto& d : devices) {
                 if (d.kind != 'x' || d.name != unit.names[0]) continue;
-                // a name in the MOSFET's values: the call's value, else the subckt's default, else a global
+                // call value, subckt default, global
                 std::function<std::optional<double>(const std::string&, int)> look;
                 look = [&](const std::string& n, int deep) -> std::optional<double> {
                     if (deep > 32) return std::nullopt;
@@ -752,6 +758,7 @@ Cut FlatModels::cut(const std::vector<DeviceUse>& devices) const {
                     every_bin[u].insert(family);
                     continue;
                 }
+                // ngspice 45 under ngbehavior=hsa bins by the width of one finger
                 points[u][family].emplace_back(*l * scale_, *wv / *nf * scale_);
                 // ngspice 45 also drops the bins that do not hold the call's own l and w (a call of l=0.5 whose
                 // MOSFET line gives l=0.55, across a bin edge, finds no model under `.lib`), so those are kept too
@@ -768,7 +775,7 @@ Cut FlatModels::cut(const std::vector<DeviceUse>& devices) const {
         }
     }
 
-    // the kept cards in their order
+    // kept cards in section order
     Cut c;
     for (size_t u = 0; u < units_.size(); ++u) {
         const Unit& unit = units_[u];
@@ -824,6 +831,8 @@ DerivedFile DeviceModels::derive(const std::vector<DeviceUse>& devices) const {
     const Cut c = flat_.cut(devices);
     const std::string set = devices_line(devices);
     const std::string set_sha = sha256_hex(set);
+
+    // name and header
     DerivedFile f;
     f.name = "models-" + sha256_hex(std::string(kRule) + "\n" + tree_.section + "\n" + tree_.sha256 + "\n" + set_sha).substr(0, 24) + ".spice";
     f.path = (fs::path(folder_) / f.name).string();
@@ -833,6 +842,8 @@ DerivedFile DeviceModels::derive(const std::vector<DeviceUse>& devices) const {
                        "\n* scale " + num(flat_.scale()) + "\n" + c.text;
     f.sha256 = sha256_hex(text);
     f.text = std::make_shared<const std::string>(std::move(text));
+
+    // written again whenever its text differs, because the kit's files carry no useful times (DR29)
     std::error_code ec;
     if (fs::is_regular_file(f.path, ec)) {
         try {
@@ -840,7 +851,8 @@ DerivedFile DeviceModels::derive(const std::vector<DeviceUse>& devices) const {
         } catch (const std::exception&) {
         }
     }
-    // written whole to a temporary name, then renamed over the name
+
+    // temporary name, then rename
     fs::create_directories(folder_, ec);
     if (ec) throw std::runtime_error("cannot make the models folder " + folder_ + ": " + ec.message());
     const fs::path tmp = f.path + ".tmp." + std::to_string(::getpid());
@@ -865,7 +877,7 @@ DerivedFile DeviceModels::derive(const std::vector<DeviceUse>& devices) const {
 
 namespace {
 
-// where the mark stands in the deck; throws for a deck that cannot take this library's models
+// the deck's model mark
 size_t mark_of(const Job& job, const ModelTree& tree) {
     const std::string mark = std::string(kModelsMark) + "\n";
     const auto at = job.deck.find(mark);

@@ -20,21 +20,20 @@ std::function<void(WriteStep, size_t)>& write_hook() {
     return hook;
 }
 
-// What a write has changed so far, so that it can be put back.
+// changes so far, for undo
 struct Journal {
-    std::vector<fs::path> made;                         // folders made, outermost first
+    std::vector<fs::path> made;
     std::vector<fs::path> temporaries;
-    std::vector<std::pair<fs::path, fs::path>> aside;   // (name, the earlier file under its aside name)
-    std::vector<fs::path> placed;                       // names renamed into place
-    bool closed = false;                                // finished or put back
+    std::vector<std::pair<fs::path, fs::path>> aside;
+    std::vector<fs::path> placed;
+    bool closed = false;
 
     void undo() {
         if (closed) return;
         closed = true;
         std::error_code ec;
         std::set<fs::path> restored;
-        // An aside name is a second link to the earlier file (or the earlier file moved): renamed back
-        // over the name, then removed in case both were links to one file (rename does nothing then).
+        // remove the aside name after renaming it back: rename does nothing when both link one file
         for (auto it = aside.rbegin(); it != aside.rend(); ++it) {
             fs::rename(it->second, it->first, ec);
             fs::remove(it->second, ec);
@@ -66,7 +65,7 @@ void write_all(int fd, const std::string& text, const fs::path& tmp) {
     if (::close(fd) != 0) throw std::runtime_error(why_not("write", tmp));
 }
 
-// An absolute, normal name without a trailing separator.
+// absolute, normal, no trailing separator
 fs::path plain_name(const fs::path& p) {
     fs::path a = fs::absolute(p).lexically_normal();
     if (!a.has_filename() && a != a.root_path()) a = a.parent_path();
@@ -78,7 +77,7 @@ fs::path plain_name(const fs::path& p) {
 void set_write_hook(std::function<void(WriteStep, size_t)> hook) { write_hook() = std::move(hook); }
 
 void write_by_rename(const std::vector<std::pair<fs::path, std::string>>& files, const std::vector<fs::path>& folders) {
-    // Every name is checked before anything is made.
+    // every name checked first
     std::set<fs::path> names, made_here;
     for (auto& f : folders) made_here.insert(plain_name(f));
     for (auto& [file, text] : files) {
@@ -94,14 +93,15 @@ void write_by_rename(const std::vector<std::pair<fs::path, std::string>>& files,
         if (write_hook()) write_hook()(step, i);
     };
 
-    // Each step runs under the stop lock, so a stop finds the journal between two steps and puts the
-    // folders back itself; this thread then waits for the end.
+    // each step runs under the stop lock, so a stop finds the journal between two steps and puts the
+    // folders back itself while this thread waits
     Journal j;
     const int undo_id = at_stop([&j] { j.undo(); });
     auto step = [](const std::function<void()>& f) {
         if (!unless_stopping(f)) wait_for_stop();
     };
     try {
+        // missing folders
         for (auto& folder : made_here) {
             std::vector<fs::path> missing;
             for (fs::path p = folder; p != p.parent_path(); p = p.parent_path()) {
@@ -117,6 +117,7 @@ void write_by_rename(const std::vector<std::pair<fs::path, std::string>>& files,
                 });
         }
 
+        // write temporaries
         std::vector<fs::path> temporaries;
         for (size_t i = 0; i < files.size(); ++i) {
             fs::path tmp = files[i].first;
@@ -128,12 +129,13 @@ void write_by_rename(const std::vector<std::pair<fs::path, std::string>>& files,
                 else err = errno;
             });
             if (fd < 0) throw std::runtime_error(why_not("write", tmp, err));
-            // Written outside the lock: a stop meanwhile removes the file, and the write goes nowhere.
+            // outside the lock: a stop meanwhile removes the file, and the write goes nowhere
             write_all(fd, files[i].second, tmp);
             temporaries.push_back(tmp);
             hook(WriteStep::temporary, i);
         }
 
+        // renames into place
         for (size_t i = 0; i < files.size(); ++i) {
             const fs::path& file = files[i].first;
             step([&] {
@@ -142,8 +144,7 @@ void write_by_rename(const std::vector<std::pair<fs::path, std::string>>& files,
                 if (fs::is_directory(was)) throw std::runtime_error("cannot rename " + temporaries[i].string() + " to " +
                                                                     file.string() + ": it is a folder");
                 if (fs::exists(was)) {
-                    // A second link keeps the earlier file while the new one replaces it in one rename;
-                    // where links are not allowed, it is moved aside.
+                    // keep the earlier file aside
                     fs::path aside = file;
                     aside += ".old." + pid;
                     fs::remove(aside, ec);
@@ -165,6 +166,8 @@ void write_by_rename(const std::vector<std::pair<fs::path, std::string>>& files,
         throw;
     }
     drop_at_stop(undo_id);
+
+    // drop the aside files
     std::error_code ec;
     for (auto& [file, aside] : j.aside) fs::remove(aside, ec);
 }

@@ -1,8 +1,8 @@
-// SHA-256 of texts and files (OpenSSL), as lower-case hex.
 #pragma once
 #include <string>
 
 namespace sileak::sim {
+// lower-case hex
 std::string sha256_hex(const std::string& data);
-std::string sha256_file(const std::string& path);  // throws std::runtime_error if unreadable
+std::string sha256_file(const std::string& path);
 }  // namespace sileak::sim

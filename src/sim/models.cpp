@@ -55,7 +55,7 @@ std::vector<std::string> lib_sections(const std::string& lib_file) {
     while (std::getline(in, line)) {
         std::istringstream is(line);
         std::string card, name, rest;
-        if (!(is >> card >> name) || (is >> rest)) continue;  // `.lib FILE SECTION` pulls in; it opens none
+        if (!(is >> card >> name) || (is >> rest)) continue;
         std::transform(card.begin(), card.end(), card.begin(), [](unsigned char c) { return std::tolower(c); });
         if (card == ".lib") names.push_back(name);
     }

@@ -39,16 +39,18 @@ std::string slurp(const fs::path& p) {
     return ss.str();
 }
 
-// The live children, ngspice and the others. A child leaves `live` (under the lock) before it is reaped,
-// so end_children never signals a pid that the system may already have given to another process.
+// a child leaves `live` under the lock before it is reaped, so end_children never signals a pid that
+// the system may have given to another process
 struct Children {
     std::mutex m;
     std::condition_variable cv;
-    std::map<pid_t, std::string> live;     // pid -> what it is ("ngspice run", "the extraction step")
-    std::set<pid_t> ended;                 // signalled by end_children
+    std::map<pid_t, std::string> live;
+    std::set<pid_t> ended;
+
+    // stop state
     bool stopping = false;
-    std::vector<std::string> stop_folders; // removed when a signal stops sileak
-    std::map<int, std::function<void()>> stop_undo;  // outputs half written, undone when a signal stops sileak
+    std::vector<std::string> stop_folders;
+    std::map<int, std::function<void()>> stop_undo;
     int next_undo = 0;
 };
 
@@ -68,7 +70,6 @@ bool write_text(const fs::path& p, const std::string& text) {
 }  // namespace
 
 const std::string& spiceinit_text() {
-    // hsa: the kit's BSIM compatibility mode; one thread a run (the pool runs runs side by side).
     static const std::string text =
         "* sileak .spiceinit (written into each run folder)\n"
         "set ngbehavior=hsa\n"
@@ -80,12 +81,11 @@ const std::string& spiceinit_text() {
 
 namespace {
 
-// Starts `args` as a tracked child and waits for it: its own process group, no signal blocked, the stop
-// signals at their default action. `prepare` runs under the lock just before the start and returns ""
-// or why the child cannot start; with `capture` the child's stdout and stderr are read into RunResult::out.
+// prepare runs under the lock
 RunResult start_and_wait(const std::string& what, const std::vector<std::string>& args, const std::string& folder,
                          const std::string& out_path, const std::string& err_path, bool capture,
                          const std::vector<std::string>& env, const std::function<std::string()>& prepare) {
+    // argv and environment
     RunResult r;
     std::vector<std::string> a = args, e = env;
     std::vector<char*> argv, envp;
@@ -96,6 +96,7 @@ RunResult start_and_wait(const std::string& what, const std::vector<std::string>
     const std::string& program = args.at(0);
     const bool has_slash = program.find('/') != std::string::npos;
 
+    // file actions
     int pipe_fds[2] = {-1, -1};
     if (capture && ::pipe2(pipe_fds, O_CLOEXEC) != 0) {
         r.err = "cannot start " + what + ": " + std::strerror(errno) + "\n";
@@ -118,8 +119,7 @@ RunResult start_and_wait(const std::string& what, const std::vector<std::string>
         else if (!err_path.empty())
             posix_spawn_file_actions_addopen(&fa, 2, err_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
     }
-    // Its own process group (a terminal's Ctrl-C reaches sileak only, which ends its children itself);
-    // no signal blocked, and the stop signals at their default action.
+    // a process group of its own, so a terminal's Ctrl-C reaches sileak alone, which ends the children
     sigset_t none, dfl;
     sigemptyset(&none);
     sigemptyset(&dfl);
@@ -133,8 +133,8 @@ RunResult start_and_wait(const std::string& what, const std::vector<std::string>
     pid_t pid = -1;
     int spawn_err = 0;
     {
-        // Prepared and started under the lock, so a stop either sees this child or keeps it from
-        // starting, and never races a run folder being written while it removes them.
+        // prepared and started under the lock, so a stop either sees this child or keeps it from starting,
+        // and never races a run folder being written while it removes them
         std::lock_guard<std::mutex> lk(c.m);
         if (c.stopping) {
             r.stopped = true;
@@ -150,6 +150,8 @@ RunResult start_and_wait(const std::string& what, const std::vector<std::string>
     }
     posix_spawn_file_actions_destroy(&fa);
     posix_spawnattr_destroy(&attr);
+
+    // captured output
     if (capture) {
         ::close(pipe_fds[1]);
         if (pid > 0) {
@@ -165,7 +167,7 @@ RunResult start_and_wait(const std::string& what, const std::vector<std::string>
     }
     if (spawn_err != 0 || pid <= 0) return r;
 
-    // Wait without reaping, take the child off the list, then reap it.
+    // wait, unlist, then reap
     siginfo_t info{};
     while (waitid(P_PID, static_cast<id_t>(pid), &info, WEXITED | WNOWAIT) != 0 && errno == EINTR) {
     }
@@ -178,6 +180,8 @@ RunResult start_and_wait(const std::string& what, const std::vector<std::string>
         }
     }
     c.cv.notify_all();
+
+    // exit status
     if (WIFEXITED(st)) {
         r.exit_code = WEXITSTATUS(st);
     } else if (WIFSIGNALED(st)) {
@@ -221,6 +225,7 @@ std::string ngspice_version(const std::string& ngspice) {
 
 RunResult run_ngspice(const std::string& deck_text, const std::string& folder, const std::string& ngspice,
                       const std::vector<RunFile>& files) {
+    // run file names
     for (auto& f : files)
         if (!f.text || f.name.empty() || f.name.find('/') != std::string::npos || f.name == "deck.sp" ||
             f.name == ".spiceinit" || f.name == "stdout.txt" || f.name == "stderr.txt") {
@@ -235,16 +240,17 @@ RunResult run_ngspice(const std::string& deck_text, const std::string& folder, c
         r.err = "cannot make run folder " + folder + ": " + ec.message() + "\n";
         return r;
     }
-    // Everything the child needs is made before it starts: a program path with a '/' is taken from
-    // sileak's own folder (ngspice starts in the run folder); a bare name is searched on PATH.
+    // make a path with a '/' absolute: ngspice starts in the run folder
     const bool has_slash = ngspice.find('/') != std::string::npos;
     const std::string program = has_slash ? fs::absolute(ngspice, ec).string() : ngspice;
+
+    // child environment
     std::vector<std::string> env;
     for (auto& s : own_environment()) {
         if (s.rfind("HOME=", 0) == 0 || s.rfind("OMP_NUM_THREADS=", 0) == 0) continue;
         env.push_back(s);
     }
-    env.push_back("HOME=.");  // the run folder: no user .spiceinit is read
+    env.push_back("HOME=.");  // no user .spiceinit
     env.push_back("OMP_NUM_THREADS=1");
     const std::string out_path = (dir / "stdout.txt").string(), err_path = (dir / "stderr.txt").string();
     auto prepare = [&]() -> std::string {
@@ -284,8 +290,7 @@ int end_children(std::vector<std::string>* what) {
     }
     for (pid_t p : pids) {
         c.ended.insert(p);
-        // SIGKILL at once: a batch run keeps nothing worth saving, and no timed grace is needed (limits
-        // are counts, not seconds); its run folder goes with the stop.
+        // SIGKILL, nothing worth saving
         ::kill(-p, SIGKILL);
     }
     auto all_gone = [&] {
@@ -355,8 +360,8 @@ void install_signal_handlers() {
         sigemptyset(&set);
         sigaddset(&set, SIGINT);
         sigaddset(&set, SIGTERM);
-        // Blocked here and so in every thread started later; only the thread below takes them, as
-        // ordinary code (no async-signal-safety limits on what it does).
+        // blocked in every thread, so the thread below takes them as ordinary code, free of the limits
+        // of a signal handler
         pthread_sigmask(SIG_BLOCK, &set, nullptr);
         std::thread([set] {
             int sig = 0;
@@ -366,8 +371,7 @@ void install_signal_handlers() {
             std::vector<std::string> ended;
             end_children(&ended);
             {
-                // Under the lock: no run folder or output is being written meanwhile, and none is after
-                // (stopping). Outputs half written go back first, then the run folders.
+                // outputs back, then folders
                 Children& c = children();
                 std::lock_guard<std::mutex> lk(c.m);
                 for (auto& [id, undo] : c.stop_undo) undo();
@@ -377,6 +381,8 @@ void install_signal_handlers() {
                     fs::remove_all(f, ec);
                 }
             }
+
+            // stop message
             const auto runs = std::count(ended.begin(), ended.end(), std::string("ngspice run"));
             std::string said = runs ? std::to_string(runs) + " ngspice run(s) ended" : "";
             for (auto& w : ended)
@@ -384,7 +390,7 @@ void install_signal_handlers() {
             if (said.empty()) said = "no child was running";
             std::fprintf(stderr, "sileak: stopped by %s; %s\n", sig == SIGINT ? "SIGINT" : "SIGTERM", said.c_str());
             std::fflush(stderr);
-            // Ends sileak by the same signal, so its parent sees 128+signal.
+            // end by the same signal
             std::signal(sig, SIG_DFL);
             sigset_t one;
             sigemptyset(&one);

@@ -29,7 +29,7 @@ std::vector<std::string> nonempty_lines(const std::string& text) {
     return lines;
 }
 
-// stdout from its first error line on (ngspice writes some errors there, not to stderr); "" if none.
+// errors on stdout too
 std::string stdout_error(const std::string& out) {
     const std::string first = first_error_line(out);
     if (first.empty()) return "";
@@ -37,7 +37,6 @@ std::string stdout_error(const std::string& out) {
     return at == std::string::npos ? first : out.substr(at);
 }
 
-// Why a run failed, before its folder is named; "" when it did not.
 std::string run_failure(const RunResult& run, const std::string& bad_stderr, int runs, std::string& detail,
                         std::string& detail_file) {
     if (run.stopped) return "ngspice stopped: sileak is stopping";
@@ -71,13 +70,8 @@ std::string run_failure(const RunResult& run, const std::string& bad_stderr, int
 }  // namespace
 
 std::string stderr_failures(const std::string& err) {
-    // ngspice's convergence notes ("Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping
-    // completed", source stepping likewise) say how an op was reached, not that it failed; the solved
-    // state is still judged by gmin-independence and KCL. Every other line on stderr fails the run.
-    // "Warning: Dynamic gmin stepping failed" says that one aid gave up and ngspice went on to the next
-    // (true gmin stepping, then source stepping): it passes only when the very next stepping line says
-    // that true gmin stepping completed; alone, followed by another failure, or rescued by source stepping
-    // (which leaves its gmin on every node for the later ops of the deck) it fails the run.
+    // convergence notes say how an op was reached, not that it failed: the solved state is still judged
+    // by gmin independence and KCL
     std::string rest;
     const auto lines = nonempty_lines(err);
     for (size_t i = 0; i < lines.size(); ++i) {
@@ -87,10 +81,12 @@ std::string stderr_failures(const std::string& err) {
                                       "Note: Starting source stepping",       "Note: Source stepping completed"};
         bool note = false;
         for (auto* n : notes) note |= line == n;  // the whole line, so "... failed" is never taken for a note
+
+        // a failed dynamic gmin stepping passes only when true gmin stepping completes next, not source
+        // stepping: in ngspice 45 that leaves its gmin on every node for the later ops of the deck
         if (!note && line == "Warning: Dynamic gmin stepping failed") {
             size_t j = i + 1;
             while (j < lines.size() && (lines[j] == "Note: Starting true gmin stepping" || lines[j] == "Note: Starting source stepping")) ++j;
-            // not source stepping: in ngspice 45 it leaves its gmin on every node for the ops after it
             note = j < lines.size() && lines[j] == "Note: True gmin stepping completed";
         }
         if (!note) rest += line + "\n";
@@ -110,6 +106,8 @@ std::string first_lines(const std::string& text, const std::string& file, size_t
 std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolOptions& opt, const Cache& cache,
                                 const std::string& ngspice_version) {
     std::vector<JobResult> results(jobs.size());
+
+    // run root
     std::unique_ptr<RunRoot> own_root;
     if (opt.run_root.empty()) own_root = std::make_unique<RunRoot>();
     const std::string root = own_root ? own_root->path() : opt.run_root;
@@ -122,6 +120,8 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolOptions&
             r.error = job.name + ": not run: sileak is stopping";
             return;
         }
+
+        // cache first
         const CacheLookup look = cache.lookup(r.key, ngspice_version);
         if (look.rejected()) {
             r.cache_note = look.message();
@@ -133,13 +133,13 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolOptions&
                 r.out = look.entry.out;
                 return;
             }
-            // The op checks refuse what the cache holds: deleted, and the deck runs once more (below).
+            // refused by the op checks
             const std::string del = cache.remove(r.key);
             r.cache_note = "cache entry " + look.path + " rejected: " + why + "; " +
                            (del.empty() ? "deleted" : del) + ", deck runs again";
         }
 
-        // A file that lies apart is read now and must be the one the deck header names.
+        // check files apart
         std::vector<RunFile> files = job.files;
         for (auto& f : files) {
             if (f.path.empty()) continue;
@@ -159,7 +159,7 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolOptions&
             f.text = std::make_shared<const std::string>(text.str());
         }
 
-        // Only a run killed by a signal runs again, at most opt.retries times; never one sileak stopped.
+        // retry killed runs
         RunResult run;
         for (int attempt = 0;; ++attempt) {
             run = run_ngspice(job.deck, folder, opt.ngspice, files);
@@ -167,6 +167,8 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolOptions&
             if (run.signal == 0 || run.stopped || attempt >= opt.retries) break;
         }
         r.out = run.out;
+
+        // judge and cache
         std::string detail, detail_file;
         std::string why = run_failure(run, stderr_failures(run.err), r.runs, detail, detail_file);
         if (why.empty()) {
@@ -184,9 +186,9 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolOptions&
             }
         }
         r.error = job.name + ": " + why;
-        // A run ended by a stop keeps nothing: the stop removes the run folders.
         if (run.stopped) return;
-        // A failed deck keeps its folder, and the message names it.
+
+        // keep the failed deck
         std::string where;
         try {
             std::vector<std::string> names;
@@ -205,6 +207,7 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolOptions&
         r.error += where;
     };
 
+    // worker threads
     auto worker = [&](int k) {
         const std::string folder = worker_folder(root, k);
         for (size_t i = next++; i < jobs.size(); i = next++) {
@@ -224,7 +227,7 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolOptions&
     std::vector<std::thread> threads;
     for (int k = 0; k < n; ++k) threads.emplace_back(worker, k);
     for (auto& t : threads) t.join();
-    // A signal stopped the run: the results are not the caller's to use, and the signal thread ends sileak.
+    // a stop ends sileak here
     if (stopping()) wait_for_stop();
     return results;
 }

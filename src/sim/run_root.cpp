@@ -51,12 +51,13 @@ std::string worker_folder(const std::string& root, int k) {
 std::string keep_failed(const std::string& root, const std::string& from, const std::string& job_name,
                         const std::vector<std::string>& files) {
     static std::mutex m;
+    // sanitised job name
     std::string name;
     for (char c : job_name) name += (std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '-') ? c : '_';
     if (name.empty()) name = "job";
     std::lock_guard<std::mutex> lk(m);
     std::error_code ec;
-    // Each entry of the root takes at most one name, so one more try than it has entries finds a free one.
+    // each entry of the root takes at most one name, so one more try than it has entries finds a free one
     const auto entries = std::distance(fs::directory_iterator(root, ec), fs::directory_iterator());
     if (ec) throw std::runtime_error("cannot read run folder " + root + ": " + ec.message());
     fs::path dst;
@@ -69,6 +70,8 @@ std::string keep_failed(const std::string& root, const std::string& from, const 
         if (ec) throw std::runtime_error("cannot make " + p.string() + ": " + ec.message());
     }
     if (dst.empty()) throw std::runtime_error("no free " + failed_prefix + name + " folder in " + root);
+
+    // move the deck's files
     std::vector<std::string> names{"deck.sp", "stdout.txt", "stderr.txt", ".spiceinit"};
     names.insert(names.end(), files.begin(), files.end());
     for (auto& f : names) {
