@@ -49,6 +49,8 @@ std::vector<CapPin> capacitance_pins(const CellSpec& cell) {
     return pins;
 }
 
+PinCap measured_cap(double rise, double fall) { return {rise, fall, 0.5 * (rise + fall)}; }
+
 std::string capacitance_deck(const CellSpec& cell, const spice::Subckt& net, const DeckContext& ctx,
                              const CapTiming& tm) {
     if (ctx.temps.empty()) throw std::runtime_error("no temperatures to characterise");
@@ -116,7 +118,7 @@ CapResult read_capacitance(const std::string& out, const CellSpec& cell, const D
                 return r;
             }
             // the source delivers charge on the rising edge (negative current) and takes it back on the fall
-            PinCap c{-qr->second / ctx.vdd, qf->second / ctx.vdd};
+            PinCap c = measured_cap(-qr->second / ctx.vdd, qf->second / ctx.vdd);
             if (!(c.rise > 0) || !(c.fall > 0)) {
                 r.error = cell.name + " capacitance of " + pin + " at " + num(t) + " C: non-positive charge (rise " +
                           num(c.rise) + " F, fall " + num(c.fall) + " F)";

@@ -38,9 +38,11 @@ std::string capacitance_deck(const CellSpec& cell, const spice::Subckt& net, con
                              const CapTiming& timing = {});
 
 struct PinCap {
-    double rise = 0, fall = 0;          // F
-    double mean() const { return 0.5 * (rise + fall); }
+    double rise = 0, fall = 0, capacitance = 0;  // F
 };
+
+// a measured state: capacitance the mean of rise and fall
+PinCap measured_cap(double rise, double fall);
 
 struct CapResult {
     bool ok = false;

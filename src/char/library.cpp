@@ -201,7 +201,7 @@ Group corner_library(const Group& kit_lib, const std::string& library_name, cons
                 if (auto* a = g->attr(key)) pin.add_attr(key, a->values.at(0));
             auto pc = tcaps->second.find(name);
             if (pc != tcaps->second.end()) {
-                pin.add_attr("capacitance", num(pc->second.mean() / cap_scale));
+                pin.add_attr("capacitance", num(pc->second.capacitance / cap_scale));
                 pin.add_attr("rise_capacitance", num(pc->second.rise / cap_scale));
                 pin.add_attr("fall_capacitance", num(pc->second.fall / cap_scale));
             }

@@ -65,6 +65,7 @@ model::CellModel cell_model(const CellSpec& cell, const LeakageDeck& deck, const
         for (auto& [pin, c] : pins) {
             m.capacitance[pin].rise.push_back(c.rise);
             m.capacitance[pin].fall.push_back(c.fall);
+            m.capacitance[pin].capacitance.push_back(c.capacitance);
         }
     if (!leak.ok) {
         m.error = "char failed: " + leak.error;

@@ -87,7 +87,7 @@ std::string model_file_text(const ModelFile& m, const std::string& /*path*/) {
             for (auto& comp : s.model.components) sj["components"].push_back(component_json(comp));
             cj["states"].push_back(sj);
         }
-        for (auto& [pin, p] : c.capacitance) cj["capacitance"][pin] = {{"rise_f", p.rise}, {"fall_f", p.fall}};
+        for (auto& [pin, p] : c.capacitance) cj["capacitance"][pin] = {{"rise_f", p.rise}, {"fall_f", p.fall}, {"capacitance_f", p.capacitance}};
         j["cells"].push_back(cj);
     }
     return j.dump(1) + "\n";
@@ -174,7 +174,8 @@ ModelFile read_model_file(const std::string& path) {
         const json& caps = r.at(cj, "capacitance", w);
         if (!caps.is_object()) throw std::runtime_error(path + ": " + w + ".capacitance is not an object");
         for (auto& [pin, pj] : caps.items())
-            c.capacitance[pin] = {r.nums(pj, "rise_f", w + " pin " + pin), r.nums(pj, "fall_f", w + " pin " + pin)};
+            c.capacitance[pin] = {r.nums(pj, "rise_f", w + " pin " + pin), r.nums(pj, "fall_f", w + " pin " + pin),
+                                  r.nums(pj, "capacitance_f", w + " pin " + pin)};
         m.cells.push_back(c);
     }
     return m;

@@ -18,8 +18,8 @@ struct StateEntry {
     StateModel model;
 };
 
-struct PinCapPoints {            // char's values, F, at the characterised temperatures
-    std::vector<double> rise, fall;
+struct PinCapPoints {            // char's written values, F, at the characterised temperatures
+    std::vector<double> rise, fall, capacitance;
 };
 
 struct CellModel {

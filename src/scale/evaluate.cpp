@@ -67,10 +67,12 @@ CellAtTemp evaluate_cell(const model::CellModel& c, double vdd, const std::vecto
     }
     out.mean_w = sum / static_cast<double>(out.states.size());
     for (auto& [pin, p] : c.capacitance) {
-        if (p.rise.size() != char_temps.size() || p.fall.size() != char_temps.size())
+        if (p.rise.size() != char_temps.size() || p.fall.size() != char_temps.size() ||
+            p.capacitance.size() != char_temps.size())
             throw ModelError("cell " + c.name + " pin " + pin + ": capacitance points do not match the " +
                              std::to_string(char_temps.size()) + " characterised temperatures");
-        out.caps[pin] = {line_at(char_temps, p.rise, temp), line_at(char_temps, p.fall, temp)};
+        out.caps[pin] = {line_at(char_temps, p.rise, temp), line_at(char_temps, p.fall, temp),
+                         line_at(char_temps, p.capacitance, temp)};
     }
     return out;
 }

@@ -30,7 +30,7 @@ struct CellAtTemp {
     double temp = 0;
     std::vector<StateValue> states;          // state order, one per state
     double mean_w = 0;                       // cell_leakage_power: the states' mean (equiprobable states)
-    std::map<std::string, chr::PinCap> caps; // per pin, F: rise and fall on their least-squares lines in T
+    std::map<std::string, chr::PinCap> caps; // per pin, F: each on its least-squares line in T
 };
 
 // The model's entries of each state, in state order: one entry (holder -1), or two (holder 0, then 1).

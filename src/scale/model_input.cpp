@@ -60,7 +60,8 @@ model::ModelFile read_checked_model(const std::string& dir, const std::string& p
             throw InputError(file + ": " + e.what());
         }
         for (auto& [pin, p] : c.capacitance)
-            if (p.rise.size() != m.temps.size() || p.fall.size() != m.temps.size())
+            if (p.rise.size() != m.temps.size() || p.fall.size() != m.temps.size() ||
+                p.capacitance.size() != m.temps.size())
                 throw InputError(where + " pin " + pin + ": capacitance points do not match the " +
                                  std::to_string(m.temps.size()) + " characterised temperatures");
     }

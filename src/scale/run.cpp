@@ -247,9 +247,8 @@ int run_scale(const ScaleOptions& opt) {
             chr::CellData cdata{specs.at(c.name), &own.back().leakage, &own.back().caps, m.netlist_kind, {}};
             cdata.notes.push_back("written by sileak scale: each state vdd x the sum of its fitted laws at " + num(t) +
                                   " C, from " + made_from);
-            cdata.notes.push_back("pin capacitance, rise_capacitance and fall_capacitance: the least-squares line in "
-                                  "temperature through char's values at " + temps_list(m.temps) +
-                                  " C (capacitance the mean of rise and fall)");
+            cdata.notes.push_back("pin capacitance, rise_capacitance and fall_capacitance: each the least-squares line "
+                                  "in temperature through char's written values at " + temps_list(m.temps) + " C");
             for (auto& n : x.notes) cdata.notes.push_back("EXTRAPOLATED: " + n);
             cells.push_back(cdata);
 
@@ -261,7 +260,7 @@ int run_scale(const ScaleOptions& opt) {
                 tj["states"].push_back(sj);
             }
             for (auto& [pin, pc] : v->caps)
-                tj["capacitance"][pin] = {{"rise_f", pc.rise}, {"fall_f", pc.fall}, {"capacitance_f", pc.mean()}};
+                tj["capacitance"][pin] = {{"rise_f", pc.rise}, {"fall_f", pc.fall}, {"capacitance_f", pc.capacitance}};
             tj["notes"] = x.notes;
             cj["netlist"] = c.netlist;
             cj["temps"].push_back(tj);

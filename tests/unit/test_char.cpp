@@ -161,7 +161,8 @@ TEST_CASE("library: cell_leakage_power is the mean of the states (hand calculati
     CHECK(std::fabs(hand - 13.5e-12) < 1e-21);
     chr::CapResult cr;
     cr.ok = true;
-    for (auto p : {"A", "B", "C"}) cr.by_temp[85][p] = {2e-15, 2.2e-15};
+    // the written capacitance is char's own, not the mean of the written rise and fall
+    for (auto p : {"A", "B", "C"}) cr.by_temp[85][p] = {2e-15, 2.2e-15, 2.05e-15};
     chr::CornerData cd;
     cd.corner = "tt_085C_1v80";
     cd.process = "tt";
@@ -181,7 +182,7 @@ TEST_CASE("library: cell_leakage_power is the mean of the states (hand calculati
     CHECK(std::fabs(liberty::number(lps[7]->attr("value")->values[0]) - 0.08) < 1e-12);
     auto* pa = cell->group("pin", "A");
     REQUIRE(pa);
-    CHECK(std::fabs(liberty::number(pa->attr("capacitance")->values[0]) - 0.0021) < 1e-12);  // pF
+    CHECK(std::fabs(liberty::number(pa->attr("capacitance")->values[0]) - 0.00205) < 1e-12);  // pF
     CHECK(std::fabs(liberty::number(pa->attr("rise_capacitance")->values[0]) - 0.002) < 1e-12);
     CHECK(std::fabs(liberty::number(pa->attr("fall_capacitance")->values[0]) - 0.0022) < 1e-12);
     CHECK(back.group("operating_conditions", "tt_085C_1v80"));

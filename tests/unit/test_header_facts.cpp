@@ -36,7 +36,7 @@ Group written_library(const Group& kit_lib, const chr::Kit& kit, std::vector<chr
             st.power = 1e-12 * (s + 1);
             lr[k].states.push_back(st);
         }
-        for (auto& p : spec.inputs) cr[k].by_temp[125][p] = {1e-15, 1.1e-15};
+        for (auto& p : spec.inputs) cr[k].by_temp[125][p] = chr::measured_cap(1e-15, 1.1e-15);
         cells.push_back({spec, &lr[k], &cr[k], "plain"});
     }
     chr::CornerData cd;

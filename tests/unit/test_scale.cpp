@@ -168,6 +168,11 @@ TEST_CASE("scale: the fixture's entries and components all differ, and !A&TE_B's
     CHECK(params.size() == 18);  // six entries, each a channel, a junction and a linear component
     CHECK(by_hand(m, 60).level[1] == 0);
     CHECK(by_hand(m, 105).level[1] == 1);
+    // Z's written capacitance is not the mean of its written rise and fall
+    const json& z = m.at("cells").at(0).at("capacitance").at("Z");
+    for (size_t k = 0; k < 3; ++k)
+        CHECK(z.at("capacitance_f").at(k).get<double>() <
+              0.9999 * (z.at("rise_f").at(k).get<double>() + z.at("fall_f").at(k).get<double>()) / 2);
 }
 
 TEST_CASE("scale: P3 - off the grid at 60 C and in the last interval at 105 C, each state against the laws by hand") {
@@ -196,7 +201,8 @@ TEST_CASE("scale: P3 - off the grid at 60 C and in the last interval at 105 C, e
             const double rise = line_by_hand(temps, pc.at("rise_f"), t), fall = line_by_hand(temps, pc.at("fall_f"), t);
             CHECK_THAT(tj->at("capacitance").at(pin).at("rise_f").get<double>(), WithinRel(rise, 1e-9));
             CHECK_THAT(tj->at("capacitance").at(pin).at("fall_f").get<double>(), WithinRel(fall, 1e-9));
-            CHECK_THAT(tj->at("capacitance").at(pin).at("capacitance_f").get<double>(), WithinRel((rise + fall) / 2, 1e-9));
+            const double cap = line_by_hand(temps, pc.at("capacitance_f"), t);
+            CHECK_THAT(tj->at("capacitance").at(pin).at("capacitance_f").get<double>(), WithinRel(cap, 1e-9));
         }
 
         // the written library, read back with sileak's own reader (leakage in nW, capacitance in pF)
@@ -217,11 +223,11 @@ TEST_CASE("scale: P3 - off the grid at 60 C and in the last interval at 105 C, e
             const double rise = line_by_hand(temps, pc.at("rise_f"), t), fall = line_by_hand(temps, pc.at("fall_f"), t);
             CHECK_THAT(p.caps.at("rise_capacitance") * 1e-12, WithinRel(rise, 1e-9));
             CHECK_THAT(p.caps.at("fall_capacitance") * 1e-12, WithinRel(fall, 1e-9));
-            CHECK_THAT(p.caps.at("capacitance") * 1e-12, WithinRel((rise + fall) / 2, 1e-9));
+            CHECK_THAT(p.caps.at("capacitance") * 1e-12, WithinRel(line_by_hand(temps, pc.at("capacitance_f"), t), 1e-9));
         }
         CHECK(cv.pins.size() == 3);
         auto comments = header_comments(*lib.group("cell", kCell));
-        CHECK(any_says(comments, "least-squares line in temperature through char's values at 25, 85, 125 C"));
+        CHECK(any_says(comments, "least-squares line in temperature through char's written values at 25, 85, 125 C"));
     }
 }
 

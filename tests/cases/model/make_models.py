@@ -67,9 +67,14 @@ RESIDUAL = [0.004, -0.003, 0.002]
 # a component below the 1 % share: listed, never evaluated
 GATE = {"name": "gate", "law": "linear", "stage": -1, "significant": False, "largest_share": 0.0021}
 
-CAPS = {"A": ([1.7021e-15, 1.7304e-15, 1.7398e-15], [1.6950e-15, 1.7281e-15, 1.7420e-15]),
-        "TE_B": ([3.1733e-15, 3.2011e-15, 3.2290e-15], [3.1741e-15, 3.1890e-15, 3.2352e-15]),
-        "Z": ([2.5571e-15, 2.5402e-15, 2.5377e-15], [2.5565e-15, 2.5499e-15, 2.5318e-15])}
+# char's written rise, fall and capacitance, each the largest over the pin's side states. Z's rise and
+# fall come from different disabled states, so its capacitance lies below the mean of the two.
+CAPS = {"A": ([1.7021e-15, 1.7304e-15, 1.7398e-15], [1.6950e-15, 1.7281e-15, 1.7420e-15],
+              [1.69855e-15, 1.72925e-15, 1.7409e-15]),
+        "TE_B": ([3.1733e-15, 3.2011e-15, 3.2290e-15], [3.1741e-15, 3.1890e-15, 3.2352e-15],
+                 [3.1737e-15, 3.19505e-15, 3.2321e-15]),
+        "Z": ([2.5571e-15, 2.5402e-15, 2.5377e-15], [2.5565e-15, 2.5499e-15, 2.5318e-15],
+              [2.5512e-15, 2.5398e-15, 2.5301e-15])}
 
 
 def state_json(state, when, holder, comps):
@@ -90,7 +95,7 @@ def cell(netlist, sha, ok=True, error=""):
     return {"name": "sky130_fd_sc_hd__ebufn_2", "netlist": netlist, "netlist_sha256": sha, "ok": ok,
             "error": error, "inputs": ["A", "TE_B"], "stages": STAGES,
             "states": [state_json(*e) for e in ENTRIES],
-            "capacitance": {pin: {"rise_f": r, "fall_f": f} for pin, (r, f) in CAPS.items()}}
+            "capacitance": {pin: {"rise_f": r, "fall_f": f, "capacitance_f": c} for pin, (r, f, c) in CAPS.items()}}
 
 
 def model(cells):
@@ -127,6 +132,13 @@ def main():
     wrong = model([cell(net, sha)])
     wrong["vdd"] = "1.8"
     write("wrong_type", json.dumps(wrong, indent=1) + "\n")
+    # a pin without its written capacitance, and one with a point short
+    no_cap = model([cell(net, sha)])
+    del no_cap["cells"][0]["capacitance"]["Z"]["capacitance_f"]
+    write("no_capacitance", json.dumps(no_cap, indent=1) + "\n")
+    short = model([cell(net, sha)])
+    short["cells"][0]["capacitance"]["Z"]["capacitance_f"].pop()
+    write("capacitance_short", json.dumps(short, indent=1) + "\n")
     # check's JSON for the plots (sileak check --json's form): the model's value x 1.02 at 60 and 150 C
     cells = []
     for t in (60.0, 150.0):

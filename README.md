@@ -138,22 +138,23 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   that does not activate (fitted Eg below 0.6 eV; the plain netlists' flat ~30 fA at 25 C) is fitted with
   the linear law, as tunnelling, and a component significant at one temperature only is held constant.
   The fit goes to `leakage_model.json` beside the libraries (netlist path and SHA-256, kit, model file,
-  corner, vdd, temperatures, and per state each component's law, parameters and residual). A netlist
-  under the kit is stored as `$PDK_ROOT/...`; any other netlist path is stored relative to the model
-  file's folder, so scale reads the model from any working folder and in a copy of the tree.
+  corner, vdd, temperatures, per state each component's law, parameters and residual, and per pin char's
+  written rise, fall and capacitance). A netlist under the kit is stored as `$PDK_ROOT/...`; any other
+  netlist path is stored relative to the model file's folder, so scale reads the model from any working
+  folder and in a copy of the tree.
 - `scale` evaluates it at each target, the larger holder level of a disabled state at that temperature,
-  pin capacitance on the least-squares line in T through char's values, and writes one library per target
-  in the kit's naming; it runs no ngspice. The libraries, the plots (drawn in the run's own folder under
-  `${TMPDIR:-/tmp}` first) and `scale_results.json` are written all or nothing as char writes, and `--out`
-  and `--plot` are checked as char checks `--out`. A target above 125 C says in the header comment, each
-  cell's comment, on stderr and in `scale_results.json` that the device models are extrapolated; one
-  outside the characterised temperatures that the fit is. A model whose netlist no longer has its SHA-256
-  is refused. A characterised corner is char's to write: a target whose corner name is one the model was
-  characterised at (85 or 85.2 against 85 C, both tt_085C_1v80) is refused with exit 2 naming char's
-  library for it, and so is an `--out` that holds a library of the target's name written by char, which
-  scale never replaces. `--pending` leaves out the cells its `sileak:left-out:KIND:CELL` rows name, each
-  named on stderr; `--plot` draws per cell a gnuplot script and its PNG (char's points, the model's curve,
-  and check's direct points from `--check-json`).
+  pin rise, fall and capacitance each on the least-squares line in T through char's written values, and
+  writes one library per target in the kit's naming; it runs no ngspice. The libraries, the plots (drawn
+  in the run's own folder under `${TMPDIR:-/tmp}` first) and `scale_results.json` are written all or
+  nothing as char writes, and `--out` and `--plot` are checked as char checks `--out`. A target above
+  125 C says in the header comment, each cell's comment, on stderr and in `scale_results.json` that the
+  device models are extrapolated; one outside the characterised temperatures that the fit is. A model
+  whose netlist no longer has its SHA-256 is refused. A characterised corner is char's to write: a target
+  whose corner name is one the model was characterised at (85 or 85.2 against 85 C, both tt_085C_1v80) is
+  refused with exit 2 naming char's library for it, and so is an `--out` that holds a library of the
+  target's name written by char, which scale never replaces. `--pending` leaves out the cells its
+  `sileak:left-out:KIND:CELL` rows name, each named on stderr; `--plot` draws per cell a gnuplot script
+  and its PNG (char's points, the model's curve, and check's direct points from `--check-json`).
 - The P1 gate (`scripts/p1_gate.sh`, in CI for both netlists): the six cells scaled to 40, 60, 105, 115
   and 150 C and held by `check --spice` to max(5 % of direct, 20 pA x vdd); it fails CI when missed.
   The flow writes the 150 C corner that both signoff configurations read (build/lib150/).

@@ -10,6 +10,10 @@ are the laws at 25, 85 and 125 C less a chosen residual. The first key of each f
   and 85 C (held at vdd).
 - one_failed, all_failed: a second cell (ebufn_1) whose fit failed, beside ebufn_2 and alone.
 - netlist_changed: the netlist's SHA-256 is not the file's. garbled: cut in half. wrong_type: vdd is text.
+- no_capacitance: pin Z has no written capacitance. capacitance_short: Z's written capacitance has two
+  points for three temperatures.
+- Z's rise and fall are taken from different disabled states, as char writes them, so its written
+  capacitance lies below the mean of its rise and fall.
 - sky130_fd_sc_hd__ebufn_2.spice: the netlist the models name, for its SHA-256; never simulated.
 - check_ebufn_2.json: a `sileak check --json` file for the plots: the model's values x 1.02 at 60 and
   150 C.
