@@ -1,4 +1,3 @@
-// Input pin capacitance from charge over swing (R2, section 5): rise and fall apart, and their mean.
 #pragma once
 #include <map>
 #include <string>
@@ -17,22 +16,25 @@ struct CapTiming {
     double step = 1e-12;      // s, largest time step
 };
 
-// For each input, the state of the other inputs in which it sets the first output (the first such
-// assignment, others counted up from all low); all low when no state does. `function` empty: all low.
-std::map<std::string, bool> sensitizing_state(const CellSpec& cell, const std::string& pin);
-
-// The pins whose capacitance is measured, in order: every input, then a three-state output (with its
-// driver off). Each with the levels of the other inputs while it is ramped.
+// An edge of the pin moves an output when the output's function differs between the pin's two levels
+// with the output enabled at both, or when its three_state differs. With no such side state the pin is
+// measured with the other inputs all low, and `sensitized` is false.
 struct CapPin {
     std::string pin;
-    std::map<std::string, bool> side;  // the other inputs (for an output: every input)
     bool output = false;
+    bool sensitized = true;
+    std::vector<std::map<std::string, bool>> sides;  // an input: the other inputs; an output: every input
+    std::vector<std::string> whens;                  // each side state as a when over its inputs
 };
-std::vector<CapPin> capacitance_pins(const CellSpec& cell);
 
-// For a three-state output: the first state, counted up from all low, in which its three_state is
-// true (the driver off). Throws when there is none.
-std::map<std::string, bool> disabling_state(const CellSpec& cell, const OutputPin& out);
+// side states of an input pin, counted up from all low
+std::vector<std::map<std::string, bool>> sensitizing_states(const CellSpec& cell, const std::string& pin);
+
+// states with the driver off, counted up from all low; throws when there is none
+std::vector<std::map<std::string, bool>> disabling_states(const CellSpec& cell, const OutputPin& out);
+
+// every input, then every three-state output
+std::vector<CapPin> capacitance_pins(const CellSpec& cell);
 
 std::string capacitance_deck(const CellSpec& cell, const spice::Subckt& net, const DeckContext& ctx,
                              const CapTiming& timing = {});
@@ -44,10 +46,24 @@ struct PinCap {
 // a measured state: capacitance the mean of rise and fall
 PinCap measured_cap(double rise, double fall);
 
+// The written value takes the largest rise, fall and capacitance apart, so the three can come from
+// different side states. Ties go to the first state.
+struct WrittenCap {
+    PinCap value;
+    size_t rise_state = 0, fall_state = 0, capacitance_state = 0;
+};
+WrittenCap largest_cap(const std::vector<PinCap>& states);
+
+struct PinStates {
+    std::vector<PinCap> states;  // in the order of CapPin::sides
+    WrittenCap written;
+};
+
 struct CapResult {
     bool ok = false;
     std::string error;
-    std::map<double, std::map<std::string, PinCap>> by_temp;  // temp -> pin -> capacitance
+    std::map<double, std::map<std::string, PinCap>> by_temp;     // temp -> pin -> written
+    std::map<double, std::map<std::string, PinStates>> states;   // temp -> pin -> every side state
 };
 
 CapResult read_capacitance(const std::string& ngspice_stdout, const CellSpec& cell, const DeckContext& ctx);

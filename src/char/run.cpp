@@ -212,9 +212,31 @@ int run_char(const CharOptions& opt) {
                           << when_string(d.lowest, in) << " " << d.lowest_w * 1e12 << " pW, ratio " << d.ratio()
                           << "\n";
             }
-        for (auto& [t, pins] : caps[i].by_temp)
-            for (auto& [p, c] : pins)
-                cj["capacitance"].push_back({{"temp", t}, {"pin", p}, {"rise_f", c.rise}, {"fall_f", c.fall}});
+        // written values first, then every side state and the one each written value came from
+        for (auto& [t, pins] : caps[i].states)
+            for (auto& cp : capacitance_pins(specs[i])) {
+                auto it = pins.find(cp.pin);
+                if (it == pins.end()) continue;
+                const PinStates& ps = it->second;
+                const PinCap& w = ps.written.value;
+                nlohmann::json pj = {{"temp", t},
+                                     {"pin", cp.pin},
+                                     {"rise_f", w.rise},
+                                     {"fall_f", w.fall},
+                                     {"capacitance_f", w.capacitance},
+                                     {"rise_state", cp.whens[ps.written.rise_state]},
+                                     {"fall_state", cp.whens[ps.written.fall_state]},
+                                     {"capacitance_state", cp.whens[ps.written.capacitance_state]},
+                                     {"three_state_output", cp.output},
+                                     {"sensitized", cp.sensitized},
+                                     {"states", nlohmann::json::array()}};
+                for (size_t k = 0; k < ps.states.size(); ++k)
+                    pj["states"].push_back({{"when", cp.whens[k]},
+                                            {"rise_f", ps.states[k].rise},
+                                            {"fall_f", ps.states[k].fall},
+                                            {"capacitance_f", ps.states[k].capacitance}});
+                cj["capacitance"].push_back(pj);
+            }
         rj["cells"][specs[i].name] = cj;
     }
 

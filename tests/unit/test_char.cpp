@@ -7,6 +7,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <nlohmann/json.hpp>
 #include <sstream>
 
@@ -226,6 +227,85 @@ TEST_CASE("kit: nokit - an unknown cell - a missing netlist and a garbled Libert
     fs::create_directories("build/unit-tests");
     std::ofstream("build/unit-tests/garbled.lib") << "library (x) {\n  cell (y) {\n    area : 1;\n";
     CHECK_THROWS_WITH(liberty::parse_file("build/unit-tests/garbled.lib"), ContainsSubstring("garbled.lib:"));
+}
+
+TEST_CASE("capacitance: the largest rise, fall and capacitance are written apart - unequal values in both orders") {
+    const auto small = chr::measured_cap(1e-15, 1.2e-15), large = chr::measured_cap(2e-15, 2.2e-15);
+    for (auto order : {std::vector<chr::PinCap>{small, large}, std::vector<chr::PinCap>{large, small}}) {
+        const size_t at = order[0].rise == large.rise ? 0 : 1;
+        auto w = chr::largest_cap(order);
+        CHECK(w.value.rise == 2e-15);
+        CHECK(w.value.fall == 2.2e-15);
+        CHECK(w.value.capacitance == large.capacitance);
+        CHECK(w.rise_state == at);
+        CHECK(w.fall_state == at);
+        CHECK(w.capacitance_state == at);
+    }
+    // rise largest in one state, fall in the other: the capacitance is the larger mean, below the mean
+    // of the written rise and fall
+    const auto rises = chr::measured_cap(3e-15, 1e-15), falls = chr::measured_cap(1.5e-15, 2e-15);
+    for (auto order : {std::vector<chr::PinCap>{rises, falls}, std::vector<chr::PinCap>{falls, rises}}) {
+        auto w = chr::largest_cap(order);
+        CHECK(w.value.rise == 3e-15);
+        CHECK(w.value.fall == 2e-15);
+        CHECK(w.value.capacitance == 2e-15);
+        CHECK(order[w.rise_state].rise == 3e-15);
+        CHECK(order[w.fall_state].fall == 2e-15);
+        CHECK(w.capacitance_state == w.rise_state);
+    }
+    // a tie goes to the first state; no state is refused
+    auto tie = chr::largest_cap({large, large});
+    CHECK(tie.capacitance_state == 0);
+    CHECK_THROWS(chr::largest_cap({}));
+}
+
+TEST_CASE("capacitance: an input's side states are those in which its edge moves the output") {
+    auto kit = chr::resolve_kit("sky130hd");
+    auto kit_lib = liberty::parse_file(kit.header_liberty);
+    auto whens = [&](const std::string& cell) {
+        std::map<std::string, std::vector<std::string>> m;
+        for (auto& p : chr::capacitance_pins(chr::cell_from_kit(kit_lib, kit, "sky130_fd_sc_hd__" + cell)))
+            m[p.pin] = p.whens;
+        return m;
+    };
+    auto nand3 = whens("nand3_1");
+    CHECK(nand3["A"] == std::vector<std::string>{"B&C"});
+    CHECK(nand3["C"] == std::vector<std::string>{"A&B"});
+    auto mux = whens("mux2i_1");
+    CHECK(mux["A0"] == std::vector<std::string>{"!A1&!S", "A1&!S"});
+    CHECK(mux["S"] == std::vector<std::string>{"!A0&A1", "A0&!A1"});
+    CHECK(whens("inv_8")["A"] == std::vector<std::string>{""});
+
+    // a pin that moves no output keeps the other inputs all low, and says so
+    chr::CellSpec c = inv_spec();
+    c.inputs = {"A", "B"};
+    c.outputs = {{"Y", "(!A)", ""}};
+    auto pins = chr::capacitance_pins(c);
+    CHECK(pins[0].sensitized);
+    CHECK(pins[0].whens == std::vector<std::string>{"!B", "B"});
+    CHECK_FALSE(pins[1].sensitized);
+    CHECK(pins[1].whens == std::vector<std::string>{"!A"});
+}
+
+TEST_CASE("capacitance: one deck holds an instance per pin and side state") {
+    auto kit = chr::resolve_kit("sky130hd");
+    auto kit_lib = liberty::parse_file(kit.header_liberty);
+    auto spec = chr::cell_from_kit(kit_lib, kit, "sky130_fd_sc_hd__mux2i_1");
+    auto net = spice::read_cell(kit.spice, spec.name);
+    auto ctx = ctx125();
+    ctx.temps = {25, 125};
+    const std::string deck = chr::capacitance_deck(spec, net, ctx);
+    std::istringstream is(deck);
+    std::string line;
+    std::vector<std::string> instances;
+    size_t meas = 0;
+    while (std::getline(is, line)) {
+        if (line.rfind("x_", 0) == 0) instances.push_back(line.substr(0, line.find(' ')));
+        if (line.rfind("meas tran qrise_", 0) == 0) ++meas;
+    }
+    // A0 and A1 at both levels of the other data input, S at both unequal data inputs
+    CHECK(instances == std::vector<std::string>{"x_A0_0", "x_A0_1", "x_A1_0", "x_A1_1", "x_S_0", "x_S_1"});
+    CHECK(meas == 12);  // each instance at each temperature
 }
 
 TEST_CASE("capacitance: a known 2 fF capacitor reads within 2 %") {

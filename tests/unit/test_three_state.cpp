@@ -6,12 +6,17 @@
 
 #include <cmath>
 #include <cstdlib>
+#include <fstream>
+#include <map>
+#include <nlohmann/json.hpp>
 #include <sstream>
 
 #include "char/capacitance.h"
 #include "char/kit.h"
 #include "char/leakage.h"
 #include "char/library.h"
+#include "char/options.h"
+#include "char/run.h"
 #include "liberty/reader.h"
 #include "sim/deck.h"
 #include "sim/ngspice.h"
@@ -53,12 +58,30 @@ TEST_CASE("three-state: ebufn_2's disabled states are those with TE_B high") {
     REQUIRE(cell.inputs == std::vector<std::string>{"A", "TE_B"});
     // states 0..3: !A&!TE_B, !A&TE_B, A&!TE_B, A&TE_B
     CHECK(chr::disabled_states(cell) == std::vector<bool>{false, true, false, true});
-    auto side = chr::disabling_state(cell, cell.outputs.at(0));
-    CHECK(side == std::map<std::string, bool>{{"A", false}, {"TE_B", true}});
+    auto sides = chr::disabling_states(cell, cell.outputs.at(0));
+    REQUIRE(sides.size() == 2);
+    CHECK(sides[0] == std::map<std::string, bool>{{"A", false}, {"TE_B", true}});
+    CHECK(sides[1] == std::map<std::string, bool>{{"A", true}, {"TE_B", true}});
     auto pins = chr::capacitance_pins(cell);
     REQUIRE(pins.size() == 3);
     CHECK(pins[2].pin == "Z");
     CHECK(pins[2].output);
+    CHECK(pins[2].whens == std::vector<std::string>{"!A&TE_B", "A&TE_B"});
+    // A moves Z only while the driver is on; TE_B turns the driver on or off at either level of A
+    CHECK(pins[0].whens == std::vector<std::string>{"!TE_B"});
+    CHECK(pins[1].whens == std::vector<std::string>{"!A", "A"});
+    CHECK(pins[0].sensitized);
+    CHECK(pins[1].sensitized);
+}
+
+TEST_CASE("three-state: an output driven in every state has no disabled state to measure") {
+    REQUIRE(std::getenv("PDK_ROOT") != nullptr);
+    auto cell = ebufn2();
+    cell.outputs.at(0).three_state = "TE_B&!TE_B";
+    CHECK_THROWS_WITH(chr::disabling_states(cell, cell.outputs.at(0)), ContainsSubstring("is true in no state"));
+    CHECK_THROWS_WITH(chr::capacitance_pins(cell), ContainsSubstring("is true in no state"));
+    cell.outputs.at(0).three_state = "TE_B&";
+    CHECK_THROWS(chr::capacitance_pins(cell));
 }
 
 TEST_CASE("three-state: the holder's power is counted - 1 GOhm to VGND held at 1.8 V gives V^2/R within 0.1 %") {
@@ -140,7 +163,7 @@ TEST_CASE("three-state: Z capacitance with the driver off - a linear 2 fF on Z w
     CHECK(std::fabs(a.rise / 1e-15 - 1) < 0.02);
 }
 
-TEST_CASE("three-state: ebufn_2 Z capacitance (plain - 25 C) against a second deck written apart from char's within 2 %") {
+TEST_CASE("three-state: ebufn_2 Z capacitance at A low (plain - 25 C) against a second deck written apart from char's within 2 %") {
     const char* root = std::getenv("PDK_ROOT");
     REQUIRE(root != nullptr);
     auto kit = chr::resolve_kit("sky130hd");
@@ -153,7 +176,8 @@ TEST_CASE("three-state: ebufn_2 Z capacitance (plain - 25 C) against a second de
     auto r = chr::read_capacitance(run.out, cell, c);
     INFO(r.error);
     REQUIRE(r.ok);
-    auto z = r.by_temp.at(25).at("Z");
+    // the first disabled state, A low
+    auto z = r.states.at(25).at("Z").states.at(0);
 
     // The second deck: netlist-mode .tran and .meas, a slower 200 ps edge, the kit SPICE by path, TE_B
     // high (driver off) and A low, charge read from the Z source over each whole edge and its settling.
@@ -174,4 +198,70 @@ TEST_CASE("three-state: ebufn_2 Z capacitance (plain - 25 C) against a second de
     INFO("char rise " << z.rise << " fall " << z.fall << "; second deck rise " << rise << " fall " << fall);
     CHECK(std::fabs(z.rise / rise - 1) < 0.02);
     CHECK(std::fabs(z.fall / fall - 1) < 0.02);
+}
+
+TEST_CASE("three-state: char lists ebufn_2's pin capacitance in every side state, the largest written, in two decks") {
+    REQUIRE(std::getenv("PDK_ROOT") != nullptr);
+    chr::CharOptions o;
+    o.cells = "ebufn_2";
+    o.netlist = chr::resolve_kit("sky130hd").spice;
+    o.netlist_kind = "plain";
+    o.temps = {25};
+    o.out = sileak::testing::fresh("char-ebufn2-cap-states");
+    o.cache = "build/simcache";
+    REQUIRE(chr::run_char(o) == 0);
+    std::ifstream in(o.out + "/char_results.json");
+    auto j = nlohmann::json::parse(in);
+    CHECK(j["decks"] == 2);  // one leakage and one capacitance deck
+    const auto& cell = j["cells"]["sky130_fd_sc_hd__ebufn_2"];
+    std::map<std::string, nlohmann::json> pins;
+    for (auto& p : cell["capacitance"]) pins[p["pin"].get<std::string>()] = p;
+    REQUIRE(pins.size() == 3);
+
+    auto whens = [](const nlohmann::json& p) {
+        std::vector<std::string> w;
+        for (auto& s : p["states"]) w.push_back(s["when"]);
+        return w;
+    };
+    CHECK(whens(pins["A"]) == std::vector<std::string>{"!TE_B"});
+    CHECK(whens(pins["TE_B"]) == std::vector<std::string>{"!A", "A"});
+    CHECK(whens(pins["Z"]) == std::vector<std::string>{"!A&TE_B", "A&TE_B"});
+    CHECK(pins["Z"]["three_state_output"] == true);
+
+    // each written value is the largest of its own column, and names the state it came from
+    auto lib = liberty::parse_file(o.out + "/sileak_sky130_fd_sc_hd_plain__tt_025C_1v80.lib");
+    auto* lc = lib.group("cell", "sky130_fd_sc_hd__ebufn_2");
+    REQUIRE(lc);
+    for (auto& [name, p] : pins) {
+        INFO("pin " << name);
+        for (const char* key : {"rise", "fall", "capacitance"}) {
+            const std::string f = std::string(key) + "_f";
+            double largest = 0;
+            std::string from;
+            for (auto& s : p["states"]) {
+                CHECK(s[f].get<double>() > 0);
+                if (s[f].get<double>() > largest) largest = s[f], from = s["when"];
+            }
+            CHECK(p[f].get<double>() == largest);
+            CHECK(p[std::string(key) + "_state"] == from);
+        }
+        for (auto& s : p["states"])
+            CHECK(s["capacitance_f"].get<double>() == (s["rise_f"].get<double>() + s["fall_f"].get<double>()) / 2);
+        auto* lp = lc->group("pin", name);
+        REQUIRE(lp);
+        CHECK(std::fabs(liberty::number(lp->attr("capacitance")->values[0]) * 1e-12 / p["capacitance_f"].get<double>() - 1) < 1e-9);
+        CHECK(std::fabs(liberty::number(lp->attr("rise_capacitance")->values[0]) * 1e-12 / p["rise_f"].get<double>() - 1) < 1e-9);
+        CHECK(std::fabs(liberty::number(lp->attr("fall_capacitance")->values[0]) * 1e-12 / p["fall_f"].get<double>() - 1) < 1e-9);
+    }
+    // with the driver off, A high joins the output stage's inner node to Z
+    CHECK(pins["Z"]["capacitance_state"] == "A&TE_B");
+    CHECK(pins["Z"]["states"][1]["capacitance_f"].get<double>() > 1.1 * pins["Z"]["states"][0]["capacitance_f"].get<double>());
+
+    // the temperature model holds the written values
+    std::ifstream mi(o.out + "/leakage_model.json");
+    auto m = nlohmann::json::parse(mi);
+    const auto& mz = m["cells"][0]["capacitance"]["Z"];
+    CHECK(mz["capacitance_f"][0] == pins["Z"]["capacitance_f"]);
+    CHECK(mz["rise_f"][0] == pins["Z"]["rise_f"]);
+    CHECK(mz["fall_f"][0] == pins["Z"]["fall_f"]);
 }

@@ -89,13 +89,21 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   output is held by an ideal source at 0 and at vdd in turn, and the state's leakage is the power of all
   sources, the holder's included; the larger is written, both are in `char_results.json` with the holder's
   share (DR2). In the other states the output is unloaded. The output gets `capacitance`,
-  `rise_capacitance` and `fall_capacitance` from charge over swing with its driver off, and keeps the kit's
-  `function` and `three_state`.
+  `rise_capacitance` and `fall_capacitance` from charge over swing in every state with its driver off
+  (ebufn_2's Z at A low and at A high), the largest of each written, and keeps the kit's `function` and
+  `three_state`.
 - The dominant state (P4): per cell and corner char prints, `char_results.json` holds and each cell's
   comment in the library names the highest- and the lowest-leakage state and their ratio, which the
   kit's tables do not say. reports/hot6.md has them for both netlists (scripts/hot6_report.sh makes it).
-- Capacitance: charge over swing, the pin ramped with the other inputs in a state in which the pin sets
-  the output; rise and fall apart, `capacitance` their mean.
+- Capacitance: charge over swing with the output unloaded, rise and fall apart, `capacitance` their mean.
+  An input is ramped in every state of the other inputs in which its edge moves an output: the output's
+  value changes with the output driven at both levels of the pin, or the pin turns a three-state driver on
+  or off. An input that moves no output is ramped with the other inputs low. The library gets the largest
+  rise, the largest fall and the largest capacitance over the pin's states, each taken apart, so the
+  three can come from different states. Every pin and state of a cell is one instance of the cell's one
+  capacitance deck. `char_results.json` lists each state's rise, fall and capacitance and names the state
+  that each written value came from; scripts/report_hot6.py gives each pin's spread over its states in
+  reports/hot6.md.
 - One library per corner, named in the kit's manner (tt_125C_1v80), with its own operating_conditions. The
   libraries, `leakage_model.json` and `char_results.json` are written together when the run ends, all or
   nothing: each to a temporary name beside it, then all renamed into place. A failure or a stop at any
