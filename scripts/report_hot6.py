@@ -11,7 +11,7 @@ import os
 import subprocess
 import sys
 
-from report_common import check_out, guarded, load_json, refuse
+from report_common import check_out, guarded, load_json, refuse, short
 
 PROG = "report_hot6"
 
@@ -42,6 +42,31 @@ def times(d):
 
 def pw(w):
     return "%.4g" % (w * 1e12)
+
+
+def ff(f):
+    return "%.3f" % (f * 1e15)
+
+
+def side_states(path, run, cell):
+    """Each pin's capacitance entries by (pin, temp); every entry must list its side states."""
+    out = {}
+    for c in run["cells"][cell]["capacitance"]:
+        if not c.get("states"):
+            refuse(PROG, "%s: %s pin %s at %g C lists no side states (char_results.json of an older char)" % (
+                path, cell, c["pin"], c["temp"]))
+        out[(c["pin"], c["temp"])] = c
+    return out
+
+
+def spread(c):
+    """Least and largest capacitance over the pin's side states, and the spread, largest / least - 1."""
+    caps = [s["capacitance_f"] for s in c["states"]]
+    return min(caps), max(caps), max(caps) / min(caps) - 1
+
+
+def state_name(when):
+    return when if when else "(no other input)"
 
 
 def held_text(s):
@@ -103,6 +128,41 @@ def main():
                 pw(a["lowest_w"]), a["ratio"], b["highest"], pw(b["highest_w"]), b["lowest"], pw(b["lowest_w"]),
                 b["ratio"]))
     L.append("")
+    L += ["## Pin capacitance over side states", "",
+          "An input pin is measured in every state of the other inputs in which its edge moves the output, and",
+          "with the other inputs low when no state does; a three-state output in every state with its driver off.",
+          "The library gets the largest rise, the largest fall and the largest capacitance, each taken apart;",
+          "capacitance is the mean of rise and fall in each state. The spread is largest / least - 1 over the",
+          "pin's states, and the state named is the one whose capacitance is written.", "",
+          "| cell | pin | T (C) | states | plain least / largest (fF) | spread | written at | "
+          "extracted least / largest (fF) | spread | written at |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+    worst = {False: None, True: None}  # input pins, three-state outputs
+    for cell in plain["cells"]:
+        sp = side_states(os.path.join(cold_dir, "plain", "char_results.json"), plain, cell)
+        se = side_states(os.path.join(cold_dir, "extracted", "char_results.json"), ext, cell)
+        pins = []
+        for pin, _ in sp:
+            if pin not in pins:
+                pins.append(pin)
+        for key in sorted(sp, key=lambda k: (pins.index(k[0]), k[1])):
+            c, e = sp[key], se[key]
+            if [x["when"] for x in c["states"]] != [x["when"] for x in e["states"]]:
+                refuse(PROG, "%s pin %s: the two netlists' runs list different side states" % (cell, key[0]))
+            row = []
+            for kind, r in (("plain", c), ("extracted", e)):
+                lo, hi, sprd = spread(r)
+                row.append("%s / %s | %.1f %% | %s" % (ff(lo), ff(hi), 100 * sprd, state_name(r["capacitance_state"])))
+                tri = bool(c["three_state_output"])
+                if worst[tri] is None or sprd > worst[tri][0]:
+                    worst[tri] = (sprd, cell, key[0], kind, key[1])
+            L.append("| %s | %s | %g | %d | %s |" % (short(cell), key[0], key[1], len(c["states"]), " | ".join(row)))
+    for tri, what in ((False, "an input pin"), (True, "a three-state output")):
+        if worst[tri]:
+            sprd, cell, pin, kind, temp = worst[tri]
+            L += ["", "The largest spread of %s is %.1f %%: %s pin %s, %s netlist, %g C." % (
+                what, 100 * sprd, short(cell), pin, kind, temp)]
+    L.append("")
     for cell in plain["cells"]:
         cp, ce = plain["cells"][cell], ext["cells"][cell]
         L += ["## %s" % cell, "",
@@ -120,14 +180,15 @@ def main():
         if held:
             L += ["", "Disabled states, each holder level (the written one is the larger):", "",
                   "| state | T (C) | plain | extracted |", "|---|---|---|---|"] + held
-        L += ["", "Pin capacitance (fF, rise / fall)%s:" % (
+        L += ["", "Pin capacitance as written (fF, rise / fall / capacitance)%s:" % (
                   "; a three-state output's with its driver off" if any("held" in s for s in cp["states"]) else ""), "",
               "| pin | T (C) | plain | extracted |", "|---|---|---|---|"]
         ecap = {(c["pin"], c["temp"]): c for c in ce["capacitance"]}
         for c in cp["capacitance"]:
             e = ecap[(c["pin"], c["temp"])]
-            L.append("| %s | %g | %.3f / %.3f | %.3f / %.3f |" % (
-                c["pin"], c["temp"], c["rise_f"] * 1e15, c["fall_f"] * 1e15, e["rise_f"] * 1e15, e["fall_f"] * 1e15))
+            L.append("| %s | %g | %s / %s / %s | %s / %s / %s |" % (
+                c["pin"], c["temp"], ff(c["rise_f"]), ff(c["fall_f"]), ff(c["capacitance_f"]), ff(e["rise_f"]),
+                ff(e["fall_f"]), ff(e["capacitance_f"])))
         L.append("")
     with open(out, "w") as f:
         f.write("\n".join(L) + "\n")
