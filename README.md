@@ -89,13 +89,21 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   output is held by an ideal source at 0 and at vdd in turn, and the state's leakage is the power of all
   sources, the holder's included; the larger is written, both are in `char_results.json` with the holder's
   share (DR2). In the other states the output is unloaded. The output gets `capacitance`,
-  `rise_capacitance` and `fall_capacitance` from charge over swing with its driver off, and keeps the kit's
-  `function` and `three_state`.
+  `rise_capacitance` and `fall_capacitance` from charge over swing in every state with its driver off
+  (ebufn_2's Z at A low and at A high), the largest of each written, and keeps the kit's `function` and
+  `three_state`.
 - The dominant state (P4): per cell and corner char prints, `char_results.json` holds and each cell's
   comment in the library names the highest- and the lowest-leakage state and their ratio, which the
   kit's tables do not say. reports/hot6.md has them for both netlists (scripts/hot6_report.sh makes it).
-- Capacitance: charge over swing, the pin ramped with the other inputs in a state in which the pin sets
-  the output; rise and fall apart, `capacitance` their mean.
+- Capacitance: charge over swing with the output unloaded, rise and fall apart, `capacitance` their mean.
+  An input is ramped in every state of the other inputs in which its edge moves an output: the output's
+  value changes with the output driven at both levels of the pin, or the pin turns a three-state driver on
+  or off. An input that moves no output is ramped with the other inputs low. The library gets the largest
+  rise, the largest fall and the largest capacitance over the pin's states, each taken apart, so the
+  three can come from different states. Every pin and state of a cell is one instance of the cell's one
+  capacitance deck. `char_results.json` lists each state's rise, fall and capacitance and names the state
+  that each written value came from; scripts/report_hot6.py gives each pin's spread over its states in
+  reports/hot6.md.
 - One library per corner, named in the kit's manner (tt_125C_1v80), with its own operating_conditions. The
   libraries, `leakage_model.json` and `char_results.json` are written together when the run ends, all or
   nothing: each to a temporary name beside it, then all renamed into place. A failure or a stop at any
@@ -158,22 +166,23 @@ Each line is written whole in one write, so lines from the workers never mix.
   that does not activate (fitted Eg below 0.6 eV; the plain netlists' flat ~30 fA at 25 C) is fitted with
   the linear law, as tunnelling, and a component significant at one temperature only is held constant.
   The fit goes to `leakage_model.json` beside the libraries (netlist path and SHA-256, kit, model file,
-  corner, vdd, temperatures, and per state each component's law, parameters and residual). A netlist
-  under the kit is stored as `$PDK_ROOT/...`; any other netlist path is stored relative to the model
-  file's folder, so scale reads the model from any working folder and in a copy of the tree.
+  corner, vdd, temperatures, per state each component's law, parameters and residual, and per pin char's
+  written rise, fall and capacitance). A netlist under the kit is stored as `$PDK_ROOT/...`; any other
+  netlist path is stored relative to the model file's folder, so scale reads the model from any working
+  folder and in a copy of the tree.
 - `scale` evaluates it at each target, the larger holder level of a disabled state at that temperature,
-  pin capacitance on the least-squares line in T through char's values, and writes one library per target
-  in the kit's naming; it runs no ngspice. The libraries, the plots (drawn in the run's own folder under
-  `${TMPDIR:-/tmp}` first) and `scale_results.json` are written all or nothing as char writes, and `--out`
-  and `--plot` are checked as char checks `--out`. A target above 125 C says in the header comment, each
-  cell's comment, on stderr and in `scale_results.json` that the device models are extrapolated; one
-  outside the characterised temperatures that the fit is. A model whose netlist no longer has its SHA-256
-  is refused. A characterised corner is char's to write: a target whose corner name is one the model was
-  characterised at (85 or 85.2 against 85 C, both tt_085C_1v80) is refused with exit 2 naming char's
-  library for it, and so is an `--out` that holds a library of the target's name written by char, which
-  scale never replaces. `--pending` leaves out the cells its `sileak:left-out:KIND:CELL` rows name, each
-  named on stderr; `--plot` draws per cell a gnuplot script and its PNG (char's points, the model's curve,
-  and check's direct points from `--check-json`).
+  pin rise, fall and capacitance each on the least-squares line in T through char's written values, and
+  writes one library per target in the kit's naming; it runs no ngspice. The libraries, the plots (drawn
+  in the run's own folder under `${TMPDIR:-/tmp}` first) and `scale_results.json` are written all or
+  nothing as char writes, and `--out` and `--plot` are checked as char checks `--out`. A target above
+  125 C says in the header comment, each cell's comment, on stderr and in `scale_results.json` that the
+  device models are extrapolated; one outside the characterised temperatures that the fit is. A model
+  whose netlist no longer has its SHA-256 is refused. A characterised corner is char's to write: a target
+  whose corner name is one the model was characterised at (85 or 85.2 against 85 C, both tt_085C_1v80) is
+  refused with exit 2 naming char's library for it, and so is an `--out` that holds a library of the
+  target's name written by char, which scale never replaces. `--pending` leaves out the cells its
+  `sileak:left-out:KIND:CELL` rows name, each named on stderr; `--plot` draws per cell a gnuplot script
+  and its PNG (char's points, the model's curve, and check's direct points from `--check-json`).
 - The P1 gate (`scripts/p1_gate.sh`, in CI for both netlists): the six cells scaled to 40, 60, 105, 115
   and 150 C and held by `check --spice` to max(5 % of direct, 20 pA x vdd); it fails CI when missed.
   The flow writes the 150 C corner that both signoff configurations read (build/lib150/).
