@@ -9,6 +9,7 @@
 
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "version/version.h"
 
 namespace {
 
@@ -22,8 +23,12 @@ long count_groups(const sileak::liberty::Group& g) {
 }  // namespace
 
 int main(int argc, char** argv) {
+    if (argc == 2 && std::strcmp(argv[1], "--version") == 0) {
+        std::cout << sileak::version::text();
+        return 0;
+    }
     if (argc != 3 || (std::strcmp(argv[1], "parse") != 0 && std::strcmp(argv[1], "parse-write") != 0)) {
-        std::cerr << "usage: liberty_bench parse|parse-write FILE\n";
+        std::cerr << "usage: liberty_bench parse|parse-write FILE, or liberty_bench --version\n";
         return 2;
     }
     bool do_write = std::strcmp(argv[1], "parse-write") == 0;

@@ -28,6 +28,7 @@
 #include "sim/ngspice.h"
 #include "sim/pool.h"
 #include "spice/netlist.h"
+#include "version/version.h"
 
 namespace fs = std::filesystem;
 
@@ -218,6 +219,7 @@ int run_chain(const ChainOptions& opt) {
 
     // The report: per state and temperature the k x m grid, its ratio to char's value, the largest effect.
     nlohmann::json js;
+    js["sileak"] = sileak::version::stamp();
     js["command"] = opt.command_line;
     js["kit"] = kit.name;
     js["cell"] = dut.name;

@@ -25,6 +25,7 @@
 #include "sim/ngspice.h"
 #include "sim/pool.h"
 #include "spice/netlist.h"
+#include "version/version.h"
 
 namespace fs = std::filesystem;
 
@@ -130,6 +131,7 @@ int run_char(const CharOptions& opt) {
     }
 
     nlohmann::json rj;
+    rj["sileak"] = sileak::version::stamp();
     rj["command"] = opt.command_line;
     rj["kit"] = kit.name;
     rj["corner"] = opt.corner;

@@ -30,6 +30,7 @@
 #include "sim/models.h"
 #include "sim/ngspice.h"
 #include "sim/pool.h"
+#include "version/version.h"
 
 namespace fs = std::filesystem;
 
@@ -361,6 +362,7 @@ int run_check(const CheckOptions& opt) {
 
     // The report: a table per cell and temperature, its worst state, and a summary.
     nlohmann::json js;
+    js["sileak"] = sileak::version::stamp();
     js["command"] = opt.command_line;
     js["netlist_kind"] = kind;
     js["ngspice"] = version;

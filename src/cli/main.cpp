@@ -16,6 +16,7 @@
 #include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "sim/ngspice.h"
+#include "version/version.h"
 
 namespace {
 
@@ -75,6 +76,10 @@ int main(int argc, char** argv) {
     CLI::App app{"sileak: per-state leakage_power, cell_leakage_power and pin capacitance from ngspice"};
     app.require_subcommand(1);
     app.option_defaults()->always_capture_default();
+    app.set_version_flag("--version", [] {
+        auto t = sileak::version::text();
+        return t.substr(0, t.size() - 1);  // CLI11 ends the text with its own newline
+    }, "print sileak's version, the commit it was built from and the build type");
 
     sileak::chr::CharOptions co;
     std::string temps = "25,85,125";

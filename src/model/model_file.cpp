@@ -7,6 +7,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "version/version.h"
+
 namespace fs = std::filesystem;
 using nlohmann::json;
 
@@ -75,7 +77,8 @@ std::string model_file_text(const ModelFile& m, const std::string& /*path*/) {
     json j = {{"generator", m.generator}, {"command", m.command}, {"kit", m.kit}, {"netlist_kind", m.netlist_kind},
               {"library_base", m.library_base},
               {"models", {{"lib", m.models_lib}, {"section", m.models_section}, {"sha256", m.models_sha256}}},
-              {"corner", m.corner}, {"vdd", m.vdd}, {"temps", m.temps}, {"cells", json::array()}};
+              {"corner", m.corner}, {"vdd", m.vdd}, {"temps", m.temps}, {"cells", json::array()},
+              {"sileak", sileak::version::stamp()}};
     for (auto& c : m.cells) {
         json cj = {{"name", c.name}, {"netlist", c.netlist}, {"netlist_sha256", c.netlist_sha256}, {"ok", c.ok},
                    {"error", c.error}, {"inputs", c.inputs}, {"stages", json::array()}, {"states", json::array()},

@@ -23,6 +23,7 @@
 #include "sim/run_root.h"
 #include "scale/model_input.h"
 #include "scale/plot.h"
+#include "version/version.h"
 
 namespace fs = std::filesystem;
 
@@ -193,6 +194,7 @@ int run_scale(const ScaleOptions& opt) {
         for (auto& [cell, why] : list) std::cerr << "sileak scale: LEFT OUT " << cell << " at " << num(t) << " C: " << why << "\n";
 
     nlohmann::json rj;
+    rj["sileak"] = sileak::version::stamp();
     rj["command"] = opt.command_line;
     rj["model_file"] = model_file;
     rj["model_command"] = m.command;
