@@ -1,8 +1,7 @@
-"""What the report generators share: refusing bad inputs, reading a run's JSON, numbers in pW, the commit,
-and writing a report with no machine path in it."""
+"""What the report generators share: refusing bad inputs, reading a run's JSON, the sileak build that wrote
+the inputs, numbers in pW, and writing a report with no machine path in it."""
 import json
 import os
-import subprocess
 import sys
 import traceback
 
@@ -63,8 +62,34 @@ def pw(w):
     return "%.4g" % (w * 1e12)
 
 
-def git(*args):
-    return subprocess.run(["git"] + list(args), capture_output=True, text=True).stdout.strip()
+def sileak_build(prog, inputs):
+    """The sileak version and commit that wrote every one of inputs, (path, JSON object) pairs, from the
+    "sileak" of each. A report names the commit of its runs, so an input that names none, one written by a
+    build from uncommitted changes or from outside a git tree, and inputs of two builds are refused."""
+    builds = {}
+    for path, d in inputs:
+        s = d.get("sileak")
+        if not isinstance(s, dict) or not isinstance(s.get("version"), str) or not isinstance(s.get("commit"), str):
+            refuse(prog, "%s names no sileak version and commit: it was written by a sileak older than 0.1.0, "
+                         "or not by sileak" % path)
+        builds.setdefault((s["version"], s["commit"]), []).append(path)
+    for (version, commit), paths in sorted(builds.items()):
+        if commit == "unknown":
+            refuse(prog, "%s: written by a sileak built outside a git tree, whose commit is unknown; build "
+                         "sileak in a clone and run again" % ", ".join(paths))
+        if commit.endswith("-dirty"):
+            refuse(prog, "%s: written by a sileak built from commit %s with uncommitted changes, a run that no "
+                         "checkout repeats; commit them or build a clean clone, and run again" % (
+                             ", ".join(paths), commit[:-len("-dirty")]))
+    if len(builds) > 1:
+        refuse(prog, "the inputs come from %d sileak builds: %s" % (len(builds), "; ".join(
+            "sileak %s at commit %s (%s)" % (v, c, ", ".join(p)) for (v, c), p in sorted(builds.items()))))
+    return next(iter(builds))
+
+
+def build_text(build):
+    """(version, commit) as a report names it: sileak 0.1.0 at commit 0123456789ab."""
+    return "sileak %s at commit %s" % (build[0], build[1][:12])
 
 
 def write_report(path, lines):

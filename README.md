@@ -251,12 +251,23 @@ roundtrip, whose check it fails; a path that is no regular file (a folder) is ex
 (leakage_power_unit, capacitive_load_unit and the rest) have one reader in src/liberty for char and the
 library edits.
 
+## Version and commit
+
+`build/sileak --version` prints the version (the CMake project's, 0.1.0), the commit it was built from
+and the build type. The commit is read again at every build, so a build after a commit or a checkout
+names the new HEAD; it ends in `-dirty` when tracked files had uncommitted changes, and it is `unknown`
+for a build of a folder that is no git tree of its own. Every JSON that sileak writes
+(`char_results.json`, `leakage_model.json`, `scale_results.json` and the `--json` of check and chain)
+holds the same two under `"sileak": {"version", "commit"}`.
+
 ## Reports
 
 Each report under reports/ is written by a script of scripts/report_*.py from the JSON of the runs it
-names, with the commands and the commit that made them. A script refuses a missing output folder, a
-missing input and an input that is no JSON or not of the run it expects with a message and exit status
-2, never a traceback.
+names, with the commands and the commit of the sileak build that wrote those runs, read from their
+`"sileak"`, never from the tree the script runs in. Inputs of two builds, or of a build with uncommitted
+changes or an unknown commit, are refused, since no checkout repeats such a run. A script also refuses a
+missing output folder, a missing input and an input that is no JSON or not of the run it expects with a
+message and exit status 2, never a traceback.
 
 ## Layout
 
