@@ -8,8 +8,9 @@ of `sileak check SCALE_DIR --spice` (scripts/p1_gate.sh: build/lib/KIND, build/p
 build/p1/KIND/check.json). RUN_NOTE says which run made them (e.g. the CI run). Per cell and netlist the
 report gives the significant components with their largest share, law and parameters (which were fitted by
 another law than their kind's, with the note, and which sit at a bound of their window), the residuals at
-each characterised temperature, the worst state's ratio to P1's bound at each temperature check ran, and
-scale's time against char's. Every figure comes from those files; the report names the commands and the
+each characterised temperature, the worst state's ratio to P1's bound at each temperature check ran, each
+state's relative error beside its ratio at the temperatures the fit never saw (which states pass past 5 %
+only by the floor, and how many lie over and under), and scale's time against char's. Every figure comes from those files; the report names the commands and the
 commit of the sileak that made them.
 """
 import argparse
@@ -153,6 +154,81 @@ def p1_rows(runs, order):
         fail("check held a library to another bound than P1's (%s): was it written by char, not scale?" %
              "; ".join(sorted(others)))
     return L, worst, temps
+
+
+def relative(state):
+    """(library - direct) / direct of one of check's states; None when direct is not above 0."""
+    d = state["direct_w"]
+    return (state["library_w"] - d) / d if d > 0 else None
+
+
+def rel_text(x):
+    return "n/a" if x is None else "%+.2f %%" % (100 * x)
+
+
+def unseen_states(runs, order):
+    """Every state at each temperature check ran that the fit never saw: its relative error beside its ratio
+    to P1's bound; the states past 5 % that pass only by the floor; how many lie over and under."""
+    temps = sorted(set(c["temp"] for r in runs for c in r.check["cells"] if c["temp"] not in r.char_temps))
+    if not temps:
+        return ["check ran at no temperature that the fit never saw."]
+    L = ["Relative error (library - direct) / direct of every state, with |library - direct| / P1's bound in",
+         "brackets, at each temperature check ran that the fit never saw; above 1 is a miss.", "",
+         "| cell | netlist | state | " + " | ".join("%g C" % t for t in temps) + " |",
+         "|---|---|---|" + "---|" * len(temps)]
+    floor_pass = []
+    signs = {}
+    for cell in order:
+        for r in runs:
+            by_t = {c["temp"]: {s["when"]: s for s in c.get("states", [])} for c in r.check["cells"] if c["cell"] == cell}
+            whens = []
+            for t in temps:
+                whens += [w for w in by_t.get(t, {}) if w not in whens]
+            floor_w = 20e-12 * r.model["vdd"]
+            for when in whens:
+                row = []
+                for t in temps:
+                    st = by_t.get(t, {}).get(when)
+                    if st is None:
+                        row.append("not checked")
+                        continue
+                    x = relative(st)
+                    row.append("%s (%.3g)%s" % (rel_text(x), st["ratio"], " MISS" if st["ratio"] > 1 else ""))
+                    if x is not None and abs(x) > 0.05 and st["ratio"] <= 1:
+                        floor_pass.append((abs(x), short(cell), r.kind, when, t, st, x))
+                    n = signs.setdefault((r.kind, t), {"floor": floor_w, "states": 0, "over": 0, "under": 0,
+                                                       "above over": 0, "above under": 0})
+                    n["states"] += 1
+                    if st["library_w"] != st["direct_w"]:
+                        side = "over" if st["library_w"] > st["direct_w"] else "under"
+                        n[side] += 1
+                        if st["direct_w"] > floor_w:
+                            n["above " + side] += 1
+                L.append("| %s | %s | %s | %s |" % (short(cell), r.kind, when, " | ".join(row)))
+    L += ["", "States whose relative error exceeds 5 % but which pass, since P1's bound there is its floor of",
+          "20 pA x vdd:", ""]
+    if floor_pass:
+        L += ["| cell | netlist | state | T (C) | library (pW) | direct (pW) | relative error | bound (pW) | of the bound |",
+              "|---|---|---|---|---|---|---|---|---|"]
+        for _, cell, kind, when, t, st, x in sorted(floor_pass, key=lambda f: (-f[0], f[1], f[2], f[3], f[4])):
+            L.append("| %s | %s | %s | %g | %s | %s | %s | %s | %.3g |" % (
+                cell, kind, when, t, pw(st["library_w"]), pw(st["direct_w"]), rel_text(x), pw(st["bound_w"]),
+                st["ratio"]))
+    else:
+        L.append("none.")
+    L += ["", "The sign: how many states the library puts over and under the direct value, of all states and of",
+          "those whose direct value lies above the floor of 20 pA x vdd.", "",
+          "| netlist | T (C) | states | over | under | above the floor: over | above the floor: under |",
+          "|---|---|---|---|---|---|---|"]
+    for r in runs:
+        for t in temps:
+            n = signs.get((r.kind, t))
+            if n:
+                L.append("| %s | %g | %d | %d | %d | %d | %d |" % (r.kind, t, n["states"], n["over"], n["under"],
+                                                                 n["above over"], n["above under"]))
+    floors = sorted(set("%s pW (%s)" % (pw(n["floor"]), k) for (k, _), n in signs.items()))
+    L += ["", "The floor, 20 pA x vdd: %s." % "; ".join(floors)]
+    return L
 
 
 def time_rows(runs):
@@ -316,6 +392,7 @@ def main():
     misses += ["- %s: %s" % (r.kind, x) for r in runs for c in r.check["cells"] for x in c["misses"]]
     L += ["", "Left out by scale: " + ("none." if not left else "")] + left
     L += ["", "Misses of check: " + ("none." if not misses else "")] + misses
+    L += ["", "## P1 state by state at the temperatures the fit never saw", ""] + unseen_states(runs, order)
     tl, tnotes = time_rows(runs)
     L += ["", "## Time: scale against char", "",
           "Wall seconds as each command measured it (char_results.json, scale_results.json, check's --json), all from",
