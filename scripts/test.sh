@@ -3,42 +3,38 @@
 # checkout as it is (on a clean clone: no build/ yet), exactly as a user runs it; the flow installs and
 # builds what it needs. Then the unit tests (ctest), OpenSTA and Yosys on every written library, library
 # edits, `signoff run` whole on both configurations, and the list of unmet figures, failing when an
-# accuracy check stands on it. .ci/run calls this. It ends with "N passed, N failed".
+# accuracy check stands on it. .ci/run calls this. It ends with each step's time against its budget and
+# "N passed, N failed".
 set -uo pipefail
 cd "$(dirname "$0")/.."
 export TMPDIR=/tmp   # Yosys' abc hangs under a long TMPDIR
-passed=0; failed=0; failures=()
-step() {  # step NAME COMMAND...: runs one step, counts it, keeps going so every failure is printed
-  local name=$1; shift
-  local t0=$SECONDS
-  echo "=== $name"
-  if "$@"; then passed=$((passed + 1)); echo "=== $name: passed ($((SECONDS - t0)) s)"
-  else failed=$((failed + 1)); failures+=("$name"); echo "=== $name: FAILED ($((SECONDS - t0)) s)"; fi
-}
-step "the main job, bash scripts/flow.sh, from the checkout as it is: extraction and char of both netlists" \
+source scripts/ci_steps.sh
+
+# each step's budget in seconds on 2 cores stands after its name; one over it prints OVER BUDGET
+limit=3600   # s: the whole run on 2 cores, which fails past it
+step "the main job, bash scripts/flow.sh, from the checkout as it is: extraction and char of both netlists" 320 \
   bash scripts/flow.sh
-[ -x build/sileak ] || { echo "the flow built no build/sileak"; echo "$passed passed, $((failed + 1)) failed"; exit 1; }
+[ -x build/sileak ] || { echo "the flow built no build/sileak"; failed=$((failed + 1)); failures+=("no build/sileak"); finish "$limit"; exit 1; }
 # the flow set its own HOME when HOME was empty; the steps below do the same
 if [ -z "${HOME:-}" ] || [ ! -w "${HOME:-/nonexistent}" ]; then export HOME="$PWD/build/home"; mkdir -p "$HOME"; fi
-step "unit tests (ctest)" ctest --test-dir build --output-on-failure -j"$(nproc)"
+step "unit tests (ctest)" 420 ctest --test-dir build --output-on-failure -j"$(nproc)"
 # the libraries this flow wrote, as its char_results.json files list them (none of an earlier run)
 mapfile -t libs < <(bash scripts/written_libs.sh build/lib/plain build/lib/extracted build/lib150/plain build/lib150/extracted)
-step "every written library round-trips (parse, write, parse)" build/sileak roundtrip "${libs[@]}"
-step "OpenSTA reads every written library" bash sta/read_libs.sh "${libs[@]}"
-step "Yosys maps a small design with every written library" bash yosys/map_small.sh "${libs[@]}"
+step "every written library round-trips (parse, write, parse)" 10 build/sileak roundtrip "${libs[@]}"
+step "OpenSTA reads every written library" 20 bash sta/read_libs.sh "${libs[@]}"
+step "Yosys maps a small design with every written library" 30 bash yosys/map_small.sh "${libs[@]}"
 # The accuracy gate of char's libraries (R6, DR18): every state of the six cells re-simulated directly, both
 # netlists, 25/85/125 C; never on the list of unmet figures.
-step "check --spice: the plain libraries against direct ngspice runs" bash scripts/check_ci.sh plain
-step "check --spice: the extracted libraries against direct ngspice runs" bash scripts/check_ci.sh extracted
+step "check --spice: the plain libraries against direct ngspice runs" 20 bash scripts/check_ci.sh plain
+step "check --spice: the extracted libraries against direct ngspice runs" 20 bash scripts/check_ci.sh extracted
 # The P1 gate (C5): scaled libraries at temperatures the fit never saw and at 150 C against direct runs.
-step "P1 gate: the plain model at 40, 60, 105, 115 and 150 C against direct ngspice runs" bash scripts/p1_gate.sh plain
-step "P1 gate: the extracted model at 40, 60, 105, 115 and 150 C against direct ngspice runs" bash scripts/p1_gate.sh extracted
+step "P1 gate: the plain model at 40, 60, 105, 115 and 150 C against direct ngspice runs" 20 bash scripts/p1_gate.sh plain
+step "P1 gate: the extracted model at 40, 60, 105, 115 and 150 C against direct ngspice runs" 20 bash scripts/p1_gate.sh extracted
 # The fanout chains (R5): the CI sample, inv with k and m in {1, 5} at 125 C, with the op checks.
-step "chain: inv, fanin-fanout and fanout 1 and 5, 125 C, plain" bash scripts/chain_ci.sh
-step "merge, subset and diff of the written libraries; round-trip, OpenSTA and Yosys on what they write" bash scripts/libops_ci.sh plain extracted
-step "signoff run signoff/hot6_plain.toml" signoff run signoff/hot6_plain.toml
-step "signoff run signoff/hot6_extracted.toml" signoff run signoff/hot6_extracted.toml
-step "list of unmet figures" bash scripts/pending_gate.sh signoff/pending
-for f in "${failures[@]}"; do echo "FAILED: $f"; done
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+step "chain: inv, fanin-fanout and fanout 1 and 5, 125 C, plain" 20 bash scripts/chain_ci.sh
+step "merge, subset and diff of the written libraries; round-trip, OpenSTA and Yosys on what they write" 30 \
+  bash scripts/libops_ci.sh plain extracted
+step "signoff run signoff/hot6_plain.toml" 440 signoff run signoff/hot6_plain.toml
+step "signoff run signoff/hot6_extracted.toml" 90 signoff run signoff/hot6_extracted.toml
+step "list of unmet figures" 10 bash scripts/pending_gate.sh signoff/pending
+finish "$limit"

@@ -38,7 +38,10 @@ both netlists' models (`scripts/p1_gate.sh`), the fanout-chain sample (`scripts/
 subset and diff of the libraries with the same checks on what they write, `signoff run` whole on both
 configurations, and prints the list of unmet figures (`signoff/pending`), failing if an accuracy check
 stands on it.
-It ends with a line `N passed, N failed`.
+Each step has a budget in seconds on 2 cores, the number after its name in `scripts/test.sh`. Every step
+prints its time against its budget, a step past it prints `OVER BUDGET: STEP, T s, budget B s`, and the
+run closes with every step's time against its budget. The whole run must end within 3600 s on 2 cores,
+or it fails. It ends with a line `N passed, N failed`.
 
 ## Sign-off
 
