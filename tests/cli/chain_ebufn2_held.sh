@@ -3,7 +3,8 @@
 # the DUT draws less than char's held value, an effect that is not there. sileak chain with k = 1 and m = 1
 # from the kit's plain SPICE at 125 C: in !A&TE_B and A&TE_B the output is held at 0 and at vdd in turn, the
 # holder counted, and each level and the larger (the compared value) equal char's within 0.5 %; the enabled
-# states equal char's within 0.5 % too. char's values from the char_results.json of `sileak char`.
+# states equal char's within 0.5 % too. char's values from the char_results.json of `sileak char`. Its
+# decks are those of check_ebufn2_char.sh, so whichever runs second reads them from build/simcache.
 # Usage: chain_ebufn2_held.sh SILEAK
 set -u
 sileak=$1
@@ -12,9 +13,9 @@ rm -rf "$w"; mkdir -p "$w"
 fail() { echo "chain_ebufn2_held: $*" >&2; exit 1; }
 plain=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 "$sileak" char --cells ebufn_2 --netlist "$plain" --netlist-kind plain --temp 125 --out "$w/lib" \
-  --cache "$w/cache" >"$w/char.stdout" 2>"$w/char.stderr" || { cat "$w/char.stderr"; fail "char failed"; }
+  --cache build/simcache >"$w/char.stdout" 2>"$w/char.stderr" || { cat "$w/char.stderr"; fail "char failed"; }
 "$sileak" chain ebufn_2 --fanin-fanout 1 --fanout 1 --temp 125 --netlist "$plain" --netlist-kind plain \
-  --cache "$w/cache" --json "$w/chain.json" >"$w/chain.stdout" 2>"$w/chain.stderr"
+  --cache build/simcache --json "$w/chain.json" >"$w/chain.stdout" 2>"$w/chain.stderr"
 rc=$?
 cat "$w/chain.stdout" "$w/chain.stderr"
 [ "$rc" = 0 ] || fail "chain exit $rc"

@@ -2,7 +2,8 @@
 # char and check agree on ebufn_2's disabled states (architecture, section 5, "Tri-state leakage"; DR2):
 # char (its instrumented deck) and check (the direct deck, written apart) both from the kit's plain SPICE at
 # 125 C. For !A&TE_B and A&TE_B each holder level (Z at 0 V and at vdd) and the value compared must agree
-# within 0.5 %, and check must pass on char's library.
+# within 0.5 %, and check must pass on char's library. char's decks are those of chain_ebufn2_held.sh, so
+# whichever runs second reads them from build/simcache.
 # Usage: check_ebufn2_char.sh SILEAK
 set -u
 sileak=$1
@@ -11,9 +12,9 @@ rm -rf "$w"; mkdir -p "$w"
 fail() { echo "check_ebufn2_char: $*" >&2; exit 1; }
 plain=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 "$sileak" char --cells ebufn_2 --netlist "$plain" --netlist-kind plain --temp 125 --out "$w/lib" \
-  --cache "$w/cache" >"$w/char.stdout" 2>"$w/char.stderr" || { cat "$w/char.stderr"; fail "char failed"; }
+  --cache build/simcache >"$w/char.stdout" 2>"$w/char.stderr" || { cat "$w/char.stderr"; fail "char failed"; }
 "$sileak" check "$w/lib" --spice --temp 125 --cells ebufn_2 --netlist "$plain" --netlist-kind plain \
-  --cache "$w/cache" --json "$w/check.json" >"$w/check.stdout" 2>"$w/check.stderr"
+  --cache build/simcache --json "$w/check.json" >"$w/check.stdout" 2>"$w/check.stderr"
 rc=$?
 cat "$w/check.stdout" "$w/check.stderr"
 [ "$rc" = 0 ] || fail "check exit $rc on char's library"

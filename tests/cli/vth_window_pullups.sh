@@ -1,13 +1,14 @@
 #!/usr/bin/env bash
 # DR15: the off high-Vt pull-ups of inv_8 (state A) and nand3_1 (state A&B&C) fit inside their stage's
 # Vth window, not held at its end: char at 25, 85, 125 C from the kit's plain SPICE, read from
-# leakage_model.json. Usage: vth_window_pullups.sh SILEAK
+# leakage_model.json. The decks are the flow's, so they come from build/simcache when the flow ran first.
+# Usage: vth_window_pullups.sh SILEAK
 set -u
 sileak=$1
 w=build/unit-tests/cli/vth_window_pullups
 rm -rf "$w"; mkdir -p "$w"
 "$sileak" char --cells inv_8,nand3_1 --netlist "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
-  --temp 25,85,125 --out "$w/out" --cache "$w/cache" >/dev/null 2>"$w/stderr" || { cat "$w/stderr"; exit 1; }
+  --temp 25,85,125 --out "$w/out" --cache build/simcache >/dev/null 2>"$w/stderr" || { cat "$w/stderr"; exit 1; }
 python3 - "$w/out/leakage_model.json" <<'PY'
 import json, sys
 m = {c["name"]: c for c in json.load(open(sys.argv[1]))["cells"]}

@@ -246,12 +246,13 @@ TEST_CASE("capacitance: a known 2 fF capacitor reads within 2 %") {
 }
 
 TEST_CASE("leakage: inv_8 !A at 125 C (plain) against a second deck written apart from char's within 0.5 %") {
+    // the flow's temperatures, so char's decks are the flow's and come from its simulation cache
     chr::CharOptions o;
     o.cells = "inv_8";
     o.netlist = kit_spice();
-    o.temps = {125};
+    o.temps = {25, 85, 125};
     o.out = "build/unit-tests/char-inv8";
-    o.no_cache = true;
+    o.cache = "build/simcache";
     o.workers = 2;
     REQUIRE(chr::run_char(o) == 0);
     std::ifstream in("build/unit-tests/char-inv8/char_results.json");
