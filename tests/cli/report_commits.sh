@@ -4,8 +4,8 @@
 # the same deck is), scale to 150 C and check of that library write the inputs; each JSON must carry the
 # version and commit of `sileak --version`. Copies of them stamped with one clean commit must be named
 # by report_temperature_model, report_first_cells, report_hot6 and report_kit_medians; inputs of two
-# commits, one of a dirty tree, one of an unknown commit and one that names none must each be refused with
-# exit 2 and no report. report_check and report_fanout are held to the same in check_report.sh and
+# commits and one of a dirty tree must each be refused with exit 2 and no report, and so, by
+# report_first_cells, must one of an unknown commit and one that names none. report_check and report_fanout are held to the same in check_report.sh and
 # chain_report.sh. The plain run stands in for the extracted one where a generator wants both kinds.
 # Usage: report_commits.sh SILEAK SCRIPTS_DIR
 set -u
@@ -114,9 +114,10 @@ for g in temperature_model first_cells hot6 kit_medians; do
   fi
   refused_with "report_$g, inputs of two commits" $g "$two" "the inputs come from 2 sileak builds"
   refused_with "report_$g, an input of a dirty tree" $g "$one-dirty" "built from commit $one with uncommitted changes"
-  refused_with "report_$g, an input of an unknown commit" $g unknown "built outside a git tree"
-  refused_with "report_$g, an input that names no commit" $g - "names no sileak version and commit"
 done
+# the refusals share one reader (report_common.sileak_build), so these two are held on one generator
+refused_with "report_first_cells, an input of an unknown commit" first_cells unknown "built outside a git tree"
+refused_with "report_first_cells, an input that names no commit" first_cells - "names no sileak version and commit"
 
 # the diffs of report_kit_medians run now: a build/sileak of another commit is refused
 sed -i "s/$one/$two/" "$w/good/km/build/sileak"
