@@ -1,25 +1,26 @@
 # Design review: the project's table
 
-One row per finding of the plan's design review (DR1-DR14), and one per case of the second review of the
-plan that was taken up. Each row names the test or run that shows the finding fixed, or the step of the
-plan that will build the part, with its row on signoff/pending. "ctest: NAME" is a test of `ctest` in
-build/; "signoff" is `signoff run` on the named configuration, as scripts/test.sh runs it.
+One row per finding of the plan's design review (DR1-DR14), one per case of the second review of the plan
+that was taken up, and one per finding of the later rounds that has been built (DR15-DR19, DR27-DR30).
+Each row names the test or run that shows the finding fixed, or the step of the plan that will build the
+part, with its row on signoff/pending. "ctest: NAME" is a test of `ctest` in build/; "signoff" is
+`signoff run` on the named configuration, as scripts/test.sh runs it.
 
 | id | finding (short) | shown fixed by | state |
 |---|---|---|---|
 | DR1 | gmin check with a 1 % bound and no floor drops nand3_1 at 25 C | ctest: "judge: gmin rule - floor side 0.2 pA x vdd (DR1)" and "judge: gmin rule - 1 % side (P above the floor's reach)", each just inside and just past its bound; run: nand3_1 !A&!B&!C at 25 C passes with a gmin share of 6.3 % (plain) in reports/first-cells.md | fixed |
-| DR2 | three-state leakage defined twice, holder's power left out | char solves a disabled state (three_state true) with the output held at 0 and at vdd, counts the holder's power, writes the larger and keeps both (src/char/leakage.cpp); ctest: "three-state: the holder's power is counted - 1 GOhm to VGND held at 1.8 V gives V^2/R within 0.1 %" (a hand calculation), "three-state: the larger holder level is written - unequal values in both orders", "three-state: a disabled state whose one holder level fails the op checks fails"; the flow characterises ebufn_2 from both netlists (reports/hot6.md lists both levels and the holder's share). check --spice, the second user of the definition, comes with step 5 (signoff/pending sileak:check) | fixed in char; check not built |
-| DR3 | check takes its population from the library, so missing cells pass | `sileak check` takes its population from the cell list (src/check/run.cpp); ctest "check: population - a listed cell missing from the library fails", "check: population - a leakage_power group missing fails", "check: population - no library at 85 C fails, 25 C present", "check: population - a netlist file without the cell fails", "check: left-out - a cell named on the pending file passes when the library lacks it", "check: left-out - a row of the other netlist kind excuses nothing"; CI runs check on both netlists' 25, 85 and 125 C libraries of the six cells (scripts/check_ci.sh); its population from the model file comes with scale (signoff/pending sileak:scale) | fixed for char's libraries |
+| DR2 | three-state leakage defined twice, holder's power left out | char solves a disabled state (three_state true) with the output held at 0 and at vdd, counts the holder's power, writes the larger and keeps both (src/char/leakage.cpp); check's direct deck holds the output the same way, counts the holder and compares the larger, with both levels in its JSON (src/check/direct.cpp); chain holds a disabled DUT so too (DR17); scale fits each holder level apart and writes the larger at the target temperature (src/scale/evaluate.cpp). ctest: "three-state: the holder's power is counted - 1 GOhm to VGND held at 1.8 V gives V^2/R within 0.1 %" (a hand calculation), "three-state: the larger holder level is written - unequal values in both orders", "three-state: a disabled state whose one holder level fails the op checks fails", "check: direct deck counts the holder - ebufn_2 with Z to VGND through 1 GOhm, held at vdd, V^2/R within 0.1 %", "check: char and check agree on ebufn_2's disabled states within 0.5 % (plain, 125 C)", "scale: the fixture's entries and components all differ, and !A&TE_B's larger holder level flips"; the flow characterises ebufn_2 from both netlists (reports/hot6.md lists both levels and the holder's share), and CI's check and P1 gate hold it on both | fixed |
+| DR3 | check takes its population from the library, so missing cells pass | `sileak check` takes its population from the cell list it is given, and each cell's states from the kit's function of the cell, never from the library (src/check/run.cpp); ctest "check: population - a listed cell missing from the library fails", "check: population - a leakage_power group missing fails", "check: population - no library at 85 C fails, 25 C present", "check: population - a netlist file without the cell fails", "check: left-out - a cell named on the pending file passes when the library lacks it", "check: left-out - a row of the other netlist kind excuses nothing". CI gives check the flow's cell list, cells/hot6.txt, the cells of each netlist's model file too: on char's 25, 85 and 125 C libraries (scripts/check_ci.sh) and on scale's 40, 60, 105, 115 and 150 C libraries (scripts/p1_gate.sh). A cell whose model failed is left out of scale's library and named (ctest "scale: a cell whose model failed is left out and named in the header; exit 1"), and check then fails it unless a left-out row names it. check does not read the model file itself; the cell list stands for it | fixed |
 | DR4 | cache key missed nested model files, .spiceinit and the ngspice version | ctest: "models: every nested file is reached - and a change two levels down changes the hash", "models: a missing nested file fails - naming it", "cache: store and serve; the entry holds its stdout's SHA-256; no temporary file is left", "cache: another ngspice version is a plain miss; the entry stays and a store replaces it", "cache: garbled JSON - a wrong field type - another deck's entry: each rejected and deleted"; the deck text holds the netlist inline and the hashes of the model tree and of sileak's .spiceinit (decks/leakage.sp header). The entry also holds the SHA-256 of its own stdout, and an entry that fails it or the op checks is deleted and run again once (architecture, section 5, "Cache"): ctest "cache: stdout cut in half in valid JSON is rejected and deleted", "cache: two currents changed consistently (same length) are rejected by the SHA-256 and deleted", "pool: a cache hit the judge refuses is deleted and the deck runs exactly once more", and "failures: cache_garbled" (inv_8 through the binary: both garblings give the first run's values) | fixed |
-| DR5 | a corner above 125 C inside the characterised range was not flagged | char: ctest "header facts: a corner above 125 C says it is extrapolated (DR5)"; char_results.json lists extrapolated_temps and char says so on stderr. scale: ctest "scale: extrapolation notes - 150 C names the device models and the fit, 10 C the fit, 100 C neither (DR5)" (header comment, each cell's comment, stderr and scale_results.json); the flow's 150 C libraries carry both notes | fixed |
+| DR5 | a corner above 125 C inside the characterised range was not flagged | char: ctest "header facts: a corner above 125 C says it is extrapolated (DR5)"; char_results.json lists extrapolated_temps and char says so on stderr. scale: ctest "scale: extrapolation notes - 150 C names the device models and the fit, 10 C the fit, 100 C neither (DR5)" (header comment, each cell's comment, stderr and scale_results.json); the flow's 150 C libraries carry both notes. check's report: ctest "check: report_check.py on two check runs of the test cases" (a 150 C library) | fixed |
 | DR6 | merge refused the three corners of one char run; diff compared unlike corners | `sileak merge` groups its inputs by operating conditions, writes -o as the hottest corner and each other corner beside it under its corner name, and lists them (ctest: "merge command: corners go one file each with -o the hottest and the rest beside it"); scripts/libops_ci.sh merges the three corners of each char run in CI; `sileak diff` prints both corners on its first line and says "corners differ" (ctest: "diff: the first line prints both corners and says when they differ", "diff command: a 125 C test library against the kit's tt_025C_1v80 says corners differ"); the P2 report compares 25 C with tt_025C_1v80 only | fixed |
 | DR7 | F3 in a law shared by fit and evaluation is absorbed | the fits are bounded (src/model/): Vth held inside the stage's window, N >= 1, Eg held at 1.4 eV at most (below 0.6 eV a body current is fitted linear, as tunnelling); ctest "scale laws: the Vth window, just inside and just past either end, a bounded fit (DR7, DR15)" (a -Vth can never come out), "scale laws: N >= 1, 0.999 fails and 1 passes (DR7)", "scale laws: Eg within 0.6..1.4 eV: 0.601 and 1.399 fit free, 0.599 is not diffusion, 1.401 is held (DR7)"; "scale laws: channel, eq. (3), at 100 C against a hand calculation" and the junction and linear ones; F3 is planted in scale's evaluation only (tests/faults/F3_temperature_exponent_sign.patch: scale::evaluate_cell negates the channel's Vth and the junction's Eg on a copy of each state's model; the fit and leakage_model.json are untouched) and caught by signoff's own arcs items on nand3_1 at 150 C: signoff: hot6_plain fault F3_temperature_exponent_sign (nand3_1 !A&!B&!C 8.086 pW direct, 1.2e15 pW under F3, with check --spice missing all eight states too, in a run of the patched copy before the commit that added it) | fixed |
 | DR8 | nudging cell inputs does not reach stages gated by internal nodes | every MOSFET's gate reaches it through its own 0 V source inside the split subckt; a second solve moves every gate 20 mV toward conduction (nfets up, pfets down), which gives N per stage and state (src/char/leakage.cpp, src/char/temperature_model.cpp); ctest "model: inv_8 A and nand3_1 A&B&C fit inside their Vth window (DR15)" prints the N that came out (1.32 for the hvt pull-ups); the P1 gate passes for all six cells of both netlists (scripts/p1_gate.sh) | fixed |
 | DR9 | abc skips three-state cells and refuses one class | yosys/map_small.sh maps by abc -liberty only where Yosys' abc accepts the library, else abc -g with a techmap generated from the function strings, and proves the mapping equal to the design; ctest: "yosys: map_small.sh cases". Yosys 0.69's abc refuses a library of inv + nand3 ("Library with only 2 cell classes cannot be used"; ctest: "yosys: abc -liberty refuses inv + nand3 (DR9)"); map_small hands abc -liberty only libraries of three or more classes with a buffer and a two-input cell (ctest: "yosys: map_small.sh cases"), so the plan's "two or more" does not hold for this Yosys. $_TBUF_ is techmapped to the library's three-state cell (its data and enable polarity read from function and three_state, an inverter of the library added where needed), the small design has a three-state output for every library that holds one, and yosys/prove_equal.tcl proves the mapping equal to the design in an enable view and a data view; ctest "yosys: map_small.sh cases" holds a wrong enable polarity, swapped data and enable, an inverting cell used as a buffer and a dropped three-state output, each of which the proof fails | fixed |
-| DR10 | each fault copied and rebuilt everything, 40-65 min | signoff: hot6_plain F1 and F2, each rebuilding only the sileak target in build/fault (ccache) and char of nand3_1 at 125 C with the cache under build/ (tests/faults/rebuild_char.sh); both caught (faults 2 of 2 items, 46 s, in the clean-clone run of .ci/run at commit 72d7c20) | fixed |
+| DR10 | each fault copied and rebuilt everything, 40-65 min | each fault of hot6_plain rebuilds only the sileak target in build/fault (ccache) and characterises its own cell and corners with the cache under build/: F1, F2 and F4 through tests/faults/rebuild_char.sh, F3 through tests/faults/rebuild_scale.sh; hot6_extracted's R2_1 edits the extracted netlist and rebuilds nothing. signoff: hot6_plain catches all four and hot6_extracted its one; in the clean-clone run of .ci/run at 014e4a6 on 2 cores, `signoff run signoff/hot6_plain.toml` with its four faults took 794 s (the plan's design review, third round, DR19) | fixed |
 | DR11 | step 1 carried the P1 gate that needs scale | the P1 gate landed with scale (scripts/p1_gate.sh, in CI for both netlists); scripts/pending_gate.sh fails CI if an accuracy check stands on the list (ctest: "pending gate: an accuracy row fails") | fixed |
-| DR12 | one deck per cell and temperature: thousands of model loads | one deck per cell and netlist holds every state, temperature and both gmin solves (src/char/leakage.cpp; ctest: "leakage: the deck has one source a stage and rail - one an input"); `char --emit-jobs` shards are not built | one deck a cell built; emit-jobs not built |
-| DR13 | hdll ships .lib.gz; 700+ kit files | the reader inflates gzip by its magic; ctest: "roundtrip proof: every kit Liberty" (every file whose first group is library under $PDK_ROOT/*/libs.ref/*/lib and the hdll nldm folder, on the optimised build, in worker threads): 715 proven, 40 sky130_fd_io files listed as misses for a defect of their own (signoff/pending sileak:parser:roundtrip:kit-defects), 0 failed, about 4 s; "roundtrip command: truncated and corrupt .lib.gz fail" | fixed, 40 kit files listed |
+| DR12 | one deck per cell and temperature: thousands of model loads | one deck per cell and netlist holds every state, temperature and both gmin solves (src/char/leakage.cpp; ctest: "leakage: the deck has one source a stage and rail - one an input"), and check's direct deck holds every state and temperature of a cell (src/check/run.cpp); `char --emit-jobs` shards are not built (signoff/pending sileak:char:emit-jobs) | one deck a cell built; emit-jobs not built |
+| DR13 | hdll ships .lib.gz; 700+ kit files | the reader inflates gzip by its magic; ctest: "roundtrip proof: every kit Liberty" (every file whose first group is library under $PDK_ROOT/*/libs.ref/*/lib and the hdll nldm folder, on the optimised build, in worker threads): 715 proven, 40 sky130_fd_io files listed as misses for a defect of their own (signoff/pending sileak:parser:roundtrip:kit-defects), 0 failed, 6.1 s wall on 8 threads in one run on a loaded machine; "roundtrip command: truncated and corrupt .lib.gz fail" | fixed, 40 kit files listed |
 | DR14 | F4 in the extracted netlist is shared by char, check and signoff | magic/extract_cells.sh compares each extracted netlist's devices with the kit's SPICE in Netgen (device kinds and sizes within 1 %) and fails on a mismatch; ctest: magic.netgen_w_1p02 (W 2 % off fails), magic.netgen_w_1p005 (0.5 % passes), magic.netgen_kind; F4 is planted in char's netlist handling (tests/faults/F4_doubled_stack_length.patch: nor4_2's first A-gated pull-up pfet at twice its length in char's instrumented deck only) and caught by check --spice, whose deck includes the netlist file as it is: signoff: hot6_plain fault F4_doubled_stack_length, whose command checks nor4_2 at 85 and 125 C | fixed |
 
 ## Second review of the plan
@@ -37,6 +38,12 @@ build/; "signoff" is `signoff run` on the named configuration, as scripts/test.s
 | DR17 | a floating three-state DUT output in a chain | a disabled DUT output in a chain is held at 0 and at vdd as char holds it, the holder's power counted as the DUT's and the larger compared, and every chain op gets char's op checks (src/chain/); ctest "chain: ebufn_2 disabled is held at 0 and vdd and equals char's within 0.5 % (DR17)" (char's 143.986 pW for !A&TE_B at 125 C matched) | fixed |
 | DR18 | check at characterised temperatures with P1's floor misses F4 below 125 C | check holds a library written by char to max(1 % of direct, 0.2 pA x vdd) and one written by scale to P1's bound, read from the library's header (src/check/bound.cpp); ctest "check: char bound, 1 % side - ...", "check: char bound, 0.2 pA x vdd floor - ...", "check: scale bound, ..." (each 0.99 and 1.01 of its bound); F4 caught at 85 C (A&!B&!C&!D 5.217 -> 2.822 pW, 6.65 of char's bound) and 125 C (eight states, 4.2 to 48.6 of the bound), measured with char run from a copy of the tree with the F4 patch applied before the commit that added it, and caught in the hot6_plain fault F4_doubled_stack_length; at 25 C F4 moves that state by 0.068 pW, 0.19 of the floor, so no check of char's bound can see it there | fixed |
 
+
+## Third round of the plan's design review: steps 8 to 11 (DR19)
+
+| id | finding (short) | shown fixed by | state |
+|---|---|---|---|
+| DR19 | CI on 2 cores comes near its 60 minutes, and nothing says which step grew | scripts/test.sh gives each step a budget in seconds on 2 cores, the number after its name; each step prints its time against its budget, a step past it prints "OVER BUDGET: step, time, budget" at the step and in the closing summary, and the whole run fails past 3600 s (scripts/ci_steps.sh; ctest "ci: a step past its budget prints OVER BUDGET, the whole run past its limit fails, each at and 1 s past"). The first budgets are half a 2-core run's times measured before the derived device models for the steps that run ngspice, and the measured time with room for the rest; they sum to 1470 s. Tests that characterise the flow's decks read them from build/simcache as the flow leaves it: "model: inv_8 A and nand3_1 A&B&C fit inside their Vth window (DR15)", "failures: dominant_nand3" and "leakage: inv_8 !A at 125 C (plain) against a second deck written apart from char's within 0.5 %"; "chain: ebufn_2 disabled is held at 0 and vdd and equals char's within 0.5 % (DR17)" and "check: char and check agree on ebufn_2's disabled states within 0.5 % (plain, 125 C)" share their char decks. ctest with -j2 on two cores after the flow, "failures: setup on a checkout with no build folder" left out (its time follows the compiler cache): 126 s before and 135 s after, with six new tests of 23 s; those five tests took 36 s before and 27 s after. Whole-netlist decks come with N1 (signoff/pending sileak:release:N1). [2-core run: the clean-clone run of .ci/run under `taskset -c 0,1` with an empty HOME, its commit, its minutes and each step's time against its budget.] | budgets and limit built; the 2-core run is to be named |
 
 ## Third round of the plan's design review: the device-model include (DR27-DR30)
 
