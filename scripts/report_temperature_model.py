@@ -8,13 +8,15 @@ of `sileak check SCALE_DIR --spice` (scripts/p1_gate.sh: build/lib/KIND, build/p
 build/p1/KIND/check.json). RUN_NOTE says which run made them (e.g. the CI run). Per cell and netlist the
 report gives the significant components with their largest share, law and parameters (which were fitted by
 another law than their kind's, with the note, and which sit at a bound of their window), the residuals at
-each characterised temperature, the worst state's ratio to P1's bound at each temperature check ran, and
-scale's time against char's. Every figure comes from those files; the report names the commands and the commit.
+each characterised temperature, the worst state's ratio to P1's bound at each temperature check ran, each
+state's relative error beside its ratio at the temperatures the fit never saw (which states pass past 5 %
+only by the floor, and how many lie over and under), and scale's time against char's. Every figure comes from those files; the report names the commands and the
+commit of the sileak that made them.
 """
 import argparse
 import os
 
-from report_common import check_out, git, guarded, load_json, refuse, short, write_report
+from report_common import build_text, check_out, guarded, load_json, refuse, short, sileak_build, write_report
 
 
 def fail(msg):
@@ -85,16 +87,19 @@ class Run:
 
     def __init__(self, char_dir, scale_dir, check_json):
         self.char_dir, self.scale_dir, self.check_json = char_dir, scale_dir, check_json
-        self.model = load(os.path.join(char_dir, "leakage_model.json"),
+        paths = (os.path.join(char_dir, "leakage_model.json"), os.path.join(char_dir, "char_results.json"),
+                 os.path.join(scale_dir, "scale_results.json"), check_json)
+        self.model = load(paths[0],
                           ("command", "netlist_kind", "models", "temps", "vdd", "cells"), "a leakage_model.json of sileak char")
-        self.char = load(os.path.join(char_dir, "char_results.json"),
+        self.char = load(paths[1],
                          ("command", "netlist_kind", "ngspice", "models", "seconds", "decks", "decks_from_cache", "temps",
                           "cells"), "a char_results.json of sileak char")
-        self.scale = load(os.path.join(scale_dir, "scale_results.json"),
+        self.scale = load(paths[2],
                           ("command", "model_command", "netlist_kind", "targets", "seconds", "cells", "extrapolation",
                            "left_out"), "a scale_results.json of sileak scale")
-        self.check = load(check_json, ("command", "netlist_kind", "ngspice", "models", "cells", "failures", "seconds",
+        self.check = load(paths[3], ("command", "netlist_kind", "ngspice", "models", "cells", "failures", "seconds",
                                        "decks", "decks_from_cache", "misses"), "the --json output of sileak check")
+        self.inputs = list(zip(paths, (self.model, self.char, self.scale, self.check)))
         self.kind = self.model["netlist_kind"]
         for name, d in (("char_results.json", self.char), (scale_dir, self.scale), (check_json, self.check)):
             if d["netlist_kind"] != self.kind:
@@ -149,6 +154,81 @@ def p1_rows(runs, order):
         fail("check held a library to another bound than P1's (%s): was it written by char, not scale?" %
              "; ".join(sorted(others)))
     return L, worst, temps
+
+
+def relative(state):
+    """(library - direct) / direct of one of check's states; None when direct is not above 0."""
+    d = state["direct_w"]
+    return (state["library_w"] - d) / d if d > 0 else None
+
+
+def rel_text(x):
+    return "n/a" if x is None else "%+.2f %%" % (100 * x)
+
+
+def unseen_states(runs, order):
+    """Every state at each temperature check ran that the fit never saw: its relative error beside its ratio
+    to P1's bound; the states past 5 % that pass only by the floor; how many lie over and under."""
+    temps = sorted(set(c["temp"] for r in runs for c in r.check["cells"] if c["temp"] not in r.char_temps))
+    if not temps:
+        return ["check ran at no temperature that the fit never saw."]
+    L = ["Relative error (library - direct) / direct of every state, with |library - direct| / P1's bound in",
+         "brackets, at each temperature check ran that the fit never saw; above 1 is a miss.", "",
+         "| cell | netlist | state | " + " | ".join("%g C" % t for t in temps) + " |",
+         "|---|---|---|" + "---|" * len(temps)]
+    floor_pass = []
+    signs = {}
+    for cell in order:
+        for r in runs:
+            by_t = {c["temp"]: {s["when"]: s for s in c.get("states", [])} for c in r.check["cells"] if c["cell"] == cell}
+            whens = []
+            for t in temps:
+                whens += [w for w in by_t.get(t, {}) if w not in whens]
+            floor_w = 20e-12 * r.model["vdd"]
+            for when in whens:
+                row = []
+                for t in temps:
+                    st = by_t.get(t, {}).get(when)
+                    if st is None:
+                        row.append("not checked")
+                        continue
+                    x = relative(st)
+                    row.append("%s (%.3g)%s" % (rel_text(x), st["ratio"], " MISS" if st["ratio"] > 1 else ""))
+                    if x is not None and abs(x) > 0.05 and st["ratio"] <= 1:
+                        floor_pass.append((abs(x), short(cell), r.kind, when, t, st, x))
+                    n = signs.setdefault((r.kind, t), {"floor": floor_w, "states": 0, "over": 0, "under": 0,
+                                                       "above over": 0, "above under": 0})
+                    n["states"] += 1
+                    if st["library_w"] != st["direct_w"]:
+                        side = "over" if st["library_w"] > st["direct_w"] else "under"
+                        n[side] += 1
+                        if st["direct_w"] > floor_w:
+                            n["above " + side] += 1
+                L.append("| %s | %s | %s | %s |" % (short(cell), r.kind, when, " | ".join(row)))
+    L += ["", "States whose relative error exceeds 5 % but which pass, since P1's bound there is its floor of",
+          "20 pA x vdd:", ""]
+    if floor_pass:
+        L += ["| cell | netlist | state | T (C) | library (pW) | direct (pW) | relative error | bound (pW) | of the bound |",
+              "|---|---|---|---|---|---|---|---|---|"]
+        for _, cell, kind, when, t, st, x in sorted(floor_pass, key=lambda f: (-f[0], f[1], f[2], f[3], f[4])):
+            L.append("| %s | %s | %s | %g | %s | %s | %s | %s | %.3g |" % (
+                cell, kind, when, t, pw(st["library_w"]), pw(st["direct_w"]), rel_text(x), pw(st["bound_w"]),
+                st["ratio"]))
+    else:
+        L.append("none.")
+    L += ["", "The sign: how many states the library puts over and under the direct value, of all states and of",
+          "those whose direct value lies above the floor of 20 pA x vdd.", "",
+          "| netlist | T (C) | states | over | under | above the floor: over | above the floor: under |",
+          "|---|---|---|---|---|---|---|"]
+    for r in runs:
+        for t in temps:
+            n = signs.get((r.kind, t))
+            if n:
+                L.append("| %s | %g | %d | %d | %d | %d | %d |" % (r.kind, t, n["states"], n["over"], n["under"],
+                                                                 n["above over"], n["above under"]))
+    floors = sorted(set("%s pW (%s)" % (pw(n["floor"]), k) for (k, _), n in signs.items()))
+    L += ["", "The floor, 20 pA x vdd: %s." % "; ".join(floors)]
+    return L
 
 
 def time_rows(runs):
@@ -260,6 +340,7 @@ def main():
     if len(a.inputs) % 3:
         fail("inputs come in triples, CHAR_DIR SCALE_DIR CHECK.json; got %d paths" % len(a.inputs))
     runs = [Run(*a.inputs[i:i + 3]) for i in range(0, len(a.inputs), 3)]
+    build = sileak_build("report_temperature_model", [x for r in runs for x in r.inputs])
     kinds = [r.kind for r in runs]
     if len(set(kinds)) != len(kinds):
         fail("two triples of one netlist kind: %s" % ", ".join(kinds))
@@ -268,16 +349,14 @@ def main():
     order = []
     for r in runs:
         order += [c["name"] for c in r.model["cells"] if c["name"] not in order]
-    commit = git("rev-parse", "--short", "HEAD")
-    dirty = git("status", "--porcelain", "--untracked-files=no")
     m = runs[0].char["models"]
     versions = sorted(set(v for r in runs for v in (r.char["ngspice"], r.check["ngspice"]) if v))
     made = "python3 scripts/report_temperature_model.py %s-o %s %s" % (
         '--note "%s" ' % a.note if a.note else "", a.o, " ".join(a.inputs))
     L = ["# The temperature model: fitted laws per cell, and P1 at temperatures the fit never saw", "",
          "Generated by scripts/report_temperature_model.py from char's, scale's and check's outputs, one set per",
-         "netlist kind; do not edit by hand. Runs: commit %s%s%s, %s, device models %s section %s" % (
-             commit or "unknown", " with uncommitted changes" if dirty else "", ", " + a.note if a.note else "",
+         "netlist kind; do not edit by hand. Runs: %s%s, %s, device models %s section %s" % (
+             build_text(build), ", " + a.note if a.note else "",
              " and ".join(versions) or "no ngspice run", m["lib"], m["section"]),
          "(include tree SHA-256 %s). Made with `%s`." % (m["sha256"][:16], made), ""]
     for r in runs:
@@ -313,6 +392,7 @@ def main():
     misses += ["- %s: %s" % (r.kind, x) for r in runs for c in r.check["cells"] for x in c["misses"]]
     L += ["", "Left out by scale: " + ("none." if not left else "")] + left
     L += ["", "Misses of check: " + ("none." if not misses else "")] + misses
+    L += ["", "## P1 state by state at the temperatures the fit never saw", ""] + unseen_states(runs, order)
     tl, tnotes = time_rows(runs)
     L += ["", "## Time: scale against char", "",
           "Wall seconds as each command measured it (char_results.json, scale_results.json, check's --json), all from",

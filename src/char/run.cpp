@@ -26,6 +26,7 @@
 #include "sim/pool.h"
 #include "sim/progress.h"
 #include "spice/netlist.h"
+#include "version/version.h"
 
 namespace fs = std::filesystem;
 
@@ -136,6 +137,7 @@ int run_char(const CharOptions& opt) {
     }
 
     nlohmann::json rj;
+    rj["sileak"] = sileak::version::stamp();
     rj["command"] = opt.command_line;
     rj["kit"] = kit.name;
     rj["corner"] = opt.corner;

@@ -31,6 +31,7 @@
 #include "sim/ngspice.h"
 #include "sim/pool.h"
 #include "sim/progress.h"
+#include "version/version.h"
 
 namespace fs = std::filesystem;
 
@@ -365,6 +366,7 @@ int run_check(const CheckOptions& opt) {
 
     // The report: a table per cell and temperature, its worst state, and a summary.
     nlohmann::json js;
+    js["sileak"] = sileak::version::stamp();
     js["command"] = opt.command_line;
     js["netlist_kind"] = kind;
     js["ngspice"] = version;
