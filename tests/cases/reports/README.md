@@ -10,4 +10,4 @@ tests/cli/report_hot6_spread.sh.
 - hot6: a plain and an extracted char_results.json of ebufn_2 at 25 C, and a flow_times.txt, as the flow
   leaves them for scripts/report_hot6.py. Each pin lists its side states. In plain the larger state of
   TE_B and of Z is the second one; in extracted TE_B's is the second and Z's the first. The values are
-  chosen, not simulated, and the file's `note` says so.
+  chosen, not simulated, and the file's `note` says so; "sileak" names the same clean commit as above.
