@@ -1,4 +1,4 @@
-* sileak chain deck: {{cell}} driven by {{driver}}, fanin-fanout k = {{k}}, fanout m = {{m}}, {{cells}} cells,
+* sileak chain deck: {{cell}} driven by {{driver}}, {{counts}}, {{cells}} cells,
 * from {{netlist_kind}} netlists, which are included as they are.
 * The reference paper's chain (II.C, Figure 3): one driver G1 per input of the DUT, fed by ideal sources
 * ({{driver_states}}), drives the DUT and k-1 further copies of it, each in the DUT's state; each output
@@ -6,7 +6,7 @@
 * sources (vdut_*) and its leakage is the power they deliver; drivers and loads share the voth_* sources.
 * Here: {{held}}.
 * 0 V sources vam_in* and vam_out* carry the DUT's input and output currents (KCL at its pins).
-{{netlists}}* device models {{model_lib}} section {{corner}}, include tree sha256 {{model_sha256}}
+{{grid}}{{netlists}}* device models {{model_lib}} section {{corner}}, include tree sha256 {{model_sha256}}
 * run with sileak's .spiceinit, sha256 {{spiceinit_sha256}}
 * DUT states {{states}} x temperatures {{temps}} C, every op at gmin 1e-18, then every op again at 1e-15
 * for the op checks.

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes reports/fanout.md: the fanout chains (R5), `sileak chain` runs against char's isolated value.
 
-Usage: report_fanout.py [--note RUN_NOTE] -o OUT.md RUN.json [RUN.json ...]
+Usage: report_fanout.py [--note RUN_NOTE] [--timing TIMING.json] -o OUT.md RUN.json [RUN.json ...]
 Each RUN.json is the --json output of one `sileak chain` run, one cell and netlist kind
 (`scripts/chain_ci.sh report` writes build/chain/fanout/{inv,nand3_1}_{plain,extracted}.json, the report's
 set; `scripts/chain_ci.sh` writes build/chain/ci_inv_plain.json, the CI sample). RUN_NOTE says which run
@@ -13,6 +13,7 @@ report's set the inputs hold. Every figure comes from those files; the report na
 commit.
 """
 import argparse
+import statistics
 
 from report_common import check_out, git, guarded, load_json, pw, refuse, short, write_report
 
@@ -30,7 +31,7 @@ def fail(msg):
 # what a run's JSON must hold
 KEYS = ("command", "cell", "cell_note", "driver", "netlist_kind", "netlists",
         "ngspice", "models", "vdd", "temps", "fanin_fanout", "fanout", "states", "failed", "seconds",
-        "decks", "decks_from_cache")
+        "decks", "decks_from_cache", "deck_devices", "split_decks")
 
 
 def load(path):
@@ -38,6 +39,47 @@ def load(path):
     if d["failed"]:
         fail("%s: the run failed: %s" % (path, "; ".join(d["failed"])))
     return d
+
+
+# what the timing JSON must hold
+TIMING_KEYS = ("command", "made_with", "before", "after", "processors", "load_average_at_start", "runs")
+
+
+def load_timing(path):
+    t = load_json("report_fanout", path, TIMING_KEYS, "the timing JSON of scripts/chain_timing.sh")
+    if t["before"]["commit"] == t["after"]["commit"]:
+        fail("%s: the runs before and after are of one commit, %s" % (path, t["before"]["commit"]))
+    for which in ("before", "after"):
+        runs = [r for r in t["runs"] if r["binary"] == which]
+        if not runs:
+            fail("%s: no run %s" % (path, which))
+        for r in runs:
+            if r["failed"]:
+                fail("%s: the %s run %d failed: %s" % (path, which, r["repeat"], "; ".join(r["failed"])))
+            if r["decks_from_cache"]:
+                fail("%s: the %s run %d took %d decks from the cache, so its time is not the grid's" % (
+                    path, which, r["repeat"], r["decks_from_cache"]))
+    if any(r["binary"] not in ("before", "after") for r in t["runs"]):
+        fail("%s: a run of neither binary" % path)
+    return t
+
+
+def timing_section(t):
+    after = t["after"]["commit"] + (" with uncommitted changes" if t["after"].get("uncommitted_changes") else "")
+    L = ["## The grid's decks, before and after", "",
+         "Wall seconds of `%s` with the binary of each commit, run in turn and back to back on one machine" % t["command"],
+         "(%d processors, load average %s at the start). Made with `%s`." % (
+             t["processors"], t["load_average_at_start"], t["made_with"]), "",
+         "| binary | commit | decks | seconds, each run | seconds, median |", "|---|---|---|---|---|"]
+    median = {}
+    for which, commit in (("before", t["before"]["commit"]), ("after", after)):
+        runs = sorted((r for r in t["runs"] if r["binary"] == which), key=lambda r: r["repeat"])
+        median[which] = statistics.median(r["wall_s"] for r in runs)
+        decks = sorted(set(r["decks"] for r in runs))
+        L.append("| %s | %s | %s | %s | %.2f |" % (which, commit, ", ".join(map(str, decks)),
+                                                  ", ".join("%.2f" % r["wall_s"] for r in runs), median[which]))
+    L += ["", "The median run after takes %.2f of the time before." % (median["after"] / median["before"])]
+    return L
 
 
 def counts(c):
@@ -48,10 +90,12 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("-o", required=True, help="the report to write")
     ap.add_argument("--note", default="", help="which run made the inputs")
+    ap.add_argument("--timing", default="", help="scripts/chain_timing.sh's timing JSON")
     ap.add_argument("json", nargs="+", help="--json output of sileak chain, one per cell and netlist kind")
     a = ap.parse_args()
     check_out("report_fanout", a.o)
     runs = [load(p) for p in a.json]
+    timing = load_timing(a.timing) if a.timing else None
     keys = [(r["cell"], r["netlist_kind"]) for r in runs]
     if len(set(keys)) != len(keys):
         fail("two runs of one cell and netlist kind")
@@ -63,8 +107,9 @@ def main():
     commit = git("rev-parse", "--short", "HEAD")
     dirty = git("status", "--porcelain", "--untracked-files=no")
     m = runs[0]["models"]
-    made = "python3 scripts/report_fanout.py %s-o %s %s" % ('--note "%s" ' % a.note if a.note else "", a.o,
-                                                           " ".join(a.json))
+    made = "python3 scripts/report_fanout.py %s%s-o %s %s" % ('--note "%s" ' % a.note if a.note else "",
+                                                             "--timing %s " % a.timing if a.timing else "", a.o,
+                                                             " ".join(a.json))
     L = ["# Fanout chains: the reference paper's driver, DUT and load chains on sky130", "",
          "Generated by scripts/report_fanout.py from the --json output of `sileak chain`, one run per cell and",
          "netlist kind; do not edit by hand. Runs: commit %s%s%s, %s, device models %s section %s" % (
@@ -104,13 +149,20 @@ def main():
     if hot:
         L += ["Temperatures above 125 C (%s C) extrapolate the device models (DR5)." % ", ".join("%g" % t for t in hot), ""]
     L += ["## Time", "",
-          "Wall seconds of each run as chain measured it, with its decks (char's isolated deck and one per (k, m),",
-          "two for a three-state DUT) and cache hits.", "",
+          "Wall seconds of each run as chain measured it, with its decks and cache hits. The decks are char's",
+          "isolated deck and the grid's: chains of up to %s devices share a deck, the disabled states of a" % (
+              " or ".join(str(n) for n in sorted(set(r["deck_devices"] for r in runs)))),
+          "three-state DUT apart, and a deck of several chains that fails runs again one deck a chain.", "",
           "| cell | netlist | temperatures (C) | k | m | seconds | decks | from cache |", "|---|---|---|---|---|---|---|---|"]
     for r in runs:
         L.append("| %s | %s | %s | %s | %s | %.1f | %d | %d |" % (
             short(r["cell"]), r["netlist_kind"], ", ".join("%g" % t for t in r["temps"]), counts(r["fanin_fanout"]),
             counts(r["fanout"]), r["seconds"], r["decks"], r["decks_from_cache"]))
+    split = ["%s %s, %d" % (short(r["cell"]), r["netlist_kind"], len(r["split_decks"])) for r in runs if r["split_decks"]]
+    L += ["", "Decks of several chains that failed and ran again one deck a chain: %s." % "; ".join(split) if split
+          else "No deck of several chains failed."]
+    if timing:
+        L += [""] + timing_section(timing)
     L += ["", "## Per state", "",
           "The ratio is the chain's DUT leakage over char's isolated value, its least and greatest over the k x m",
           "grid; the spread is the greatest less the least DUT leakage over the grid, what k and m move it by;",

@@ -55,89 +55,69 @@ std::string key_of(unsigned s, double t, double g, int level) {
     return std::to_string(s) + " " + num(t) + " " + num(g) + (level >= 0 ? " hold" + std::to_string(level) : "");
 }
 
-}  // namespace
-
-ChainDeck chain_deck(const chr::CellSpec& dut, const chr::CellSpec& driver, int k, int m, bool held,
-                     const std::vector<unsigned>& states, const ChainContext& ctx) {
-    if (states.empty()) throw std::runtime_error("chain: no states to solve");
-    if (ctx.temps.empty()) throw std::runtime_error("chain: no temperatures");
-    if (k < 1 || m < 1) throw std::runtime_error("chain: k and m must be at least 1");
-    check_ports(dut, ctx.dut_ports);
-    check_ports(driver, ctx.driver_ports);
-    ChainDeck d;
-    d.k = k;
-    d.m = m;
-    d.held = held;
-    d.states = states;
+// One chain's sources and instances on nets of its own: every net, instance and source name ends in its tag.
+void add_chain(ChainDeck& d, const chr::CellSpec& dut, const chr::CellSpec& driver, const ChainContext& ctx,
+               std::ostringstream& src, std::ostringstream& inst) {
     const size_t n = dut.inputs.size();
-    for (auto& o : dut.outputs)
-        if (!o.three_state.empty()) d.held_output = o.name;
-    if (held && d.held_output.empty()) throw std::runtime_error("chain: " + dut.name + " has no three-state output to hold");
-    d.driver_for_level = {driver_state(driver, false), driver_state(driver, true)};
+    const std::string& tag = d.tag;
     const auto& drv_out = driver_output(driver);
-
-    std::ostringstream src, inst;
     auto grounded = [&](const std::string& name, const std::string& node, const std::string& value) {
-        src << name << " " << node << " 0 " << value << "\n";
-        d.grounded.push_back(name);
+        src << name << tag << " " << node << tag << " 0 " << value << "\n";
+        d.grounded.push_back(name + tag);
     };
     // The DUT's own pg sources: its leakage is the power they deliver.
     for (auto& g : dut.pg_pins) {
         grounded("vdut_" + lower(g.name), "dut_" + lower(g.name), num(g.voltage));
-        d.dut_pg.emplace_back("vdut_" + lower(g.name), g.voltage);
+        d.dut_pg.emplace_back("vdut_" + lower(g.name) + tag, g.voltage);
     }
     // The drivers' and loads' pg sources, one set for all of them.
     for (auto& g : dut.pg_pins) grounded("voth_" + lower(g.name), "oth_" + lower(g.name), num(g.voltage));
-    if (driver.pg_pins.size() != dut.pg_pins.size() ||
-        std::any_of(driver.pg_pins.begin(), driver.pg_pins.end(),
-                    [&](const chr::PgPin& g) { return !chr::pg_of(dut, g.name); }))
-        throw std::runtime_error("chain: the driver " + driver.name + " has other pg pins than " + dut.name);
     auto pg_net = [&](const chr::CellSpec& c, const std::string& port, const std::string& prefix) -> std::string {
         const chr::PgPin* g = chr::pg_of(c, port);
-        return g ? prefix + lower(g->name) : "";
+        return g ? prefix + lower(g->name) + tag : "";
     };
     // The state's levels for the pins of load copies that no driver or DUT output reaches.
-    bool need_state = false;
     auto state_net = [&](size_t j) {
-        need_state = true;
-        return "st" + std::to_string(j);
+        d.state_sources = true;
+        return "st" + std::to_string(j) + tag;
     };
     // The DUT: inputs through 0 V ammeters from the drivers, outputs through 0 V ammeters to the loads.
-    inst << instance("xdut", dut, ctx.dut_ports, [&](const std::string& p) {
+    inst << instance("xdut" + tag, dut, ctx.dut_ports, [&](const std::string& p) {
         if (auto net = pg_net(dut, p, "dut_"); !net.empty()) return net;
-        if (int i = index_of(dut.inputs, p); i >= 0) return "dut_in" + std::to_string(i);
+        if (int i = index_of(dut.inputs, p); i >= 0) return "dut_in" + std::to_string(i) + tag;
         for (size_t o = 0; o < dut.outputs.size(); ++o)
-            if (lower(dut.outputs[o].name) == lower(p)) return "dut_out" + std::to_string(o);
+            if (lower(dut.outputs[o].name) == lower(p)) return "dut_out" + std::to_string(o) + tag;
         throw std::runtime_error("chain: port " + p + " of " + dut.name);
     });
     for (size_t i = 0; i < n; ++i) {
-        src << "vam_in" << i << " drv" << i << "_out dut_in" << i << " dc 0\n";
-        d.into_dut.push_back("vam_in" + std::to_string(i));
+        src << "vam_in" << i << tag << " drv" << i << "_out" << tag << " dut_in" << i << tag << " dc 0\n";
+        d.into_dut.push_back("vam_in" + std::to_string(i) + tag);
     }
     for (size_t o = 0; o < dut.outputs.size(); ++o) {
-        src << "vam_out" << o << " dut_out" << o << " fan" << o << " dc 0\n";
-        d.out_of_dut.push_back("vam_out" + std::to_string(o));
+        src << "vam_out" << o << tag << " dut_out" << o << tag << " fan" << o << tag << " dc 0\n";
+        d.out_of_dut.push_back("vam_out" + std::to_string(o) + tag);
     }
     d.cells = 1;
     // One driver per input of the DUT, fed by ideal sources set per state; its other outputs are open.
     for (size_t i = 0; i < n; ++i) {
+        const std::string drv = "drv" + std::to_string(i);
         for (size_t j = 0; j < driver.inputs.size(); ++j)
-            grounded("vdrv" + std::to_string(i) + "_in" + std::to_string(j), "drv" + std::to_string(i) + "_in" + std::to_string(j), "dc 0");
-        inst << instance("xdrv" + std::to_string(i), driver, ctx.driver_ports, [&](const std::string& p) {
+            grounded("v" + drv + "_in" + std::to_string(j), drv + "_in" + std::to_string(j), "dc 0");
+        inst << instance("x" + drv + tag, driver, ctx.driver_ports, [&](const std::string& p) {
             if (auto net = pg_net(driver, p, "oth_"); !net.empty()) return net;
-            if (int j = index_of(driver.inputs, p); j >= 0) return "drv" + std::to_string(i) + "_in" + std::to_string(j);
-            if (lower(p) == lower(drv_out.name)) return "drv" + std::to_string(i) + "_out";
-            return "drv" + std::to_string(i) + "_nc_" + lower(p);
+            if (int j = index_of(driver.inputs, p); j >= 0) return drv + "_in" + std::to_string(j) + tag;
+            if (lower(p) == lower(drv_out.name)) return drv + "_out" + tag;
+            return drv + "_nc_" + lower(p) + tag;
         });
         ++d.cells;
         // k - 1 further copies of the DUT on the driver's output, by the same input pin, in the DUT's state.
-        for (int c = 1; c < k; ++c) {
+        for (int c = 1; c < d.k; ++c) {
             const std::string x = "ld" + std::to_string(i) + "_" + std::to_string(c);
-            inst << instance("x" + x, dut, ctx.dut_ports, [&](const std::string& p) {
+            inst << instance("x" + x + tag, dut, ctx.dut_ports, [&](const std::string& p) {
                 if (auto net = pg_net(dut, p, "oth_"); !net.empty()) return net;
                 if (int j = index_of(dut.inputs, p); j >= 0)
-                    return static_cast<size_t>(j) == i ? "drv" + std::to_string(i) + "_out" : state_net(static_cast<size_t>(j));
-                return x + "_" + lower(p);
+                    return static_cast<size_t>(j) == i ? drv + "_out" + tag : state_net(static_cast<size_t>(j));
+                return x + "_" + lower(p) + tag;
             });
             ++d.cells;
         }
@@ -145,29 +125,77 @@ ChainDeck chain_deck(const chr::CellSpec& dut, const chr::CellSpec& driver, int 
     // m copies of the DUT on each of its outputs, by their first input; their other inputs at the state's
     // levels, their outputs open.
     for (size_t o = 0; o < dut.outputs.size(); ++o)
-        for (int c = 1; c <= m; ++c) {
+        for (int c = 1; c <= d.m; ++c) {
             const std::string x = "fo" + std::to_string(o) + "_" + std::to_string(c);
-            inst << instance("x" + x, dut, ctx.dut_ports, [&](const std::string& p) {
+            inst << instance("x" + x + tag, dut, ctx.dut_ports, [&](const std::string& p) {
                 if (auto net = pg_net(dut, p, "oth_"); !net.empty()) return net;
                 if (int j = index_of(dut.inputs, p); j >= 0)
-                    return j == 0 ? "fan" + std::to_string(o) : state_net(static_cast<size_t>(j));
-                return x + "_" + lower(p);
+                    return j == 0 ? "fan" + std::to_string(o) + tag : state_net(static_cast<size_t>(j));
+                return x + "_" + lower(p) + tag;
             });
             ++d.cells;
         }
-    if (need_state)
+    if (d.state_sources)
         for (size_t j = 0; j < n; ++j) grounded("vst" + std::to_string(j), "st" + std::to_string(j), "dc 0");
-    if (held) {
+    if (d.held) {
         size_t o = 0;
         while (dut.outputs[o].name != d.held_output) ++o;
-        d.holder = "vhold";
-        grounded(d.holder, "fan" + std::to_string(o), "dc 0");
+        d.holder = "vhold" + tag;
+        grounded("vhold", "fan" + std::to_string(o), "dc 0");
+    }
+}
+
+}  // namespace
+
+GridDeck grid_deck(const chr::CellSpec& dut, const chr::CellSpec& driver, const std::vector<std::pair<int, int>>& counts,
+                   bool held, const std::vector<unsigned>& states, const ChainContext& ctx) {
+    if (states.empty()) throw std::runtime_error("chain: no states to solve");
+    if (ctx.temps.empty()) throw std::runtime_error("chain: no temperatures");
+    if (counts.empty()) throw std::runtime_error("chain: no (k, m) to solve");
+    for (auto [k, m] : counts)
+        if (k < 1 || m < 1) throw std::runtime_error("chain: k and m must be at least 1");
+    check_ports(dut, ctx.dut_ports);
+    check_ports(driver, ctx.driver_ports);
+    if (driver.pg_pins.size() != dut.pg_pins.size() ||
+        std::any_of(driver.pg_pins.begin(), driver.pg_pins.end(),
+                    [&](const chr::PgPin& g) { return !chr::pg_of(dut, g.name); }))
+        throw std::runtime_error("chain: the driver " + driver.name + " has other pg pins than " + dut.name);
+    const size_t n = dut.inputs.size();
+    std::string held_output;
+    for (auto& o : dut.outputs)
+        if (!o.three_state.empty()) held_output = o.name;
+    if (held && held_output.empty()) throw std::runtime_error("chain: " + dut.name + " has no three-state output to hold");
+    const std::vector<unsigned> driver_for_level = {driver_state(driver, false), driver_state(driver, true)};
+
+    GridDeck grid;
+    grid.held = held;
+    std::ostringstream src, inst;
+    const bool one = counts.size() == 1;
+    std::string listed;
+    for (auto [k, m] : counts) {
+        ChainDeck d;
+        d.k = k;
+        d.m = m;
+        d.tag = one ? "" : "_k" + std::to_string(k) + "m" + std::to_string(m);
+        if (std::any_of(grid.chains.begin(), grid.chains.end(), [&](const ChainDeck& c) { return c.tag == d.tag; }))
+            throw std::runtime_error("chain: (k, m) = (" + std::to_string(k) + ", " + std::to_string(m) + ") named twice");
+        d.held = held;
+        d.held_output = held_output;
+        d.states = states;
+        d.driver_for_level = driver_for_level;
+        add_chain(d, dut, driver, ctx, src, inst);
+        grid.cells += d.cells;
+        listed += (listed.empty() ? "" : ", ") + std::to_string(k) + " " + std::to_string(m);
+        grid.chains.push_back(std::move(d));
     }
 
-    // What each solve prints: every source's current.
-    std::vector<std::string> printed = d.grounded;
-    printed.insert(printed.end(), d.into_dut.begin(), d.into_dut.end());
-    printed.insert(printed.end(), d.out_of_dut.begin(), d.out_of_dut.end());
+    // What each solve prints: every source's current, of every chain.
+    std::vector<std::string> printed;
+    for (auto& d : grid.chains) {
+        printed.insert(printed.end(), d.grounded.begin(), d.grounded.end());
+        printed.insert(printed.end(), d.into_dut.begin(), d.into_dut.end());
+        printed.insert(printed.end(), d.out_of_dut.begin(), d.out_of_dut.end());
+    }
     std::string print;
     for (size_t i = 0; i < printed.size(); ++i)
         print += (i % kPrintChunk == 0 ? (i ? "\nprint" : "print") : "") + std::string(" i(") + printed[i] + ")";
@@ -180,18 +208,20 @@ ChainDeck chain_deck(const chr::CellSpec& dut, const chr::CellSpec& driver, int 
     for (unsigned s : states) state_list += (state_list.empty() ? "" : ",") + chr::state_bits(s, n);
     for (double g : {chr::kGminLow, chr::kGminHigh})
         for (unsigned s : states) {
-            for (size_t i = 0; i < n; ++i) {
-                const unsigned ds = d.driver_for_level[chr::input_value(s, i, n) ? 1 : 0];
-                for (size_t j = 0; j < driver.inputs.size(); ++j)
-                    solves << "alter vdrv" << i << "_in" << j << " dc="
-                           << (chr::input_value(ds, j, driver.inputs.size()) ? num(ctx.vdd) : "0") << "\n";
-                if (need_state)
-                    solves << "alter vst" << i << " dc=" << (chr::input_value(s, i, n) ? num(ctx.vdd) : "0") << "\n";
-            }
+            for (auto& d : grid.chains)
+                for (size_t i = 0; i < n; ++i) {
+                    const unsigned ds = driver_for_level[chr::input_value(s, i, n) ? 1 : 0];
+                    for (size_t j = 0; j < driver.inputs.size(); ++j)
+                        solves << "alter vdrv" << i << "_in" << j << d.tag << " dc="
+                               << (chr::input_value(ds, j, driver.inputs.size()) ? num(ctx.vdd) : "0") << "\n";
+                    if (d.state_sources)
+                        solves << "alter vst" << i << d.tag << " dc=" << (chr::input_value(s, i, n) ? num(ctx.vdd) : "0") << "\n";
+                }
             for (double t : ctx.temps) {
                 solves << "option temp=" << num(t) << "\n";
                 for (int level = held ? 0 : -1; level < (held ? 2 : 0); ++level) {
-                    if (held) solves << "alter " << d.holder << " dc=" << (level ? num(ctx.vdd) : "0") << "\n";
+                    if (held)
+                        for (auto& d : grid.chains) solves << "alter " << d.holder << " dc=" << (level ? num(ctx.vdd) : "0") << "\n";
                     solves << "option gmin=" << num(g) << "\ndestroy all\necho @@chain " << key_of(s, t, g, level)
                            << "\nop\n" << print << "\necho @@end\n";
                 }
@@ -204,23 +234,26 @@ ChainDeck chain_deck(const chr::CellSpec& dut, const chr::CellSpec& driver, int 
         std::ostringstream text;
         text << in.rdbuf();
         if (!in) throw std::runtime_error("chain: cannot read netlist " + file);
-        const std::string copy = "netlist" + std::to_string(d.files.size() + 1) + ".spice";
-        d.files.push_back({copy, std::make_shared<const std::string>(text.str())});
+        const std::string copy = "netlist" + std::to_string(grid.files.size() + 1) + ".spice";
+        grid.files.push_back({copy, std::make_shared<const std::string>(text.str())});
         netlists += "* netlist " + std::filesystem::path(file).filename().string() + " sha256 " +
-                    sim::sha256_hex(*d.files.back().text) + ", copied into the run folder as " + copy + "\n";
+                    sim::sha256_hex(*grid.files.back().text) + ", copied into the run folder as " + copy + "\n";
         includes += ".include " + copy + "\n";
     }
     for (size_t i = 0; i < ctx.temps.size(); ++i) temps += (i ? "," : "") + num(ctx.temps[i]);
     std::map<std::string, std::string> values = {
         {"cell", dut.name},
         {"driver", driver.name},
-        {"driver_states", chr::when_string(d.driver_for_level[0], driver.inputs) + " for 0, " +
-                              chr::when_string(d.driver_for_level[1], driver.inputs) + " for 1"},
-        {"k", std::to_string(k)},
-        {"m", std::to_string(m)},
-        {"cells", std::to_string(d.cells)},
-        {"held", held ? "the DUT's three-state output " + d.held_output + " disabled and held at 0 and at vdd by " +
-                            d.holder + ", whose power is the DUT's (DR17)"
+        {"driver_states", chr::when_string(driver_for_level[0], driver.inputs) + " for 0, " +
+                              chr::when_string(driver_for_level[1], driver.inputs) + " for 1"},
+        {"counts", one ? "fanin-fanout k = " + std::to_string(counts[0].first) + ", fanout m = " +
+                             std::to_string(counts[0].second)
+                       : std::to_string(counts.size()) + " chains of fanin-fanout k and fanout m"},
+        {"cells", std::to_string(grid.cells)},
+        {"grid", one ? "" : "* Every (k, m) is a chain of its own, on its own nets with its own sources, their names ending in\n"
+                            "* _k<k>m<m>; ground alone is shared, and one op solves every chain. (k, m): " + listed + ".\n"},
+        {"held", held ? "the DUT's three-state output " + held_output + " disabled and held at 0 and at vdd by " +
+                            (one ? grid.chains[0].holder : "vhold_k<k>m<m>") + ", whose power is the DUT's (DR17)"
                       : "the DUT's outputs driven by the DUT"},
         {"netlist_kind", ctx.netlist_kind},
         {"netlists", netlists},
@@ -234,24 +267,61 @@ ChainDeck chain_deck(const chr::CellSpec& dut, const chr::CellSpec& driver, int 
         {"sources", src.str()},
         {"instances", inst.str()},
         {"solves", solves.str()}};
-    d.text = sim::fill_template(sim::deck_template("chain"), values);
+    grid.text = sim::fill_template(sim::deck_template("chain"), values);
+    return grid;
+}
+
+size_t chain_devices(const chr::CellSpec& dut, size_t dut_devices, size_t driver_devices, int k, int m) {
+    const size_t n = dut.inputs.size();
+    const size_t copies = 1 + n * static_cast<size_t>(k - 1) + dut.outputs.size() * static_cast<size_t>(m);
+    return copies * dut_devices + n * driver_devices;
+}
+
+std::vector<std::vector<std::pair<int, int>>> deck_groups(const std::vector<std::pair<int, int>>& counts,
+                                                          const std::vector<size_t>& devices, size_t budget) {
+    if (devices.size() != counts.size()) throw std::runtime_error("chain: a device count for every (k, m)");
+    std::vector<std::vector<std::pair<int, int>>> groups;
+    size_t used = 0;
+    for (size_t i = 0; i < counts.size(); ++i) {
+        if (groups.empty() || used + devices[i] > budget) {
+            groups.emplace_back();
+            used = 0;
+        }
+        groups.back().push_back(counts[i]);
+        used += devices[i];
+    }
+    return groups;
+}
+
+ChainDeck chain_deck(const chr::CellSpec& dut, const chr::CellSpec& driver, int k, int m, bool held,
+                     const std::vector<unsigned>& states, const ChainContext& ctx) {
+    GridDeck grid = grid_deck(dut, driver, {{k, m}}, held, states, ctx);
+    ChainDeck d = std::move(grid.chains[0]);
+    d.text = std::move(grid.text);
+    d.files = std::move(grid.files);
     return d;
 }
 
-ChainResult read_chain(const std::string& out, const chr::CellSpec& dut, const ChainDeck& deck, const ChainContext& ctx) {
-    ChainResult r;
-    const std::string name = dut.name + " (" + ctx.netlist_kind + ", chain k " + std::to_string(deck.k) + ", m " +
-                             std::to_string(deck.m) + ")";
-    if (auto bad = sim::first_error_line(out); !bad.empty()) {
-        r.error = name + ": ngspice: " + bad;
-        return r;
-    }
+namespace {
+
+using Blocks = std::map<std::string, std::map<std::string, double>>;
+
+std::string chain_name(const chr::CellSpec& dut, const ChainDeck& deck, const ChainContext& ctx) {
+    return dut.name + " (" + ctx.netlist_kind + ", chain k " + std::to_string(deck.k) + ", m " + std::to_string(deck.m) + ")";
+}
+
+// The deck's solves, or why they cannot be read.
+std::string read_solves(const std::string& out, Blocks& blocks) {
+    if (auto bad = sim::first_error_line(out); !bad.empty()) return "ngspice: " + bad;
     std::string twice;
-    const auto blocks = chr::read_blocks(out, "chain", &twice);
-    if (!twice.empty()) {
-        r.error = name + ": solve " + twice + " printed twice";
-        return r;
-    }
+    blocks = chr::read_blocks(out, "chain", &twice);
+    if (!twice.empty()) return "solve " + twice + " printed twice";
+    return "";
+}
+
+ChainResult read_points(const Blocks& blocks, const chr::CellSpec& dut, const ChainDeck& deck, const ChainContext& ctx) {
+    ChainResult r;
+    const std::string name = chain_name(dut, deck, ctx);
     for (unsigned s : deck.states)
         for (double t : ctx.temps) {
             ChainPoint pt;
@@ -295,7 +365,7 @@ ChainResult read_chain(const std::string& out, const chr::CellSpec& dut, const C
                 }
                 so.power = p[0];
                 so.power_gmin_high = p[1];
-                // char's op checks, with KCL over every source of the deck and again over the DUT's pins
+                // char's op checks, with KCL over every source of the chain and again over the DUT's pins
                 so.verdict = chr::judge_state(p[0], p[1], so.kcl, ctx.vdd);
                 if (so.verdict.ok) {
                     so.verdict = chr::judge_state(p[0], p[1], so.kcl_dut, ctx.vdd);
@@ -320,6 +390,30 @@ ChainResult read_chain(const std::string& out, const chr::CellSpec& dut, const C
         }
     r.ok = r.error.empty();
     return r;
+}
+
+}  // namespace
+
+ChainResult read_chain(const std::string& out, const chr::CellSpec& dut, const ChainDeck& deck, const ChainContext& ctx) {
+    Blocks blocks;
+    if (const std::string why = read_solves(out, blocks); !why.empty()) {
+        ChainResult r;
+        r.error = chain_name(dut, deck, ctx) + ": " + why;
+        return r;
+    }
+    return read_points(blocks, dut, deck, ctx);
+}
+
+std::vector<ChainResult> read_grid(const std::string& out, const chr::CellSpec& dut, const GridDeck& grid,
+                                   const ChainContext& ctx) {
+    std::vector<ChainResult> results(grid.chains.size());
+    Blocks blocks;
+    const std::string why = read_solves(out, blocks);
+    for (size_t c = 0; c < grid.chains.size(); ++c) {
+        if (why.empty()) results[c] = read_points(blocks, dut, grid.chains[c], ctx);
+        else results[c].error = chain_name(dut, grid.chains[c], ctx) + ": " + why;
+    }
+    return results;
 }
 
 }  // namespace sileak::chain

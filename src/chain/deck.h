@@ -1,4 +1,4 @@
-// One chain deck (decks/chain.sp; R5, the reference paper's II.C, Figure 3): for a DUT and one (k, m), the
+// Chain decks (decks/chain.sp; R5, the reference paper's II.C, Figure 3): for a DUT and a k x m grid, the
 // DUT's input states at every temperature. One driver G1 per input of the DUT, fed by ideal sources,
 // drives the DUT and k-1 further copies of it; each output of the DUT drives m copies of it, whose outputs
 // are left open. The netlist files are included as they are, as check's direct deck does.
@@ -22,9 +22,12 @@ struct ChainContext {
     std::vector<std::string> dut_ports, driver_ports;        // each subckt's port order, from its netlist file
 };
 
+// One chain: its (k, m), its own sources and the states it solves. Made by chain_deck it is a deck of its
+// own (text, files); in a grid deck its text is empty and the grid's deck holds it.
 struct ChainDeck {
     std::string text;
     int k = 1, m = 1;
+    std::string tag;                                           // suffix of its net, instance and source names
     // A disabled three-state DUT output is held by an ideal source at 0 and at vdd in turn, the holder's power
     // counted as the DUT's (DR17, char's definition, DR2). A deck solves either the states with the output
     // enabled (held false) or the disabled ones (held true): a holder cannot leave the circuit between ops.
@@ -37,12 +40,43 @@ struct ChainDeck {
     std::vector<std::string> into_dut;                         // 0 V ammeters: current into the DUT's inputs
     std::vector<std::string> out_of_dut;                       // 0 V ammeters: current out of its outputs
     std::vector<unsigned> driver_for_level;                    // the driver's input state giving 0, giving 1
+    bool state_sources = false;                                // vst* set the loads' inputs no driver reaches
     int cells = 0;                                             // instances in the chain, the DUT included
     std::vector<sim::RunFile> files;                           // the netlist files, for the run folder
 };
 
+// A grid deck: a chain for every (k, m) given, each on its own nets with its own sources (ground alone is
+// shared), all solved by one op a state, temperature, gmin and holder level, so that the device models
+// load once for the grid.
+struct GridDeck {
+    std::string text;
+    bool held = false;
+    std::vector<ChainDeck> chains;  // in the order of the counts given
+    int cells = 0;                  // instances over every chain
+    std::vector<sim::RunFile> files;
+};
+
 // Throws std::runtime_error when a netlist's ports are not the cell's pins, when the driver cannot drive a
-// level, or when `states` is empty.
+// level, when `states` or `counts` is empty, or when a (k, m) is named twice. A grid of one chain tags
+// no name.
+GridDeck grid_deck(const chr::CellSpec& dut, const chr::CellSpec& driver, const std::vector<std::pair<int, int>>& counts,
+                   bool held, const std::vector<unsigned>& states, const ChainContext& ctx);
+
+// Devices (subckt elements) of one chain: the DUT and its copies, and one driver per input.
+size_t chain_devices(const chr::CellSpec& dut, size_t dut_devices, size_t driver_devices, int k, int m);
+
+// The devices (subckt elements) a deck holds at most. ngspice's time a device grows with the deck, and the
+// chains of a deck share each Newton iteration, so that a chain whose convergence aids pass alone can fail
+// beside others (nand3_1 at 25 C). The 5 x 5 grid of inv_1 takes six decks, and each chain of nand3_1
+// (30 devices or more) a deck of its own.
+constexpr size_t kDeckDevices = 64;
+
+// The grid's chains in decks of at most `budget` devices, in the order given; a chain larger than the
+// budget has a deck of its own.
+std::vector<std::vector<std::pair<int, int>>> deck_groups(const std::vector<std::pair<int, int>>& counts,
+                                                          const std::vector<size_t>& devices, size_t budget);
+
+// The deck of one chain, a grid of one.
 ChainDeck chain_deck(const chr::CellSpec& dut, const chr::CellSpec& driver, int k, int m, bool held,
                      const std::vector<unsigned>& states, const ChainContext& ctx);
 
@@ -71,7 +105,12 @@ struct ChainResult {
     std::vector<ChainPoint> points;  // state-major (in deck.states' order), then temperature
 };
 
+// One chain's points from the output of its deck.
 ChainResult read_chain(const std::string& ngspice_stdout, const chr::CellSpec& dut, const ChainDeck& deck,
                        const ChainContext& ctx);
+
+// Every chain's points from the output of a grid deck, in the order of grid.chains.
+std::vector<ChainResult> read_grid(const std::string& ngspice_stdout, const chr::CellSpec& dut, const GridDeck& grid,
+                                   const ChainContext& ctx);
 
 }  // namespace sileak::chain

@@ -7,7 +7,7 @@ namespace sileak::chain {
 
 // A chain has at least one load on the driver (the DUT itself) and one on the DUT.
 constexpr int kCountMin = 1;
-// Not the specification's, which names none: the reference paper's study goes to 5, and 32 bounds a deck
+// Not the specification's, which names none: the reference paper's study goes to 5, and 32 bounds a chain
 // at k x inputs + m x outputs + 1 cells (nand3_1 at k = m = 32: 129).
 constexpr int kCountMax = 32;
 

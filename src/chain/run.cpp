@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <deque>
 #include <filesystem>
 #include <iostream>
 #include <map>
@@ -67,12 +68,24 @@ bool extract(const std::vector<std::string>& cells, const std::string& dir) {
     return r.exit_code == 0;
 }
 
-struct Run {
-    int k, m;
-    bool held;
-    size_t job;
-    ChainDeck deck;
+struct Grid {
+    size_t job;     // into the results of both passes
+    GridDeck deck;
+    bool split = false;  // failed with more than one chain, which then ran one deck each
 };
+
+// The first chain that failed its op checks, and how many more did.
+std::string grid_failures(const std::vector<ChainResult>& results) {
+    std::string first;
+    size_t more = 0;
+    for (auto& r : results) {
+        if (r.ok) continue;
+        if (first.empty()) first = r.error;
+        else ++more;
+    }
+    if (more) first += " (and " + std::to_string(more) + " more chain" + (more > 1 ? "s" : "") + " of the deck)";
+    return first;
+}
 
 }  // namespace
 
@@ -168,35 +181,65 @@ int run_chain(const ChainOptions& opt) {
     std::vector<sim::Job> jobs;
     jobs.push_back({dut.name + " isolated, char's deck (" + kind + ")", iso_deck.text,
                     [&](const std::string& out) { return chr::read_leakage(out, dut, iso_deck, cctx).error; }});
-    // One deck a (k, m): the states with the output enabled, and for a three-state DUT the disabled ones
-    // with the output held (DR17).
+    // The k x m grid in as few decks as the device budget allows, the states with the output enabled apart
+    // from the disabled ones of a three-state DUT, whose output is held (DR17): a holder cannot leave the
+    // circuit between ops.
     const unsigned n_states = chr::state_count(dut.inputs.size());
     const std::vector<bool> disabled = chr::disabled_states(dut);
     std::vector<unsigned> enabled_states, disabled_list;
     for (unsigned s = 0; s < n_states; ++s) (disabled[s] ? disabled_list : enabled_states).push_back(s);
-    std::vector<Run> runs;
-    runs.reserve(opt.fanin_fanout.size() * opt.fanout.size() * 2);
+    const size_t dut_devices = net.elements.size(),
+                 driver_devices = driver.name == dut.name ? dut_devices : spice::read_cell(netlist, driver.name).elements.size();
+    std::vector<std::pair<int, int>> counts;
+    std::vector<size_t> devices;
     for (int k : opt.fanin_fanout)
-        for (int m : opt.fanout)
-            for (bool held : {false, true}) {
-                const auto& states = held ? disabled_list : enabled_states;
-                if (states.empty()) continue;
-                runs.push_back({k, m, held, jobs.size(), chain_deck(dut, driver, k, m, held, states, ctx)});
-                const ChainDeck* d = &runs.back().deck;
-                jobs.push_back({dut.name + " chain k " + std::to_string(k) + " m " + std::to_string(m) +
-                                    (held ? " held" : "") + " (" + kind + ")",
-                                d->text, [d, &dut, &ctx](const std::string& out) { return read_chain(out, dut, *d, ctx).error; },
-                                d->files});
-            }
+        for (int m : opt.fanout) {
+            counts.emplace_back(k, m);
+            devices.push_back(chain_devices(dut, dut_devices, driver_devices, k, m));
+        }
+    std::deque<Grid> grids;
+    auto add_grid = [&](std::vector<sim::Job>& to, const std::vector<std::pair<int, int>>& group, bool held, size_t first_job) {
+        grids.push_back({first_job + to.size(), grid_deck(dut, driver, group, held, held ? disabled_list : enabled_states, ctx)});
+        const GridDeck* d = &grids.back().deck;
+        auto km = [](const std::pair<int, int>& c) { return "k " + std::to_string(c.first) + " m " + std::to_string(c.second); };
+        const std::string what =
+            group.size() == 1 ? "chain " + km(group[0]) : "chains " + km(group.front()) + " to " + km(group.back());
+        to.push_back({dut.name + " " + what + (held ? " held" : "") + " (" + kind + ")", d->text,
+                      [d, &dut, &ctx](const std::string& out) { return grid_failures(read_grid(out, dut, *d, ctx)); },
+                      d->files});
+        device_models.bind(to.back());
+    };
     // a device the models lack fails here, before any simulation
-    for (auto& j : jobs) device_models.bind(j);
+    device_models.bind(jobs.back());
+    for (bool held : {false, true}) {
+        if ((held ? disabled_list : enabled_states).empty()) continue;
+        for (auto& group : deck_groups(counts, devices, kDeckDevices)) add_grid(jobs, group, held, 0);
+    }
 
     const std::string version = sim::ngspice_version();
     sim::PoolOptions po;
     po.workers = opt.workers;
     po.run_root = run_root.path();
-    const auto results = sim::run_jobs(jobs, po, cache, version);
+    auto results = sim::run_jobs(jobs, po, cache, version);
     if (sim::stopping()) sim::wait_for_stop();  // a stop writes nothing
+
+    // A deck of several chains that fails runs again as one deck a chain. The chains share no net, but
+    // one Newton iteration holds them all, so that a chain's convergence aids can fail beside others
+    // (nand3_1 at 25 C) where alone it converges.
+    std::vector<sim::Job> again;
+    const size_t first_pass = grids.size();
+    for (size_t g = 0; g < first_pass; ++g) {
+        if (results[grids[g].job].ok || grids[g].deck.chains.size() < 2) continue;
+        grids[g].split = true;
+        std::cerr << "sileak chain: note: " << jobs[grids[g].job].name << " failed; its "
+                  << grids[g].deck.chains.size() << " chains run again, one deck each\n";
+        for (auto& c : grids[g].deck.chains) add_grid(again, {{c.k, c.m}}, grids[g].deck.held, results.size());
+    }
+    if (!again.empty()) {
+        auto more = sim::run_jobs(again, po, cache, version);
+        if (sim::stopping()) sim::wait_for_stop();
+        results.insert(results.end(), more.begin(), more.end());
+    }
     for (auto& r : results) {
         if (!r.cache_note.empty()) std::cerr << "sileak chain: " << r.cache_note << "\n";
         if (!r.warning.empty()) std::cerr << "sileak chain: warning: " << r.warning << "\n";
@@ -207,13 +250,18 @@ int run_chain(const ChainOptions& opt) {
     if (!results[0].ok) iso.ok = false, iso.error = results[0].error;
     if (!iso.ok) failed.push_back("char's isolated deck: " + iso.error);
     std::map<std::tuple<int, int, unsigned, double>, ChainPoint> points;  // (k, m, state, temp)
-    for (auto& run : runs) {
-        const auto& r = results[run.job];
-        ChainResult cr;
-        if (!r.out.empty()) cr = read_chain(r.out, dut, run.deck, ctx);
-        if (!r.ok) cr.ok = false, cr.error = r.error;
-        if (!cr.ok) failed.push_back(cr.error);
-        for (auto& p : cr.points) points[{run.k, run.m, p.state, p.temp}] = p;
+    nlohmann::json split = nlohmann::json::array();
+    for (auto& g : grids) {
+        const auto& r = results[g.job];
+        if (g.split) {
+            split.push_back(r.error);
+            continue;
+        }
+        if (!r.ok) failed.push_back(r.error);
+        if (r.out.empty()) continue;
+        const std::vector<ChainResult> read = read_grid(r.out, dut, g.deck, ctx);
+        for (size_t c = 0; c < read.size(); ++c)
+            for (auto& p : read[c].points) points[{g.deck.chains[c].k, g.deck.chains[c].m, p.state, p.temp}] = p;
     }
 
     // The report: per state and temperature the k x m grid, its ratio to char's value, the largest effect.
@@ -350,6 +398,8 @@ int run_chain(const ChainOptions& opt) {
     js["failed"] = failed;
     js["seconds"] = secs;
     js["decks"] = results.size();
+    js["deck_devices"] = kDeckDevices;
+    js["split_decks"] = split;
     js["decks_from_cache"] = hits;
     for (auto& r : results)
         if (!r.kept.empty()) js["kept_run_folders"].push_back(r.kept);

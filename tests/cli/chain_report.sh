@@ -30,8 +30,8 @@ has "- inv_1, extracted: \`sileak chain inv_1 --fanin-fanout 1,2 --fanout 1 --te
 has "- inv_1, plain: \`sileak chain inv_1 --fanin-fanout 1 --fanout 1,2 --temp 25"
 has "Made with \`python3 scripts/report_fanout.py --note \"chain_report.sh\" -o $w/fanout.md"
 has "These runs do not hold all of it: inv_1 plain at 25 C with k 1 and m 1, 2 only; inv_1 extracted at 25 C with k 1, 2 and m 1 only; nand3_1 plain; nand3_1 extracted."
-grep -qE "^\| inv_1 \| extracted \| 25 \| 1, 2 \| 1 \| [0-9.]+ \| 3 \| [0-9]+ \|$" "$w/fanout.md" || fail "no time row for zero_load"
-grep -qE "^\| inv_1 \| plain \| 25 \| 1 \| 1, 2 \| [0-9.]+ \| 3 \| [0-9]+ \|$" "$w/fanout.md" || fail "no time row for load_1g"
+grep -qE "^\| inv_1 \| extracted \| 25 \| 1, 2 \| 1 \| [0-9.]+ \| 2 \| [0-9]+ \|$" "$w/fanout.md" || fail "no time row for zero_load"
+grep -qE "^\| inv_1 \| plain \| 25 \| 1 \| 1, 2 \| [0-9.]+ \| 2 \| [0-9]+ \|$" "$w/fanout.md" || fail "no time row for load_1g"
 for kind in extracted plain; do
   for st in '!A' A; do
     grep -qE "^\| inv_1 \| $kind \| 25 \| $st \| " "$w/fanout.md" || fail "no row for $kind $st"

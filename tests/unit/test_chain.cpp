@@ -319,3 +319,249 @@ TEST_CASE("chain: state_tolerance - P1's bound, max(5 % of P, 20 pA x vdd)") {
     CHECK(chain::state_tolerance(3.24e-12, vdd) == 20e-12 * vdd);
     CHECK(chain::state_tolerance(1000e-12, vdd) == 0.05 * 1000e-12);
 }
+
+namespace {
+
+// A fake ngspice stdout for a grid deck: each solve prints every chain's sources.
+template <class F>
+std::string fake_grid_output(const chain::GridDeck& g, const std::vector<double>& temps, F cur) {
+    const chain::ChainDeck& first = g.chains.at(0);
+    std::ostringstream o;
+    for (unsigned s : first.states)
+        for (double t : temps)
+            for (int level = g.held ? 0 : -1; level < (g.held ? 2 : 0); ++level)
+                for (const char* gmin : {"1e-18", "1e-15"}) {
+                    o << "@@chain " << s << " " << t << " " << gmin << (level >= 0 ? " hold" + std::to_string(level) : "") << "\n";
+                    for (auto& d : g.chains) {
+                        std::vector<std::string> all = d.grounded;
+                        all.insert(all.end(), d.into_dut.begin(), d.into_dut.end());
+                        all.insert(all.end(), d.out_of_dut.begin(), d.out_of_dut.end());
+                        for (auto& src : all) o << "i(" << src << ") = " << cur(src, s, level, std::string(gmin)) << "\n";
+                    }
+                    o << "@@end\n";
+                }
+    return o.str();
+}
+
+std::vector<std::string> words_of(const std::string& line) {
+    std::istringstream is(line);
+    std::vector<std::string> w;
+    for (std::string x; is >> x;) w.push_back(x);
+    return w;
+}
+
+bool ends_with(const std::string& s, const std::string& tail) {
+    return s.size() >= tail.size() && s.compare(s.size() - tail.size(), tail.size(), tail) == 0;
+}
+
+const std::vector<std::pair<int, int>> two_by_two = {{1, 1}, {1, 2}, {2, 1}, {2, 2}};
+
+}  // namespace
+
+TEST_CASE("chain: grid_deck - inv_1 with k and m in {1, 2}: four chains on their own nets and sources, one op a solve") {
+    const std::string file = "tests/cases/chain/zero_load/sky130_fd_sc_hd__inv_1.spice";
+    auto inv = kit_cell("inv_1");
+    auto ctx = ctx_of(file, inv.name, inv.name, {25, 125});
+    auto g = chain::grid_deck(inv, inv, two_by_two, false, {0, 1}, ctx);
+    std::ofstream(sileak::testing::fresh("chain-grid-inv") + "/chain.sp") << g.text;  // for reading by eye
+    REQUIRE(g.chains.size() == 4);
+    const std::vector<std::string> tags = {"_k1m1", "_k1m2", "_k2m1", "_k2m2"};
+    for (size_t c = 0; c < 4; ++c) {
+        INFO(tags[c]);
+        CHECK(g.chains[c].tag == tags[c]);
+        CHECK(g.chains[c].k == two_by_two[c].first);
+        CHECK(g.chains[c].m == two_by_two[c].second);
+        REQUIRE(g.chains[c].dut_pg.size() == 4);
+        for (auto& [src, v] : g.chains[c].dut_pg) CHECK(ends_with(src, tags[c]));
+        for (auto& src : g.chains[c].grounded) CHECK(ends_with(src, tags[c]));
+        CHECK(g.chains[c].into_dut == std::vector<std::string>{"vam_in0" + tags[c]});
+        CHECK(g.chains[c].out_of_dut == std::vector<std::string>{"vam_out0" + tags[c]});
+    }
+    // 1 DUT, 1 driver, k - 1 driver loads and m fanout loads a chain
+    CHECK(g.chains[0].cells == 3);
+    CHECK(g.chains[3].cells == 5);
+    CHECK(g.cells == 3 + 4 + 4 + 5);
+    // every instance and source sits on nets of its own chain, ground alone shared
+    std::istringstream is(g.text);
+    size_t instances = 0, sources = 0;
+    for (std::string line; std::getline(is, line);) {
+        if (line.empty() || (line[0] != 'x' && line[0] != 'v')) continue;
+        const auto w = words_of(line);
+        std::string tag;
+        for (auto& t : tags)
+            if (ends_with(w[0], t)) tag = t;
+        INFO(line);
+        REQUIRE(!tag.empty());
+        const size_t nets = line[0] == 'x' ? w.size() - 2 : 2;
+        for (size_t i = 1; i <= nets; ++i) CHECK((w[i] == "0" || ends_with(w[i], tag)));
+        (line[0] == 'x' ? instances : sources) += 1;
+    }
+    CHECK(instances == 16);
+    CHECK(sources == 4 * (4 + 4 + 1 + 1 + 1));  // vdut_*, voth_*, the driver's input, two ammeters
+    // one op a state, temperature and gmin for all four chains, each printing every chain's sources
+    CHECK(count_of(g.text, std::regex("op")) == 2 * 2 * 2);
+    CHECK(count_of(g.text, std::regex("echo @@chain .*")) == 2 * 2 * 2);
+    CHECK(count_of(g.text, std::regex("print .*i\\(vdut_vpwr_k2m2\\).*")) == 2 * 2 * 2);
+    CHECK(count_of(g.text, std::regex("print .*i\\(vdut_vpwr_k1m1\\).*")) == 2 * 2 * 2);
+    // every solve at gmin 1e-18 before any at 1e-15
+    CHECK(g.text.rfind("echo @@chain 1 125 1e-18") < g.text.find("echo @@chain 0 25 1e-15"));
+    // each chain's driver set for each state: inv drives 0 with A high
+    CHECK(count_of(g.text, std::regex("alter vdrv0_in0_k2m1 dc=1.8")) == 2);
+    CHECK(count_of(g.text, std::regex("alter vdrv0_in0_k2m1 dc=0")) == 2);
+    CHECK_THAT(g.text, ContainsSubstring("* sileak chain deck: sky130_fd_sc_hd__inv_1 driven by sky130_fd_sc_hd__inv_1, 4 chains of fanin-fanout k and fanout m, 16 cells,"));
+    CHECK_THAT(g.text, ContainsSubstring("(k, m): 1 1, 1 2, 2 1, 2 2."));
+    CHECK(g.files.size() == 1);
+}
+
+TEST_CASE("chain: grid_deck - a grid of one chain tags no name and is chain_deck's deck; bad counts are refused") {
+    const std::string file = "tests/cases/chain/zero_load/sky130_fd_sc_hd__inv_1.spice";
+    auto inv = kit_cell("inv_1");
+    auto ctx = ctx_of(file, inv.name, inv.name);
+    auto g = chain::grid_deck(inv, inv, {{2, 3}}, false, {0, 1}, ctx);
+    REQUIRE(g.chains.size() == 1);
+    CHECK(g.chains[0].tag.empty());
+    CHECK(g.text == chain::chain_deck(inv, inv, 2, 3, false, {0, 1}, ctx).text);
+    CHECK_THROWS_WITH(chain::grid_deck(inv, inv, {{1, 2}, {2, 1}, {1, 2}}, false, {0, 1}, ctx),
+                      ContainsSubstring("(k, m) = (1, 2) named twice"));
+    CHECK_THROWS_WITH(chain::grid_deck(inv, inv, {}, false, {0, 1}, ctx), ContainsSubstring("no (k, m) to solve"));
+    CHECK_THROWS_WITH(chain::grid_deck(inv, inv, {{1, 1}, {0, 1}}, false, {0, 1}, ctx),
+                      ContainsSubstring("k and m must be at least 1"));
+    CHECK_THROWS_WITH(chain::grid_deck(inv, inv, {{1, 1}, {1, 0}}, false, {0, 1}, ctx),
+                      ContainsSubstring("k and m must be at least 1"));
+}
+
+TEST_CASE("chain: grid_deck - ebufn_2 held in two chains (DR17): a holder each, set at both levels in every solve") {
+    const std::string file = "tests/cases/netlists/three_state_1g/sky130_fd_sc_hd__ebufn_2.spice";
+    auto dut = kit_cell("ebufn_2");
+    auto ctx = ctx_of(file, dut.name, dut.name);
+    auto g = chain::grid_deck(dut, dut, {{1, 1}, {2, 3}}, true, {1, 3}, ctx);
+    REQUIRE(g.chains.size() == 2);
+    CHECK(g.held);
+    CHECK(g.chains[0].holder == "vhold_k1m1");
+    CHECK(g.chains[1].holder == "vhold_k2m3");
+    CHECK(g.text.find("\nvhold_k1m1 fan0_k1m1 0 dc 0\n") != std::string::npos);
+    CHECK(g.text.find("\nvhold_k2m3 fan0_k2m3 0 dc 0\n") != std::string::npos);
+    for (const char* h : {"vhold_k1m1", "vhold_k2m3"}) {
+        INFO(h);
+        CHECK(count_of(g.text, std::regex(std::string("alter ") + h + " dc=0")) == 2 * 2);
+        CHECK(count_of(g.text, std::regex(std::string("alter ") + h + " dc=1.8")) == 2 * 2);
+    }
+    // two states x one temperature x two holder levels x two gmin values, for both chains at once
+    CHECK(count_of(g.text, std::regex("op")) == 2 * 2 * 2);
+    // the held chains' fanout loads take the held net
+    CHECK(count_of(g.text, std::regex("xfo0_[123]_k2m3 fan0_k2m3 .*")) == 3);
+}
+
+TEST_CASE("chain: read_grid - each chain's power from its own sources, and its op checks on them alone") {
+    const std::string file = "tests/cases/chain/zero_load/sky130_fd_sc_hd__inv_1.spice";
+    auto inv = kit_cell("inv_1");
+    auto ctx = ctx_of(file, inv.name, inv.name);
+    auto g = chain::grid_deck(inv, inv, two_by_two, false, {0, 1}, ctx);
+    // chain c's DUT draws 10 + c pA from VPWR, returned at VGND; the drivers and loads 1 nA
+    auto chain_of = [&](const std::string& src) {
+        for (size_t c = 0; c < g.chains.size(); ++c)
+            if (ends_with(src, g.chains[c].tag)) return static_cast<double>(c);
+        return -1.0;
+    };
+    auto cur = [&](const std::string& src, unsigned, int, const std::string&) -> double {
+        const double c = chain_of(src), dut = (10 + c) * 1e-12;
+        if (src.rfind("vdut_vpwr", 0) == 0) return -dut;
+        if (src.rfind("vdut_vgnd", 0) == 0) return dut;
+        if (src.rfind("voth_vpwr", 0) == 0) return -1e-9;
+        if (src.rfind("voth_vgnd", 0) == 0) return 1e-9;
+        return 0;
+    };
+    auto r = chain::read_grid(fake_grid_output(g, ctx.temps, cur), inv, g, ctx);
+    REQUIRE(r.size() == 4);
+    for (size_t c = 0; c < 4; ++c) {
+        INFO(g.chains[c].tag);
+        REQUIRE(r[c].ok);
+        REQUIRE(r[c].points.size() == 2);
+        CHECK(std::fabs(r[c].points[0].power - vdd * (10 + c) * 1e-12) < 1e-24);
+        CHECK(std::fabs(r[c].points[0].kcl) < 1e-24);
+    }
+    // KCL off in chain k 2, m 1 alone: it fails, the others pass
+    auto cur_k = [&](const std::string& src, unsigned s, int level, const std::string& gm) -> double {
+        return src == "voth_vgnd_k2m1" ? 2e-9 : cur(src, s, level, gm);
+    };
+    auto rk = chain::read_grid(fake_grid_output(g, ctx.temps, cur_k), inv, g, ctx);
+    CHECK(rk[0].ok);
+    CHECK(rk[1].ok);
+    CHECK_FALSE(rk[2].ok);
+    CHECK_THAT(rk[2].error, ContainsSubstring("sky130_fd_sc_hd__inv_1 (extracted, chain k 2, m 1) state !A at 125 C: KCL over all sources off by"));
+    CHECK(rk[3].ok);
+    // gmin-dependent in chain k 1, m 2 alone, just past max(1 % of P, 0.2 pA x vdd) = 0.36 pW
+    auto cur_g = [&](const std::string& src, unsigned s, int level, const std::string& gm) -> double {
+        const double c = cur(src, s, level, gm);
+        return src == "vdut_vpwr_k1m2" && gm == "1e-15" ? c - 0.201e-12 : c;
+    };
+    auto rg = chain::read_grid(fake_grid_output(g, ctx.temps, cur_g), inv, g, ctx);
+    CHECK(rg[0].ok);
+    CHECK_FALSE(rg[1].ok);
+    CHECK_THAT(rg[1].error, ContainsSubstring("chain k 1, m 2) state !A at 125 C: gmin-dependent"));
+    CHECK(rg[2].ok);
+    CHECK(rg[3].ok);
+    // just within the bound it passes
+    auto cur_w = [&](const std::string& src, unsigned s, int level, const std::string& gm) -> double {
+        const double c = cur(src, s, level, gm);
+        return src == "vdut_vpwr_k1m2" && gm == "1e-15" ? c - 0.199e-12 : c;
+    };
+    CHECK(chain::read_grid(fake_grid_output(g, ctx.temps, cur_w), inv, g, ctx)[1].ok);
+    // a negative total in chain k 2, m 2 alone
+    auto cur_n = [&](const std::string& src, unsigned s, int level, const std::string& gm) -> double {
+        if (src == "vdut_vpwr_k2m2") return 13e-12;
+        if (src == "vdut_vgnd_k2m2") return -13e-12;
+        return cur(src, s, level, gm);
+    };
+    auto rn = chain::read_grid(fake_grid_output(g, ctx.temps, cur_n), inv, g, ctx);
+    CHECK(rn[0].ok);
+    CHECK_THAT(rn[3].error, ContainsSubstring("chain k 2, m 2) state !A at 125 C: negative total power"));
+    // a source of one chain missing from the output fails that chain
+    std::string cut = fake_grid_output(g, ctx.temps, cur);
+    cut = std::regex_replace(cut, std::regex("i\\(vam_out0_k1m2\\) = [^\n]*\n"), "");
+    auto rc = chain::read_grid(cut, inv, g, ctx);
+    CHECK(rc[0].ok);
+    CHECK_THAT(rc[1].error, ContainsSubstring("no current for vam_out0_k1m2"));
+    CHECK(rc[2].ok);
+    // an ngspice error, a missing solve and a solve printed twice fail every chain, each naming itself
+    for (auto& bad : {std::string("Error: no such vector\n"), std::string(""), cut + cut}) {
+        auto rb = chain::read_grid(bad, inv, g, ctx);
+        REQUIRE(rb.size() == 4);
+        for (size_t c = 0; c < 4; ++c) {
+            CHECK_FALSE(rb[c].ok);
+            CHECK_THAT(rb[c].error, ContainsSubstring("chain k " + std::to_string(g.chains[c].k) + ", m " +
+                                                      std::to_string(g.chains[c].m) + ")"));
+        }
+    }
+}
+
+TEST_CASE("chain: deck_groups - chains fill a deck up to the budget, one device past it starts the next") {
+    const std::vector<std::pair<int, int>> counts = {{1, 1}, {1, 2}, {2, 1}, {2, 2}};
+    using Groups = std::vector<std::vector<std::pair<int, int>>>;
+    // exactly at the budget stays together
+    CHECK(chain::deck_groups(counts, {30, 34, 20, 44}, 64) == Groups{{{1, 1}, {1, 2}}, {{2, 1}, {2, 2}}});
+    // one device below it splits
+    CHECK(chain::deck_groups(counts, {30, 34, 20, 44}, 63) == Groups{{{1, 1}}, {{1, 2}, {2, 1}}, {{2, 2}}});
+    // a chain above the budget has a deck of its own, before and after others
+    CHECK(chain::deck_groups(counts, {100, 10, 70, 10}, 64) == Groups{{{1, 1}}, {{1, 2}}, {{2, 1}}, {{2, 2}}});
+    CHECK(chain::deck_groups(counts, {10, 10, 10, 10}, 64) == Groups{counts});
+    CHECK(chain::deck_groups({}, {}, 64).empty());
+    CHECK_THROWS_WITH(chain::deck_groups(counts, {1, 2, 3}, 64), ContainsSubstring("a device count for every (k, m)"));
+}
+
+TEST_CASE("chain: chain_devices - the DUT and its copies, and one driver an input") {
+    auto inv = kit_cell("inv_1");
+    auto nand = kit_cell("nand3_1");
+    // inv k 1, m 1: DUT and one fanout load of 2 devices, one driver of 2
+    CHECK(chain::chain_devices(inv, 2, 2, 1, 1) == 2 * 2 + 2);
+    // nand3 k 3, m 2: 1 + 3 x 2 + 2 copies of 6 devices, three drivers of 6
+    CHECK(chain::chain_devices(nand, 6, 6, 3, 2) == 9 * 6 + 3 * 6);
+    // a driver of another size
+    CHECK(chain::chain_devices(nand, 6, 2, 1, 1) == 2 * 6 + 3 * 2);
+    // the budget: inv_1's 2 x 2 grid (plain, 2 devices a cell) fits one deck; nand3_1's two smallest chains
+    // (plain, 6 devices) do not
+    size_t inv_grid = 0;
+    for (auto [k, m] : two_by_two) inv_grid += chain::chain_devices(inv, 2, 2, k, m);
+    CHECK(inv_grid <= chain::kDeckDevices);
+    CHECK(chain::chain_devices(nand, 6, 6, 1, 1) + chain::chain_devices(nand, 6, 6, 1, 2) > chain::kDeckDevices);
+}
