@@ -21,7 +21,7 @@ namespace {
 using chr::lower;
 using chr::num;
 
-// A chain's hundred sources are printed 16 to a print line, which keeps each control line short.
+// sources a print line
 constexpr size_t kPrintChunk = 16;
 
 int index_of(const std::vector<std::string>& names, const std::string& name) {
@@ -30,7 +30,7 @@ int index_of(const std::vector<std::string>& names, const std::string& name) {
     return -1;
 }
 
-// Every port of the subckt is a pin of the cell and every pin a port (as check's direct deck requires).
+// ports against pins, as check's direct deck
 void check_ports(const chr::CellSpec& cell, const std::vector<std::string>& ports) {
     std::vector<std::string> pins;
     for (auto& g : cell.pg_pins) pins.push_back(g.name);
@@ -43,7 +43,6 @@ void check_ports(const chr::CellSpec& cell, const std::vector<std::string>& port
                                  " ports, the cell " + std::to_string(pins.size()) + " pins");
 }
 
-// An instance line: each port of the subckt, in its order, on the net `net_of` gives for that pin.
 template <class F>
 std::string instance(const std::string& name, const chr::CellSpec& cell, const std::vector<std::string>& ports, F net_of) {
     std::string line = name;
@@ -55,7 +54,6 @@ std::string key_of(unsigned s, double t, double g, int level) {
     return std::to_string(s) + " " + num(t) + " " + num(g) + (level >= 0 ? " hold" + std::to_string(level) : "");
 }
 
-// One chain's sources and instances on nets of its own: every net, instance and source name ends in its tag.
 void add_chain(ChainDeck& d, const chr::CellSpec& dut, const chr::CellSpec& driver, const ChainContext& ctx,
                std::ostringstream& src, std::ostringstream& inst) {
     const size_t n = dut.inputs.size();
@@ -65,23 +63,23 @@ void add_chain(ChainDeck& d, const chr::CellSpec& dut, const chr::CellSpec& driv
         src << name << tag << " " << node << tag << " 0 " << value << "\n";
         d.grounded.push_back(name + tag);
     };
-    // The DUT's own pg sources: its leakage is the power they deliver.
+    // the DUT's own pg sources
     for (auto& g : dut.pg_pins) {
         grounded("vdut_" + lower(g.name), "dut_" + lower(g.name), num(g.voltage));
         d.dut_pg.emplace_back("vdut_" + lower(g.name) + tag, g.voltage);
     }
-    // The drivers' and loads' pg sources, one set for all of them.
+    // drivers' and loads' pg sources
     for (auto& g : dut.pg_pins) grounded("voth_" + lower(g.name), "oth_" + lower(g.name), num(g.voltage));
     auto pg_net = [&](const chr::CellSpec& c, const std::string& port, const std::string& prefix) -> std::string {
         const chr::PgPin* g = chr::pg_of(c, port);
         return g ? prefix + lower(g->name) + tag : "";
     };
-    // The state's levels for the pins of load copies that no driver or DUT output reaches.
+    // load pins no driver reaches
     auto state_net = [&](size_t j) {
         d.state_sources = true;
         return "st" + std::to_string(j) + tag;
     };
-    // The DUT: inputs through 0 V ammeters from the drivers, outputs through 0 V ammeters to the loads.
+    // DUT and its ammeters
     inst << instance("xdut" + tag, dut, ctx.dut_ports, [&](const std::string& p) {
         if (auto net = pg_net(dut, p, "dut_"); !net.empty()) return net;
         if (int i = index_of(dut.inputs, p); i >= 0) return "dut_in" + std::to_string(i) + tag;
@@ -98,7 +96,7 @@ void add_chain(ChainDeck& d, const chr::CellSpec& dut, const chr::CellSpec& driv
         d.out_of_dut.push_back("vam_out" + std::to_string(o) + tag);
     }
     d.cells = 1;
-    // One driver per input of the DUT, fed by ideal sources set per state; its other outputs are open.
+    // a driver an input
     for (size_t i = 0; i < n; ++i) {
         const std::string drv = "drv" + std::to_string(i);
         for (size_t j = 0; j < driver.inputs.size(); ++j)
@@ -110,7 +108,7 @@ void add_chain(ChainDeck& d, const chr::CellSpec& dut, const chr::CellSpec& driv
             return drv + "_nc_" + lower(p) + tag;
         });
         ++d.cells;
-        // k - 1 further copies of the DUT on the driver's output, by the same input pin, in the DUT's state.
+        // k - 1 driver loads
         for (int c = 1; c < d.k; ++c) {
             const std::string x = "ld" + std::to_string(i) + "_" + std::to_string(c);
             inst << instance("x" + x + tag, dut, ctx.dut_ports, [&](const std::string& p) {
@@ -122,8 +120,7 @@ void add_chain(ChainDeck& d, const chr::CellSpec& dut, const chr::CellSpec& driv
             ++d.cells;
         }
     }
-    // m copies of the DUT on each of its outputs, by their first input; their other inputs at the state's
-    // levels, their outputs open.
+    // m fanout loads, by their first input
     for (size_t o = 0; o < dut.outputs.size(); ++o)
         for (int c = 1; c <= d.m; ++c) {
             const std::string x = "fo" + std::to_string(o) + "_" + std::to_string(c);
@@ -189,7 +186,7 @@ GridDeck grid_deck(const chr::CellSpec& dut, const chr::CellSpec& driver, const 
         grid.chains.push_back(std::move(d));
     }
 
-    // What each solve prints: every source's current, of every chain.
+    // every chain's sources
     std::vector<std::string> printed;
     for (auto& d : grid.chains) {
         printed.insert(printed.end(), d.grounded.begin(), d.grounded.end());
@@ -199,10 +196,8 @@ GridDeck grid_deck(const chr::CellSpec& dut, const chr::CellSpec& driver, const 
     std::string print;
     for (size_t i = 0; i < printed.size(); ++i)
         print += (i % kPrintChunk == 0 ? (i ? "\nprint" : "print") : "") + std::string(" i(") + printed[i] + ")";
-    // Every solve at gmin 1e-18 first, then every solve at 1e-15. ngspice 45's source stepping leaves its gmin
-    // on every node's diagonal for the ops that follow (until a gmin stepping resets it): a stepping at
-    // 1e-15 would put 1e-15 S from every node to ground into the later 1e-18 solves, and the gmin check
-    // would compare two solves that both carry it.
+    // ngspice 45's source stepping leaves its gmin on every node for the ops after it, so every solve at
+    // 1e-18 comes before any at 1e-15.
     std::ostringstream solves;
     std::string state_list;
     for (unsigned s : states) state_list += (state_list.empty() ? "" : ",") + chr::state_bits(s, n);
@@ -227,7 +222,7 @@ GridDeck grid_deck(const chr::CellSpec& dut, const chr::CellSpec& driver, const 
                 }
             }
         }
-    // Each netlist file goes into the run folder under a plain name, so the deck names no folder of the machine.
+    // netlists copied into the run folder
     std::string netlists, includes, temps;
     for (auto& [file, sha] : ctx.files) {
         std::ifstream in(file, std::ios::binary);
@@ -310,7 +305,6 @@ std::string chain_name(const chr::CellSpec& dut, const ChainDeck& deck, const Ch
     return dut.name + " (" + ctx.netlist_kind + ", chain k " + std::to_string(deck.k) + ", m " + std::to_string(deck.m) + ")";
 }
 
-// The deck's solves, or why they cannot be read.
 std::string read_solves(const std::string& out, Blocks& blocks) {
     if (auto bad = sim::first_error_line(out); !bad.empty()) return "ngspice: " + bad;
     std::string twice;
@@ -346,7 +340,7 @@ ChainResult read_points(const Blocks& blocks, const chr::CellSpec& dut, const Ch
                         return c->second;
                     };
                     try {
-                        // a source delivering power carries a negative current
+                        // a delivering source carries negative current
                         for (auto& [src, v] : deck.dut_pg) p[gi] += -v * cur(src);
                         if (deck.held) p[gi] += -hold_v * cur(deck.holder);
                         if (gi == 0) {
@@ -365,7 +359,7 @@ ChainResult read_points(const Blocks& blocks, const chr::CellSpec& dut, const Ch
                 }
                 so.power = p[0];
                 so.power_gmin_high = p[1];
-                // char's op checks, with KCL over every source of the chain and again over the DUT's pins
+                // char's op checks, then KCL at the DUT's pins
                 so.verdict = chr::judge_state(p[0], p[1], so.kcl, ctx.vdd);
                 if (so.verdict.ok) {
                     so.verdict = chr::judge_state(p[0], p[1], so.kcl_dut, ctx.vdd);
@@ -380,9 +374,9 @@ ChainResult read_points(const Blocks& blocks, const chr::CellSpec& dut, const Ch
             if (deck.held) {
                 std::vector<double> w;
                 for (auto& l : pt.levels) w.push_back(l.power);
-                pt.compared_level = static_cast<int>(chr::highest_state(w));  // the larger; ties go to 0 V
+                pt.compared_level = static_cast<int>(chr::highest_state(w));
                 static_cast<ChainSolve&>(pt) = pt.levels[static_cast<size_t>(pt.compared_level)];
-                // the point passes only when both holder levels do
+                // both levels must pass
                 for (auto& l : pt.levels)
                     if (!l.verdict.ok) pt.verdict = l.verdict;
             }

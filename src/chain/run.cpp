@@ -35,7 +35,7 @@ namespace fs = std::filesystem;
 namespace sileak::chain {
 namespace {
 
-constexpr double kModelsMaxTemp = 125;  // C: above it the device models are extrapolated (DR5)
+constexpr double kModelsMaxTemp = 125;  // C, extrapolated above (DR5)
 
 using chr::shown_path;
 
@@ -47,15 +47,12 @@ std::string fmt(const char* f, double v) {
 std::string pw(double w) { return fmt("%.6g", w * 1e12); }
 std::string num(double v) { return fmt("%g", v); }
 
-// The file of `cell` in the netlist: DIR/<cell>.spice for a folder, else the file itself.
 std::string netlist_file(const std::string& netlist, const std::string& cell) {
     fs::path f = fs::is_directory(netlist) ? fs::path(netlist) / (cell + ".spice") : fs::path(netlist);
     if (!fs::is_regular_file(f)) throw chr::InputError("chain: netlist not found for " + cell + ": " + f.string());
     return fs::absolute(f).lexically_normal().string();
 }
 
-// The extraction step (magic/extract_cells.sh) for the cells into `dir`, a child that a stop ends; its
-// output goes to stderr.
 bool extract(const std::vector<std::string>& cells, const std::string& dir) {
     std::string list;
     for (auto& c : cells) list += (list.empty() ? "" : ",") + c;
@@ -69,12 +66,12 @@ bool extract(const std::vector<std::string>& cells, const std::string& dir) {
 }
 
 struct Grid {
-    size_t job;     // into the results of both passes
+    size_t job;  // into both passes' results
     GridDeck deck;
-    bool split = false;  // failed with more than one chain, which then ran one deck each
+    bool split = false;
 };
 
-// The first chain that failed its op checks, and how many more did.
+// first failure, and the count of more
 std::string grid_failures(const std::vector<ChainResult>& results) {
     std::string first;
     size_t more = 0;
@@ -93,7 +90,7 @@ double state_tolerance(double isolated_w, double vdd) { return check::bound_w(ch
 
 int run_chain(const ChainOptions& opt) {
     const auto t0 = std::chrono::steady_clock::now();
-    // Everything given is read and checked before any simulation or extraction (section 5): exit 2.
+    // input checks before any simulation (exit 2)
     chr::check_vdd(opt.vdd);
     chr::check_temperatures(opt.temps, opt.corner, opt.vdd);
     if (opt.fanin_fanout.empty() || opt.fanout.empty()) throw chr::InputError("chain: no (k, m) to run");
@@ -104,7 +101,6 @@ int run_chain(const ChainOptions& opt) {
     const CellName drv_name = resolve_cell_name(kit, opt.driver.empty() ? opt.cell : opt.driver);
     const chr::CellSpec dut = chr::cell_from_kit(kit_lib, kit, dut_name.full);
     const chr::CellSpec driver = chr::cell_from_kit(kit_lib, kit, drv_name.full);
-    // Without --driver the DUT drives itself, so a refusal names --driver only when it was given.
     const std::string driver_role = opt.driver.empty() ? "chain: the DUT as its own driver: " : "--driver: ";
     if (const std::string why = not_combinational(dut); !why.empty()) throw chr::InputError("chain: " + why);
     if (const std::string why = not_combinational(driver); !why.empty()) throw chr::InputError(driver_role + why);
@@ -140,9 +136,9 @@ int run_chain(const ChainOptions& opt) {
     const sim::ModelTree models = sim::resolve_models(kit.model_lib, opt.corner);
     sim::DeviceModels device_models = chr::open_device_models(kit.model_lib, models);
     const sim::Cache cache = chr::open_cache(opt.cache, opt.no_cache);
-    sim::RunRoot run_root;  // this run's own folders; removed at the end but for failed decks
+    sim::RunRoot run_root;
     device_models.set_folder(chr::models_folder(cache, run_root.path()));
-    // Netlists given are read now; an extraction runs only after every input has passed.
+    // extraction last
     if (opt.extract_to.empty()) {
         netlist_file(netlist, dut.name);
         netlist_file(netlist, driver.name);
@@ -173,7 +169,7 @@ int run_chain(const ChainOptions& opt) {
         throw spice::NetlistError(e.what());
     }
 
-    // char's isolated value: char's own deck for the DUT, every state at every temperature.
+    // char's isolated value
     const spice::Subckt net = spice::read_cell(netlist, dut.name);
     const chr::DeckContext cctx{kind, net.source, sim::sha256_file(net.source), shown_path(kit.model_lib), opt.corner,
                                 models.sha256, opt.vdd, opt.temps};
@@ -181,9 +177,7 @@ int run_chain(const ChainOptions& opt) {
     std::vector<sim::Job> jobs;
     jobs.push_back({dut.name + " isolated, char's deck (" + kind + ")", iso_deck.text,
                     [&](const std::string& out) { return chr::read_leakage(out, dut, iso_deck, cctx).error; }});
-    // The k x m grid in as few decks as the device budget allows, the states with the output enabled apart
-    // from the disabled ones of a three-state DUT, whose output is held (DR17): a holder cannot leave the
-    // circuit between ops.
+    // grid decks, enabled and held apart
     const unsigned n_states = chr::state_count(dut.inputs.size());
     const std::vector<bool> disabled = chr::disabled_states(dut);
     std::vector<unsigned> enabled_states, disabled_list;
@@ -209,7 +203,7 @@ int run_chain(const ChainOptions& opt) {
                       d->files});
         device_models.bind(to.back());
     };
-    // a device the models lack fails here, before any simulation
+    // missing devices fail here
     device_models.bind(jobs.back());
     for (bool held : {false, true}) {
         if ((held ? disabled_list : enabled_states).empty()) continue;
@@ -221,11 +215,10 @@ int run_chain(const ChainOptions& opt) {
     po.workers = opt.workers;
     po.run_root = run_root.path();
     auto results = sim::run_jobs(jobs, po, cache, version);
-    if (sim::stopping()) sim::wait_for_stop();  // a stop writes nothing
+    if (sim::stopping()) sim::wait_for_stop();
 
-    // A deck of several chains that fails runs again as one deck a chain. The chains share no net, but
-    // one Newton iteration holds them all, so that a chain's convergence aids can fail beside others
-    // (nand3_1 at 25 C) where alone it converges.
+    // a failed deck of several chains runs again one deck a chain, since its chains share each Newton
+    // iteration and one that converges alone can fail beside the others
     std::vector<sim::Job> again;
     const size_t first_pass = grids.size();
     for (size_t g = 0; g < first_pass; ++g) {
@@ -249,7 +242,7 @@ int run_chain(const ChainOptions& opt) {
     if (!results[0].out.empty()) iso = chr::read_leakage(results[0].out, dut, iso_deck, cctx);
     if (!results[0].ok) iso.ok = false, iso.error = results[0].error;
     if (!iso.ok) failed.push_back("char's isolated deck: " + iso.error);
-    std::map<std::tuple<int, int, unsigned, double>, ChainPoint> points;  // (k, m, state, temp)
+    std::map<std::tuple<int, int, unsigned, double>, ChainPoint> points;  // k, m, state, temp
     nlohmann::json split = nlohmann::json::array();
     for (auto& g : grids) {
         const auto& r = results[g.job];
@@ -264,7 +257,7 @@ int run_chain(const ChainOptions& opt) {
             for (auto& p : read[c].points) points[{g.deck.chains[c].k, g.deck.chains[c].m, p.state, p.temp}] = p;
     }
 
-    // The report: per state and temperature the k x m grid, its ratio to char's value, the largest effect.
+    // report
     nlohmann::json js;
     js["command"] = opt.command_line;
     js["kit"] = kit.name;
