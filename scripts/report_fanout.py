@@ -31,7 +31,7 @@ def fail(msg):
 # what a run's JSON must hold
 KEYS = ("command", "cell", "cell_note", "driver", "netlist_kind", "netlists",
         "ngspice", "models", "vdd", "temps", "fanin_fanout", "fanout", "states", "failed", "seconds",
-        "decks", "decks_from_cache", "deck_devices", "split_decks")
+        "decks", "decks_from_cache", "deck_transistors", "split_decks")
 
 
 def load(path):
@@ -150,8 +150,8 @@ def main():
         L += ["Temperatures above 125 C (%s C) extrapolate the device models (DR5)." % ", ".join("%g" % t for t in hot), ""]
     L += ["## Time", "",
           "Wall seconds of each run as chain measured it, with its decks and cache hits. The decks are char's",
-          "isolated deck and the grid's: chains of up to %s devices share a deck, the disabled states of a" % (
-              " or ".join(str(n) for n in sorted(set(r["deck_devices"] for r in runs)))),
+          "isolated deck and the grid's: chains of up to %s transistors share a deck, the disabled states of a" % (
+              " or ".join(str(n) for n in sorted(set(r["deck_transistors"] for r in runs)))),
           "three-state DUT apart, and a deck of several chains that fails runs again one deck a chain.", "",
           "| cell | netlist | temperatures (C) | k | m | seconds | decks | from cache |", "|---|---|---|---|---|---|---|---|"]
     for r in runs:

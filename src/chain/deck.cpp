@@ -266,24 +266,24 @@ GridDeck grid_deck(const chr::CellSpec& dut, const chr::CellSpec& driver, const 
     return grid;
 }
 
-size_t chain_devices(const chr::CellSpec& dut, size_t dut_devices, size_t driver_devices, int k, int m) {
+size_t chain_transistors(const chr::CellSpec& dut, size_t dut_transistors, size_t driver_transistors, int k, int m) {
     const size_t n = dut.inputs.size();
     const size_t copies = 1 + n * static_cast<size_t>(k - 1) + dut.outputs.size() * static_cast<size_t>(m);
-    return copies * dut_devices + n * driver_devices;
+    return copies * dut_transistors + n * driver_transistors;
 }
 
 std::vector<std::vector<std::pair<int, int>>> deck_groups(const std::vector<std::pair<int, int>>& counts,
-                                                          const std::vector<size_t>& devices, size_t budget) {
-    if (devices.size() != counts.size()) throw std::runtime_error("chain: a device count for every (k, m)");
+                                                          const std::vector<size_t>& sizes, size_t budget) {
+    if (sizes.size() != counts.size()) throw std::runtime_error("chain: a size for every (k, m)");
     std::vector<std::vector<std::pair<int, int>>> groups;
     size_t used = 0;
     for (size_t i = 0; i < counts.size(); ++i) {
-        if (groups.empty() || used + devices[i] > budget) {
+        if (groups.empty() || used + sizes[i] > budget) {
             groups.emplace_back();
             used = 0;
         }
         groups.back().push_back(counts[i]);
-        used += devices[i];
+        used += sizes[i];
     }
     return groups;
 }

@@ -54,17 +54,17 @@ GridDeck grid_deck(const chr::CellSpec& dut, const chr::CellSpec& driver, const 
 ChainDeck chain_deck(const chr::CellSpec& dut, const chr::CellSpec& driver, int k, int m, bool held,
                      const std::vector<unsigned>& states, const ChainContext& ctx);
 
-// subckt elements of the DUT copies and drivers
-size_t chain_devices(const chr::CellSpec& dut, size_t dut_devices, size_t driver_devices, int k, int m);
+// transistors of the DUT copies and drivers
+size_t chain_transistors(const chr::CellSpec& dut, size_t dut_transistors, size_t driver_transistors, int k, int m);
 
-// ngspice's time a device grows with the deck, and the chains of a deck share each Newton iteration, so a
-// chain that converges alone can fail its source stepping beside others (nand3_1 at 25 C). inv_1's
+// ngspice's time a transistor grows with the deck, and the chains of a deck share each Newton iteration, so
+// a chain that converges alone can fail its source stepping beside others (nand3_1 at 25 C). inv_1's
 // 5 x 5 grid takes six decks, nand3_1 one a chain.
-constexpr size_t kDeckDevices = 64;
+constexpr size_t kDeckTransistors = 64;
 
 // greedy, in the order given
 std::vector<std::vector<std::pair<int, int>>> deck_groups(const std::vector<std::pair<int, int>>& counts,
-                                                          const std::vector<size_t>& devices, size_t budget);
+                                                          const std::vector<size_t>& sizes, size_t budget);
 
 // one holder level, both gmin values
 struct ChainSolve {

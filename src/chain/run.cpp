@@ -182,14 +182,18 @@ int run_chain(const ChainOptions& opt) {
     const std::vector<bool> disabled = chr::disabled_states(dut);
     std::vector<unsigned> enabled_states, disabled_list;
     for (unsigned s = 0; s < n_states; ++s) (disabled[s] ? disabled_list : enabled_states).push_back(s);
-    const size_t dut_devices = net.elements.size(),
-                 driver_devices = driver.name == dut.name ? dut_devices : spice::read_cell(netlist, driver.name).elements.size();
+    auto transistors = [](const spice::Subckt& cell) {
+        return static_cast<size_t>(std::count_if(cell.elements.begin(), cell.elements.end(),
+                                                 [](const spice::Element& e) { return e.is_mosfet(); }));
+    };
+    const size_t dut_transistors = transistors(net),
+                 driver_transistors = driver.name == dut.name ? dut_transistors : transistors(spice::read_cell(netlist, driver.name));
     std::vector<std::pair<int, int>> counts;
-    std::vector<size_t> devices;
+    std::vector<size_t> sizes;
     for (int k : opt.fanin_fanout)
         for (int m : opt.fanout) {
             counts.emplace_back(k, m);
-            devices.push_back(chain_devices(dut, dut_devices, driver_devices, k, m));
+            sizes.push_back(chain_transistors(dut, dut_transistors, driver_transistors, k, m));
         }
     std::deque<Grid> grids;
     auto add_grid = [&](std::vector<sim::Job>& to, const std::vector<std::pair<int, int>>& group, bool held, size_t first_job) {
@@ -207,7 +211,7 @@ int run_chain(const ChainOptions& opt) {
     device_models.bind(jobs.back());
     for (bool held : {false, true}) {
         if ((held ? disabled_list : enabled_states).empty()) continue;
-        for (auto& group : deck_groups(counts, devices, kDeckDevices)) add_grid(jobs, group, held, 0);
+        for (auto& group : deck_groups(counts, sizes, kDeckTransistors)) add_grid(jobs, group, held, 0);
     }
 
     const std::string version = sim::ngspice_version();
@@ -391,7 +395,7 @@ int run_chain(const ChainOptions& opt) {
     js["failed"] = failed;
     js["seconds"] = secs;
     js["decks"] = results.size();
-    js["deck_devices"] = kDeckDevices;
+    js["deck_transistors"] = kDeckTransistors;
     js["split_decks"] = split;
     js["decks_from_cache"] = hits;
     for (auto& r : results)

@@ -535,7 +535,7 @@ TEST_CASE("chain: read_grid - each chain's power from its own sources, and its o
     }
 }
 
-TEST_CASE("chain: deck_groups - chains fill a deck up to the budget, one device past it starts the next") {
+TEST_CASE("chain: deck_groups - chains fill a deck up to the budget, one transistor past it starts the next") {
     const std::vector<std::pair<int, int>> counts = {{1, 1}, {1, 2}, {2, 1}, {2, 2}};
     using Groups = std::vector<std::vector<std::pair<int, int>>>;
     // exactly at the budget stays together
@@ -546,22 +546,22 @@ TEST_CASE("chain: deck_groups - chains fill a deck up to the budget, one device 
     CHECK(chain::deck_groups(counts, {100, 10, 70, 10}, 64) == Groups{{{1, 1}}, {{1, 2}}, {{2, 1}}, {{2, 2}}});
     CHECK(chain::deck_groups(counts, {10, 10, 10, 10}, 64) == Groups{counts});
     CHECK(chain::deck_groups({}, {}, 64).empty());
-    CHECK_THROWS_WITH(chain::deck_groups(counts, {1, 2, 3}, 64), ContainsSubstring("a device count for every (k, m)"));
+    CHECK_THROWS_WITH(chain::deck_groups(counts, {1, 2, 3}, 64), ContainsSubstring("a size for every (k, m)"));
 }
 
-TEST_CASE("chain: chain_devices - the DUT and its copies, and one driver an input") {
+TEST_CASE("chain: chain_transistors - the DUT and its copies, and one driver an input") {
     auto inv = kit_cell("inv_1");
     auto nand = kit_cell("nand3_1");
-    // inv k 1, m 1: DUT and one fanout load of 2 devices, one driver of 2
-    CHECK(chain::chain_devices(inv, 2, 2, 1, 1) == 2 * 2 + 2);
-    // nand3 k 3, m 2: 1 + 3 x 2 + 2 copies of 6 devices, three drivers of 6
-    CHECK(chain::chain_devices(nand, 6, 6, 3, 2) == 9 * 6 + 3 * 6);
+    // inv k 1, m 1: DUT and one fanout load of 2 transistors, one driver of 2
+    CHECK(chain::chain_transistors(inv, 2, 2, 1, 1) == 2 * 2 + 2);
+    // nand3 k 3, m 2: 1 + 3 x 2 + 2 copies of 6 transistors, three drivers of 6
+    CHECK(chain::chain_transistors(nand, 6, 6, 3, 2) == 9 * 6 + 3 * 6);
     // a driver of another size
-    CHECK(chain::chain_devices(nand, 6, 2, 1, 1) == 2 * 6 + 3 * 2);
-    // the budget: inv_1's 2 x 2 grid (plain, 2 devices a cell) fits one deck; nand3_1's two smallest chains
-    // (plain, 6 devices) do not
+    CHECK(chain::chain_transistors(nand, 6, 2, 1, 1) == 2 * 6 + 3 * 2);
+    // the budget: inv_1's 2 x 2 grid (2 transistors a cell) fits one deck; nand3_1's two smallest chains
+    // (6 a cell) do not
     size_t inv_grid = 0;
-    for (auto [k, m] : two_by_two) inv_grid += chain::chain_devices(inv, 2, 2, k, m);
-    CHECK(inv_grid <= chain::kDeckDevices);
-    CHECK(chain::chain_devices(nand, 6, 6, 1, 1) + chain::chain_devices(nand, 6, 6, 1, 2) > chain::kDeckDevices);
+    for (auto [k, m] : two_by_two) inv_grid += chain::chain_transistors(inv, 2, 2, k, m);
+    CHECK(inv_grid <= chain::kDeckTransistors);
+    CHECK(chain::chain_transistors(nand, 6, 6, 1, 1) + chain::chain_transistors(nand, 6, 6, 1, 2) > chain::kDeckTransistors);
 }

@@ -207,12 +207,12 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   at vdd as char holds it, the holder counted and the larger compared (DR17). A family name ("inv") means
   its drive 1, and the output says so.
 - Every state, each (k, m) and temperature, with char's op checks on every op, through the pool and the
-  cache. Chains share a deck up to 64 devices (subckt elements), each on its own nets with its own
-  sources and checked over them alone, all solved by one op a state, temperature and gmin; a deck of
-  several chains that fails runs again one deck a chain, with a note, and the JSON lists it
-  (`split_decks`). Per state the k x m grid of the DUT's leakage and its ratio to char's isolated value,
-  the largest effect and whether it exceeds P1's bound. A sequential DUT or driver (dfxtp_1, whose Q follows the
-  flip-flop's state) has no combinational output and is refused, naming --driver only when it was given.
+  cache. Chains share a deck up to 64 transistors, each on its own nets with its own sources and checked
+  over them alone, all solved by one op a state, temperature and gmin; a deck of several chains that
+  fails runs again one deck a chain, with a note, and the JSON lists it (`split_decks`). Per state the
+  k x m grid of the DUT's leakage and its ratio to char's isolated value, the largest effect and whether
+  it exceeds P1's bound. A sequential DUT or driver (dfxtp_1, whose Q follows the flip-flop's state) has
+  no combinational output and is refused, naming --driver only when it was given.
   Counts read "1..5", "3" or "1,2,5" within 1..32; anything else exits 2. The netlist files are copied
   into each run folder under plain names, as check's are, so a copied tree hits the cache. `--json` and `--extract-to` are
   checked as check's `--json` and char's `--out` are, before the extraction step or any deck runs. CI runs
