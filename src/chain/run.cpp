@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <deque>
 #include <filesystem>
 #include <iostream>
 #include <map>
@@ -36,7 +37,7 @@ namespace fs = std::filesystem;
 namespace sileak::chain {
 namespace {
 
-constexpr double kModelsMaxTemp = 125;  // C: above it the device models are extrapolated (DR5)
+constexpr double kModelsMaxTemp = 125;  // C, extrapolated above (DR5)
 
 using chr::shown_path;
 
@@ -48,15 +49,12 @@ std::string fmt(const char* f, double v) {
 std::string pw(double w) { return fmt("%.6g", w * 1e12); }
 std::string num(double v) { return fmt("%g", v); }
 
-// The file of `cell` in the netlist: DIR/<cell>.spice for a folder, else the file itself.
 std::string netlist_file(const std::string& netlist, const std::string& cell) {
     fs::path f = fs::is_directory(netlist) ? fs::path(netlist) / (cell + ".spice") : fs::path(netlist);
     if (!fs::is_regular_file(f)) throw chr::InputError("chain: netlist not found for " + cell + ": " + f.string());
     return fs::absolute(f).lexically_normal().string();
 }
 
-// The extraction step (magic/extract_cells.sh) for the cells into `dir`, a child that a stop ends; its
-// output goes to stderr.
 bool extract(const std::vector<std::string>& cells, const std::string& dir) {
     std::string list;
     for (auto& c : cells) list += (list.empty() ? "" : ",") + c;
@@ -69,12 +67,24 @@ bool extract(const std::vector<std::string>& cells, const std::string& dir) {
     return r.exit_code == 0;
 }
 
-struct Run {
-    int k, m;
-    bool held;
-    size_t job;
-    ChainDeck deck;
+struct Grid {
+    size_t job;  // into both passes' results
+    GridDeck deck;
+    bool split = false;
 };
+
+// first failure, and the count of more
+std::string grid_failures(const std::vector<ChainResult>& results) {
+    std::string first;
+    size_t more = 0;
+    for (auto& r : results) {
+        if (r.ok) continue;
+        if (first.empty()) first = r.error;
+        else ++more;
+    }
+    if (more) first += " (and " + std::to_string(more) + " more chain" + (more > 1 ? "s" : "") + " of the deck)";
+    return first;
+}
 
 }  // namespace
 
@@ -82,7 +92,7 @@ double state_tolerance(double isolated_w, double vdd) { return check::bound_w(ch
 
 int run_chain(const ChainOptions& opt) {
     const auto t0 = std::chrono::steady_clock::now();
-    // Everything given is read and checked before any simulation or extraction (section 5): exit 2.
+    // input checks before any simulation (exit 2)
     chr::check_vdd(opt.vdd);
     chr::check_temperatures(opt.temps, opt.corner, opt.vdd);
     if (opt.fanin_fanout.empty() || opt.fanout.empty()) throw chr::InputError("chain: no (k, m) to run");
@@ -93,7 +103,6 @@ int run_chain(const ChainOptions& opt) {
     const CellName drv_name = resolve_cell_name(kit, opt.driver.empty() ? opt.cell : opt.driver);
     const chr::CellSpec dut = chr::cell_from_kit(kit_lib, kit, dut_name.full);
     const chr::CellSpec driver = chr::cell_from_kit(kit_lib, kit, drv_name.full);
-    // Without --driver the DUT drives itself, so a refusal names --driver only when it was given.
     const std::string driver_role = opt.driver.empty() ? "chain: the DUT as its own driver: " : "--driver: ";
     if (const std::string why = not_combinational(dut); !why.empty()) throw chr::InputError("chain: " + why);
     if (const std::string why = not_combinational(driver); !why.empty()) throw chr::InputError(driver_role + why);
@@ -129,9 +138,9 @@ int run_chain(const ChainOptions& opt) {
     const sim::ModelTree models = sim::resolve_models(kit.model_lib, opt.corner);
     sim::DeviceModels device_models = chr::open_device_models(kit.model_lib, models);
     const sim::Cache cache = chr::open_cache(opt.cache, opt.no_cache);
-    sim::RunRoot run_root;  // this run's own folders; removed at the end but for failed decks
+    sim::RunRoot run_root;
     device_models.set_folder(chr::models_folder(cache, run_root.path()));
-    // Netlists given are read now; an extraction runs only after every input has passed.
+    // extraction last
     if (opt.extract_to.empty()) {
         netlist_file(netlist, dut.name);
         netlist_file(netlist, driver.name);
@@ -162,7 +171,7 @@ int run_chain(const ChainOptions& opt) {
         throw spice::NetlistError(e.what());
     }
 
-    // char's isolated value: char's own deck for the DUT, every state at every temperature.
+    // char's isolated value
     const spice::Subckt net = spice::read_cell(netlist, dut.name);
     const chr::DeckContext cctx{kind, net.source, sim::sha256_file(net.source), shown_path(kit.model_lib), opt.corner,
                                 models.sha256, opt.vdd, opt.temps};
@@ -172,38 +181,69 @@ int run_chain(const ChainOptions& opt) {
                     [&](const std::string& out) { return chr::read_leakage(out, dut, iso_deck, cctx).error; }});
     jobs.back().states = chr::state_count(dut.inputs.size());
     jobs.back().temps = opt.temps.size();
-    // One deck a (k, m): the states with the output enabled, and for a three-state DUT the disabled ones
-    // with the output held (DR17).
+    // grid decks, enabled and held apart
     const unsigned n_states = chr::state_count(dut.inputs.size());
     const std::vector<bool> disabled = chr::disabled_states(dut);
     std::vector<unsigned> enabled_states, disabled_list;
     for (unsigned s = 0; s < n_states; ++s) (disabled[s] ? disabled_list : enabled_states).push_back(s);
-    std::vector<Run> runs;
-    runs.reserve(opt.fanin_fanout.size() * opt.fanout.size() * 2);
+    auto transistors = [](const spice::Subckt& cell) {
+        return static_cast<size_t>(std::count_if(cell.elements.begin(), cell.elements.end(),
+                                                 [](const spice::Element& e) { return e.is_mosfet(); }));
+    };
+    const size_t dut_transistors = transistors(net),
+                 driver_transistors = driver.name == dut.name ? dut_transistors : transistors(spice::read_cell(netlist, driver.name));
+    std::vector<std::pair<int, int>> counts;
+    std::vector<size_t> sizes;
     for (int k : opt.fanin_fanout)
-        for (int m : opt.fanout)
-            for (bool held : {false, true}) {
-                const auto& states = held ? disabled_list : enabled_states;
-                if (states.empty()) continue;
-                runs.push_back({k, m, held, jobs.size(), chain_deck(dut, driver, k, m, held, states, ctx)});
-                const ChainDeck* d = &runs.back().deck;
-                jobs.push_back({dut.name + " chain k " + std::to_string(k) + " m " + std::to_string(m) +
-                                    (held ? " held" : "") + " (" + kind + ")",
-                                d->text, [d, &dut, &ctx](const std::string& out) { return read_chain(out, dut, *d, ctx).error; },
-                                d->files});
-                jobs.back().states = states.size();
-                jobs.back().temps = opt.temps.size();
-            }
-    // a device the models lack fails here, before any simulation
-    for (auto& j : jobs) device_models.bind(j);
+        for (int m : opt.fanout) {
+            counts.emplace_back(k, m);
+            sizes.push_back(chain_transistors(dut, dut_transistors, driver_transistors, k, m));
+        }
+    std::deque<Grid> grids;
+    auto add_grid = [&](std::vector<sim::Job>& to, const std::vector<std::pair<int, int>>& group, bool held, size_t first_job) {
+        grids.push_back({first_job + to.size(), grid_deck(dut, driver, group, held, held ? disabled_list : enabled_states, ctx)});
+        const GridDeck* d = &grids.back().deck;
+        auto km = [](const std::pair<int, int>& c) { return "k " + std::to_string(c.first) + " m " + std::to_string(c.second); };
+        const std::string what =
+            group.size() == 1 ? "chain " + km(group[0]) : "chains " + km(group.front()) + " to " + km(group.back());
+        to.push_back({dut.name + " " + what + (held ? " held" : "") + " (" + kind + ")", d->text,
+                      [d, &dut, &ctx](const std::string& out) { return grid_failures(read_grid(out, dut, *d, ctx)); },
+                      d->files});
+        to.back().states = (held ? disabled_list : enabled_states).size();
+        to.back().temps = opt.temps.size();
+        device_models.bind(to.back());
+    };
+    // missing devices fail here
+    device_models.bind(jobs.back());
+    for (bool held : {false, true}) {
+        if ((held ? disabled_list : enabled_states).empty()) continue;
+        for (auto& group : deck_groups(counts, sizes, kDeckTransistors)) add_grid(jobs, group, held, 0);
+    }
 
     const std::string version = sim::ngspice_version();
     sim::PoolOptions po;
     po.workers = opt.workers;
     po.run_root = run_root.path();
     if (!opt.quiet) po.finished = sim::deck_printer("chain");
-    const auto results = sim::run_jobs(jobs, po, cache, version);
-    if (sim::stopping()) sim::wait_for_stop();  // a stop writes nothing
+    auto results = sim::run_jobs(jobs, po, cache, version);
+    if (sim::stopping()) sim::wait_for_stop();
+
+    // a failed deck of several chains runs again one deck a chain, since its chains share each Newton
+    // iteration and one that converges alone can fail beside the others
+    std::vector<sim::Job> again;
+    const size_t first_pass = grids.size();
+    for (size_t g = 0; g < first_pass; ++g) {
+        if (results[grids[g].job].ok || grids[g].deck.chains.size() < 2) continue;
+        grids[g].split = true;
+        std::cerr << "sileak chain: note: " << jobs[grids[g].job].name << " failed; its "
+                  << grids[g].deck.chains.size() << " chains run again, one deck each\n";
+        for (auto& c : grids[g].deck.chains) add_grid(again, {{c.k, c.m}}, grids[g].deck.held, results.size());
+    }
+    if (!again.empty()) {
+        auto more = sim::run_jobs(again, po, cache, version);
+        if (sim::stopping()) sim::wait_for_stop();
+        results.insert(results.end(), more.begin(), more.end());
+    }
     for (auto& r : results) {
         if (!r.cache_note.empty()) std::cerr << "sileak chain: " << r.cache_note << "\n";
         if (!r.warning.empty()) std::cerr << "sileak chain: warning: " << r.warning << "\n";
@@ -213,17 +253,22 @@ int run_chain(const ChainOptions& opt) {
     if (!results[0].out.empty()) iso = chr::read_leakage(results[0].out, dut, iso_deck, cctx);
     if (!results[0].ok) iso.ok = false, iso.error = results[0].error;
     if (!iso.ok) failed.push_back("char's isolated deck: " + iso.error);
-    std::map<std::tuple<int, int, unsigned, double>, ChainPoint> points;  // (k, m, state, temp)
-    for (auto& run : runs) {
-        const auto& r = results[run.job];
-        ChainResult cr;
-        if (!r.out.empty()) cr = read_chain(r.out, dut, run.deck, ctx);
-        if (!r.ok) cr.ok = false, cr.error = r.error;
-        if (!cr.ok) failed.push_back(cr.error);
-        for (auto& p : cr.points) points[{run.k, run.m, p.state, p.temp}] = p;
+    std::map<std::tuple<int, int, unsigned, double>, ChainPoint> points;  // k, m, state, temp
+    nlohmann::json split = nlohmann::json::array();
+    for (auto& g : grids) {
+        const auto& r = results[g.job];
+        if (g.split) {
+            split.push_back(r.error);
+            continue;
+        }
+        if (!r.ok) failed.push_back(r.error);
+        if (r.out.empty()) continue;
+        const std::vector<ChainResult> read = read_grid(r.out, dut, g.deck, ctx);
+        for (size_t c = 0; c < read.size(); ++c)
+            for (auto& p : read[c].points) points[{g.deck.chains[c].k, g.deck.chains[c].m, p.state, p.temp}] = p;
     }
 
-    // The report: per state and temperature the k x m grid, its ratio to char's value, the largest effect.
+    // report
     nlohmann::json js;
     js["sileak"] = sileak::version::stamp();
     js["command"] = opt.command_line;
@@ -358,6 +403,8 @@ int run_chain(const ChainOptions& opt) {
     js["failed"] = failed;
     js["seconds"] = secs;
     js["decks"] = results.size();
+    js["deck_transistors"] = kDeckTransistors;
+    js["split_decks"] = split;
     js["decks_from_cache"] = hits;
     for (auto& r : results)
         if (!r.kept.empty()) js["kept_run_folders"].push_back(r.kept);
