@@ -310,6 +310,12 @@ changes or an unknown commit, are refused, since no checkout repeats such a run.
 missing output folder, a missing input and an input that is no JSON or not of the run it expects with a
 message and exit status 2, never a traceback.
 
+All reports and the Liberty sample in docs/samples come from one clean clone of one commit, after its
+`.ci/run` has passed: `bash scripts/make_reports.sh OUT "RUN_NOTE"` reruns the flow cold and warm, check,
+the P1 gate, the fanout chains on an empty cache, the first cells and both benchmarks, and writes every
+report into OUT, outside the tree, so that no report names a tree with uncommitted changes. Its files
+are then copied into reports/ and docs/samples/.
+
 ## Layout
 
     src/liberty  Liberty grammar (bison/flex), ordered model, writer, Boolean expressions
