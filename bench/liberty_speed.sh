@@ -22,14 +22,8 @@ bench=$build/bench/liberty_bench
 [ -f "$big" ] || die "kit library missing: $big"
 [ -f "$tiny" ] || die "small sample library missing: $tiny"
 [ -x "$bench" ] || die "no $bench (build the bench folder first)"
-# the commit and build type of the program measured, not of the tree this script runs in
-about=$("$bench" --version) || die "$bench --version failed"
-version=$(sed -n 's/^sileak //p' <<<"$about")
-commit=$(sed -n 's/^commit //p' <<<"$about")
-build_type=$(sed -n 's/^build type //p' <<<"$about")
-[ -n "$version" ] && [ -n "$commit" ] && [ -n "$build_type" ] || die "$bench --version names no version, commit or build type"
-[ "$commit" != unknown ] || die "$bench was built outside a git tree, so no commit names it; build a clone"
-[[ "$commit" != *-dirty ]] || die "$bench was built from commit ${commit%-dirty} with uncommitted changes; commit them or build a clean clone"
+. "$here/bench/build_version.sh"
+read_build "$bench"
 [ -x /usr/bin/time ] && /usr/bin/time -f %M true >/dev/null 2>&1 || die "GNU time (/usr/bin/time) is missing"
 command -v yosys >/dev/null || die "yosys is not on PATH"
 command -v sta >/dev/null || die "sta (OpenSTA) is not on PATH"

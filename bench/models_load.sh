@@ -25,13 +25,8 @@ bench=$build/bench/models_bench
 [ -f "$lib" ] || die "kit model library missing: $lib"
 [ -f "$kit" ] || die "kit SPICE missing: $kit"
 [ -x "$bench" ] || die "no $bench (build the bench folder first)"
-# the commit of the build measured, not of the tree this script runs in
-about=$("$build/sileak" --version) || die "$build/sileak --version failed"
-version=$(sed -n 's/^sileak //p' <<<"$about")
-commit=$(sed -n 's/^commit //p' <<<"$about")
-[ -n "$version" ] && [ -n "$commit" ] || die "$build/sileak --version names no version or commit"
-[ "$commit" != unknown ] || die "$build/sileak was built outside a git tree, so no commit names it; build a clone"
-[[ "$commit" != *-dirty ]] || die "$build/sileak was built from commit ${commit%-dirty} with uncommitted changes; commit them or build a clean clone"
+. "$here/bench/build_version.sh"
+read_build "$build/sileak"
 [ -x /usr/bin/time ] && /usr/bin/time -f %M true >/dev/null 2>&1 || die "GNU time (/usr/bin/time) is missing"
 command -v ngspice >/dev/null || die "ngspice is not on PATH"
 command -v python3 >/dev/null || die "python3 is not on PATH"

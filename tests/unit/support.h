@@ -4,6 +4,7 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <sstream>
 #include <string>
 #include <utility>
@@ -15,6 +16,15 @@
 #include "sim/ngspice.h"
 
 namespace sileak::testing {
+
+// a file's bytes, whole
+inline std::string slurp(const std::filesystem::path& path) {
+    std::ifstream in(path, std::ios::binary);
+    REQUIRE(in.good());
+    std::stringstream ss;
+    ss << in.rdbuf();
+    return ss.str();
+}
 
 // build/unit-tests/NAME, emptied and made again.
 inline std::string fresh(const std::string& name) {

@@ -26,14 +26,9 @@ using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
-const std::string kTree = "tests/cases/models_rule";
+using testing::slurp;
 
-std::string slurp(const fs::path& p) {
-    std::ifstream in(p, std::ios::binary);
-    std::stringstream ss;
-    ss << in.rdbuf();
-    return ss.str();
-}
+const std::string kTree = "tests/cases/models_rule";
 
 // The test tree's devices as a deck calls them: fet_n with two fingers of 0.8 um (1.6 um in all, a width
 // that another bin holds), fet_n 2 um long (the edge between two bins), fet_p 0.6 um long on its call and

@@ -31,14 +31,9 @@ using namespace sileak;
 
 namespace {
 
-const std::string kShownLib = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice";
+using testing::slurp;
 
-std::string slurp(const fs::path& p) {
-    std::ifstream in(p, std::ios::binary);
-    std::stringstream ss;
-    ss << in.rdbuf();
-    return ss.str();
-}
+const std::string kShownLib = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice";
 
 // "name = value" lines of an ngspice stdout, as printed
 std::vector<std::string> printed_lines(const std::string& out) {

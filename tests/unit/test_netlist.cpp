@@ -10,8 +10,10 @@
 #include <sstream>
 
 #include "spice/netlist.h"
+#include "support.h"
 
 using namespace sileak::spice;
+using sileak::testing::slurp;
 
 static const char* kNand2 = R"(* a two-stage test cell
 .subckt t2 A B VGND VNB VPB VPWR Y
@@ -209,14 +211,6 @@ C2 VNB VPB 0.42757f
 }
 
 namespace {
-std::string slurp(const std::string& path) {
-    std::ifstream in(path, std::ios::binary);
-    REQUIRE(in.good());
-    std::stringstream ss;
-    ss << in.rdbuf();
-    return ss.str();
-}
-
 std::vector<std::string> subckt_names(const std::string& text) {
     std::vector<std::string> names;
     static const std::regex head(R"(^\s*\.subckt\s+(\S+))", std::regex::icase);
