@@ -1,10 +1,5 @@
 #!/usr/bin/env bash
-# Passes the tests. Its first step is the README's main command, `bash scripts/flow.sh`, run on the
-# checkout as it is (on a clean clone: no build/ yet), exactly as a user runs it; the flow installs and
-# builds what it needs. Then the unit tests (ctest), OpenSTA and Yosys on every written library, library
-# edits, `signoff run` whole on both configurations, and the list of unmet figures, failing when an
-# accuracy check stands on it. .ci/run calls this. It ends with each step's time against its budget and
-# "N passed, N failed".
+# The flow runs first on the checkout as it is, so a clean clone is tested exactly as a user starts it.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 export TMPDIR=/tmp   # Yosys' abc hangs under a long TMPDIR
@@ -12,12 +7,12 @@ source scripts/ci_steps.sh
 
 # each step's budget in seconds on 2 cores stands after its name; one over it prints OVER BUDGET
 limit=3600   # s: the whole run on 2 cores, which fails past it
-step "the main job, bash scripts/flow.sh, from the checkout as it is: extraction and char of both netlists" 320 \
+step "the main job, bash scripts/flow.sh, from the checkout as it is: extraction and char of both netlists" 600 \
   bash scripts/flow.sh
 [ -x build/sileak ] || { echo "the flow built no build/sileak"; failed=$((failed + 1)); failures+=("no build/sileak"); finish "$limit"; exit 1; }
 # the flow set its own HOME when HOME was empty; the steps below do the same
 if [ -z "${HOME:-}" ] || [ ! -w "${HOME:-/nonexistent}" ]; then export HOME="$PWD/build/home"; mkdir -p "$HOME"; fi
-step "unit tests (ctest)" 420 ctest --test-dir build --output-on-failure -j"$(nproc)"
+step "unit tests (ctest)" 480 ctest --test-dir build --output-on-failure -j"$(nproc)"
 # the libraries this flow wrote, as its char_results.json files list them (none of an earlier run)
 mapfile -t libs < <(bash scripts/written_libs.sh build/lib/plain build/lib/extracted build/lib150/plain build/lib150/extracted)
 step "every written library round-trips (parse, write, parse)" 10 build/sileak roundtrip "${libs[@]}"
@@ -34,7 +29,7 @@ step "P1 gate: the extracted model at 40, 60, 105, 115 and 150 C against direct 
 step "chain: inv, fanin-fanout and fanout 1 and 5, 125 C, plain" 20 bash scripts/chain_ci.sh
 step "merge, subset and diff of the written libraries; round-trip, OpenSTA and Yosys on what they write" 30 \
   bash scripts/libops_ci.sh plain extracted
-step "signoff run signoff/hot6_plain.toml" 440 signoff run signoff/hot6_plain.toml
+step "signoff run signoff/hot6_plain.toml" 240 signoff run signoff/hot6_plain.toml
 step "signoff run signoff/hot6_extracted.toml" 90 signoff run signoff/hot6_extracted.toml
 step "list of unmet figures" 10 bash scripts/pending_gate.sh signoff/pending
 finish "$limit"

@@ -17,7 +17,7 @@ part, with its row on signoff/pending. "ctest: NAME" is a test of `ctest` in bui
 | DR7 | F3 in a law shared by fit and evaluation is absorbed | the fits are bounded (src/model/): Vth held inside the stage's window, N >= 1, Eg held at 1.4 eV at most (below 0.6 eV a body current is fitted linear, as tunnelling); ctest "scale laws: the Vth window, just inside and just past either end, a bounded fit (DR7, DR15)" (a -Vth can never come out), "scale laws: N >= 1, 0.999 fails and 1 passes (DR7)", "scale laws: Eg within 0.6..1.4 eV: 0.601 and 1.399 fit free, 0.599 is not diffusion, 1.401 is held (DR7)"; "scale laws: channel, eq. (3), at 100 C against a hand calculation" and the junction and linear ones; F3 is planted in scale's evaluation only (tests/faults/F3_temperature_exponent_sign.patch: scale::evaluate_cell negates the channel's Vth and the junction's Eg on a copy of each state's model; the fit and leakage_model.json are untouched) and caught by signoff's own arcs items on nand3_1 at 150 C: signoff: hot6_plain fault F3_temperature_exponent_sign (nand3_1 !A&!B&!C 8.086 pW direct, 1.2e15 pW under F3, with check --spice missing all eight states too, in a run of the patched copy before the commit that added it) | fixed |
 | DR8 | nudging cell inputs does not reach stages gated by internal nodes | every MOSFET's gate reaches it through its own 0 V source inside the split subckt; a second solve moves every gate 20 mV toward conduction (nfets up, pfets down), which gives N per stage and state (src/char/leakage.cpp, src/char/temperature_model.cpp); ctest "model: inv_8 A and nand3_1 A&B&C fit inside their Vth window (DR15)" prints the N that came out (1.32 for the hvt pull-ups); the P1 gate passes for all six cells of both netlists (scripts/p1_gate.sh) | fixed |
 | DR9 | abc skips three-state cells and refuses one class | yosys/map_small.sh maps by abc -liberty only where Yosys' abc accepts the library, else abc -g with a techmap generated from the function strings, and proves the mapping equal to the design; ctest: "yosys: map_small.sh cases". Yosys 0.69's abc refuses a library of inv + nand3 ("Library with only 2 cell classes cannot be used"; ctest: "yosys: abc -liberty refuses inv + nand3 (DR9)"); map_small hands abc -liberty only libraries of three or more classes with a buffer and a two-input cell (ctest: "yosys: map_small.sh cases"), so the plan's "two or more" does not hold for this Yosys. $_TBUF_ is techmapped to the library's three-state cell (its data and enable polarity read from function and three_state, an inverter of the library added where needed), the small design has a three-state output for every library that holds one, and yosys/prove_equal.tcl proves the mapping equal to the design in an enable view and a data view; ctest "yosys: map_small.sh cases" holds a wrong enable polarity, swapped data and enable, an inverting cell used as a buffer and a dropped three-state output, each of which the proof fails | fixed |
-| DR10 | each fault copied and rebuilt everything, 40-65 min | each fault of hot6_plain rebuilds only the sileak target in build/fault (ccache) and characterises its own cell and corners with the cache under build/: F1, F2 and F4 through tests/faults/rebuild_char.sh, F3 through tests/faults/rebuild_scale.sh; hot6_extracted's R2_1 edits the extracted netlist and rebuilds nothing. signoff: hot6_plain catches all four and hot6_extracted its one; in the clean-clone run of .ci/run at 014e4a6 on 2 cores, `signoff run signoff/hot6_plain.toml` with its four faults took 794 s (the plan's design review, third round, DR19) | fixed |
+| DR10 | each fault copied and rebuilt everything, 40-65 min | each fault of hot6_plain rebuilds only the sileak target in build-fault, at the depth of build/ so that the flow's ccache objects serve (the source path is defined for chain's extraction step and the tests alone, since CCACHE_BASEDIR does not rewrite a definition) and characterises its own cell and corners with the cache under build/: F1, F2 and F4 through tests/faults/rebuild_char.sh, F3 through tests/faults/rebuild_scale.sh; hot6_extracted's R2_1 edits the extracted netlist and rebuilds nothing. signoff: hot6_plain catches all four and hot6_extracted its one; in the clean-clone run of .ci/run at 014e4a6 on 2 cores, `signoff run signoff/hot6_plain.toml` with its four faults took 794 s (the plan's design review, third round, DR19) | fixed |
 | DR11 | step 1 carried the P1 gate that needs scale | the P1 gate landed with scale (scripts/p1_gate.sh, in CI for both netlists); scripts/pending_gate.sh fails CI if an accuracy check stands on the list (ctest: "pending gate: an accuracy row fails") | fixed |
 | DR12 | one deck per cell and temperature: thousands of model loads | one deck per cell and netlist holds every state, temperature and both gmin solves (src/char/leakage.cpp; ctest: "leakage: the deck has one source a stage and rail - one an input"), and check's direct deck holds every state and temperature of a cell (src/check/run.cpp); `char --emit-jobs` shards are not built (signoff/pending sileak:char:emit-jobs) | one deck a cell built; emit-jobs not built |
 | DR13 | hdll ships .lib.gz; 700+ kit files | the reader inflates gzip by its magic; ctest: "roundtrip proof: every kit Liberty" (every file whose first group is library under $PDK_ROOT/*/libs.ref/*/lib and the hdll nldm folder, on the optimised build, in worker threads): 715 proven, the 40 sky130_fd_io files that are not Liberty each refused at the line and column listed for it (18:2, a comment's tail before `library (`), 0 failed, 8 to 13 s on 8 threads; "roundtrip proof: own kit trees" (a listed file refused one line or one column away, one that reads, one left out and one missing each fail); "roundtrip command: truncated and corrupt .lib.gz fail" | fixed |
@@ -43,7 +43,7 @@ part, with its row on signoff/pending. "ctest: NAME" is a test of `ctest` in bui
 
 | id | finding (short) | shown fixed by | state |
 |---|---|---|---|
-| DR19 | CI on 2 cores comes near its 60 minutes, and nothing says which step grew | scripts/test.sh gives each step a budget in seconds on 2 cores, the number after its name; each step prints its time against its budget, a step past it prints "OVER BUDGET: step, time, budget" at the step and in the closing summary, and the whole run fails past 3600 s (scripts/ci_steps.sh; ctest "ci: a step past its budget prints OVER BUDGET, the whole run past its limit fails, each at and 1 s past"). The first budgets are half a 2-core run's times measured before the derived device models for the steps that run ngspice, and the measured time with room for the rest; they sum to 1470 s. Tests that characterise the flow's decks read them from build/simcache as the flow leaves it: "model: inv_8 A and nand3_1 A&B&C fit inside their Vth window (DR15)", "failures: dominant_nand3" and "leakage: inv_8 !A at 125 C (plain) against a second deck written apart from char's within 0.5 %"; "chain: ebufn_2 disabled is held at 0 and vdd and equals char's within 0.5 % (DR17)" and "check: char and check agree on ebufn_2's disabled states within 0.5 % (plain, 125 C)" share their char decks. ctest with -j2 on two cores after the flow, "failures: setup on a checkout with no build folder" left out (its time follows the compiler cache): 126 s before and 135 s after, with six new tests of 23 s; those five tests took 36 s before and 27 s after. Whole-netlist decks come with N1 (signoff/pending sileak:release:N1). [2-core run: the clean-clone run of .ci/run under `taskset -c 0,1` with an empty HOME, its commit, its minutes and each step's time against its budget.] | budgets and limit built; the 2-core run is to be named |
+| DR19 | CI on 2 cores comes near its 60 minutes, and nothing says which step grew | scripts/test.sh gives each step a budget in seconds on 2 cores, the number after its name; each step prints its time against its budget, a step past it prints "OVER BUDGET: step, time, budget" at the step and in the closing summary, and the whole run fails past 3600 s (scripts/ci_steps.sh; ctest "ci: a step past its budget prints OVER BUDGET, the whole run past its limit fails, each at and 1 s past"). The budgets come from the 2-core run named below, with room above each step's time; they sum to 1610 s. Tests that characterise the flow's decks read them from build/simcache as the flow leaves it: "model: inv_8 A and nand3_1 A&B&C fit inside their Vth window (DR15)", "failures: dominant_nand3" and "leakage: inv_8 !A at 125 C (plain) against a second deck written apart from char's within 0.5 %"; "chain: ebufn_2 disabled is held at 0 and vdd and equals char's within 0.5 % (DR17)" and "check: char and check agree on ebufn_2's disabled states within 0.5 % (plain, 125 C)" share their char decks. ctest with -j2 on two cores after the flow, "failures: setup on a checkout with no build folder" left out (its time follows the compiler cache): 126 s before and 135 s after, with six new tests of 23 s; those five tests took 36 s before and 27 s after. Whole-netlist decks come with N1 (signoff/pending sileak:release:N1). The 2-core run: the clean-clone run of .ci/run at 99db4f4 under `taskset -c 0,1` with an empty HOME, other runs sharing the machine's other cores, passed 14 steps in 17.5 min (1050 s): flow 475 s (a cold compile of about 320 s of it), ctest 370 s, check 2 and 2 s, P1 gate 5 and 4 s, chain 2 s, signoff hot6_plain 134 s with its four faults, hot6_extracted 40 s; the same run at 5b7a578, before the derived device models and the faults' compiler cache, took 43.0 min (flow 633 s, ctest 832 s, hot6_plain 878 s). | fixed |
 
 ## Third round of the plan's design review: the device-model include (DR27-DR30)
 
