@@ -1,5 +1,6 @@
 library ("sileak_sky130_fd_sc_hd_extracted__tt_125C_1v80") {
-    /* Leakage and pin capacitance written by sileak char from ngspice runs; no value is copied from a shipped library. Run: sileak char --cells cells/first.txt --netlist build/extracted --netlist-kind extracted --temp 25,85,125 --out build/lib/extracted --cache build/simcache */
+    /* Leakage and pin capacitance written by sileak char from ngspice runs; no value is copied from a shipped library. Run: sileak char --cells cells/first.txt --netlist build/extracted --netlist-kind extracted --temp 25,85,125 --out build/first/extracted --cache build/simcache --quiet */
+    /* Netlist kind: extracted */
     /* Device models: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section tt (include tree of 194 files, SHA-256 c1ed665bb43405d3cdbee9e5fb2eb61ca327813339897637ac7effc5f4f9c991) */
     technology ("cmos");
     delay_model : "table_lookup";
@@ -37,15 +38,17 @@ library ("sileak_sky130_fd_sc_hd_extracted__tt_125C_1v80") {
     }
     default_operating_conditions : "tt_125C_1v80";
     cell ("sky130_fd_sc_hd__inv_8") {
+        /* origin: sileak char; extracted netlist; ngspice runs at 125 C */
         /* netlist: extracted; leakage = power delivered by all sources, per state */
+        /* highest-leakage state A (530.5 pW), lowest !A (400.8 pW), ratio 1.324 */
         area : 11.2608;
-        cell_leakage_power : 0.4656853832;
+        cell_leakage_power : 0.4656852935;
         leakage_power () {
-            value : 0.4008342595;
+            value : 0.4008342018;
             when : "!A";
         }
         leakage_power () {
-            value : 0.5305365069;
+            value : 0.5305363851;
             when : "A";
         }
         pg_pin ("VGND") {
@@ -85,39 +88,41 @@ library ("sileak_sky130_fd_sc_hd_extracted__tt_125C_1v80") {
         }
     }
     cell ("sky130_fd_sc_hd__nand3_1") {
+        /* origin: sileak char; extracted netlist; ngspice runs at 125 C */
         /* netlist: extracted; leakage = power delivered by all sources, per state */
+        /* highest-leakage state A&B&C (217.2 pW), lowest !A&!B&!C (28.19 pW), ratio 7.704 */
         area : 5.0048;
-        cell_leakage_power : 0.0684045738;
+        cell_leakage_power : 0.06840459429;
         leakage_power () {
-            value : 0.02818735401;
+            value : 0.02818740241;
             when : "!A&!B&!C";
         }
         leakage_power () {
-            value : 0.02907816956;
+            value : 0.02907815082;
             when : "!A&!B&C";
         }
         leakage_power () {
-            value : 0.03338465285;
+            value : 0.03338468408;
             when : "!A&B&!C";
         }
         leakage_power () {
-            value : 0.06048152604;
+            value : 0.06048154477;
             when : "!A&B&C";
         }
         leakage_power () {
-            value : 0.04047198045;
+            value : 0.04047212877;
             when : "A&!B&!C";
         }
         leakage_power () {
-            value : 0.06437427154;
+            value : 0.06437425436;
             when : "A&!B&C";
         }
         leakage_power () {
-            value : 0.07410743269;
+            value : 0.07410738741;
             when : "A&B&!C";
         }
         leakage_power () {
-            value : 0.2171512033;
+            value : 0.2171512017;
             when : "A&B&C";
         }
         pg_pin ("VGND") {
