@@ -159,17 +159,18 @@ void write_by_rename(const std::vector<std::pair<fs::path, std::string>>& files,
             });
             hook(WriteStep::placed, i);
         }
-        step([&] { j.closed = true; });
+        // drop the aside files, under the lock so that a stop never leaves one behind
+        step([&] {
+            j.closed = true;
+            std::error_code ec;
+            for (auto& [file, aside] : j.aside) fs::remove(aside, ec);
+        });
     } catch (...) {
         step([&] { j.undo(); });
         drop_at_stop(undo_id);
         throw;
     }
     drop_at_stop(undo_id);
-
-    // drop the aside files
-    std::error_code ec;
-    for (auto& [file, aside] : j.aside) fs::remove(aside, ec);
 }
 
 }  // namespace sileak::sim
