@@ -123,8 +123,8 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   own with whatever it started.
 - Results are cached under the SHA-256 of the deck text, which holds the netlist inline (by its file name,
   never its folder), the hash of the model include tree and of the derived include, and that of the
-  `.spiceinit`; a copy of the tree at another path hits the same entries. An entry holds the ngspice version that made it and the
-  SHA-256 of its own stdout: another version runs again; an entry that does not parse, whose stdout does
+  `.spiceinit`; a copy of the tree at another path hits the same entries. An entry holds the ngspice
+  version that made it and the SHA-256 of its own stdout: another version runs again; an entry that does not parse, whose stdout does
   not match its SHA-256, or whose result fails the op checks is deleted, named on stderr, and its deck runs
   once more. Default cache: `${XDG_CACHE_HOME:-$HOME/.cache}/sileak`; CI uses `build/simcache`.
   `--cache` and `--no-cache` together are a usage error, in char, check and chain alike.
@@ -245,10 +245,10 @@ Each line is written whole in one write, so lines from the workers never mix.
   fails runs again one deck a chain, with a note, and the JSON lists it (`split_decks`). Per state the
   k x m grid of the DUT's leakage and its ratio to char's isolated value, the largest effect and whether
   it exceeds P1's bound. A sequential DUT or driver (dfxtp_1, whose Q follows the flip-flop's state) has
-  no combinational output and is refused, naming --driver only when it was given.
-  Counts read "1..5", "3" or "1,2,5" within 1..32; anything else exits 2. The netlist files are copied
-  into each run folder under plain names, as check's are, so a copied tree hits the cache. `--json` and `--extract-to` are
-  checked as check's `--json` and char's `--out` are, before the extraction step or any deck runs. CI runs
+  no combinational output and is refused, naming --driver only when it was given. Counts read "1..5", "3"
+  or "1,2,5" within 1..32; anything else exits 2. The netlist files are copied into each run folder under
+  plain names, as check's are, so a copied tree hits the cache. `--json` and `--extract-to` are checked
+  as check's `--json` and char's `--out` are, before the extraction step or any deck runs. CI runs
   a sample (`scripts/chain_ci.sh`: inv, k and m in {1, 5}, 125 C); reports/fanout.md holds inv and
   nand3_1 at 25, 125 and 150 C from both netlists (`bash scripts/chain_ci.sh report`, then
   scripts/report_fanout.py), and the grid's time before and after the shared decks
