@@ -123,11 +123,11 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   own with whatever it started.
 - Results are cached under the SHA-256 of the deck text, which holds the netlist inline (by its file name,
   never its folder), the hash of the model include tree and of the derived include, and that of the
-  `.spiceinit`; a copy of the tree at another path hits the same entries. An entry holds the ngspice
-  version that made it and the SHA-256 of its own stdout: another version runs again; an entry that does not parse, whose stdout does
-  not match its SHA-256, or whose result fails the op checks is deleted, named on stderr, and its deck runs
-  once more. Default cache: `${XDG_CACHE_HOME:-$HOME/.cache}/sileak`; CI uses `build/simcache`.
-  `--cache` and `--no-cache` together are a usage error, in char, check and chain alike.
+  `.spiceinit`; a copy of the tree at another path hits the same entries. An entry holds the ngspice version
+  that made it and the SHA-256 of its own stdout: another version runs again; an entry that does not parse,
+  whose stdout does not match its SHA-256, or whose result fails the op checks is deleted, named on stderr,
+  and its deck runs once more. Default cache: `${XDG_CACHE_HOME:-$HOME/.cache}/sileak`; CI uses
+  `build/simcache`. `--cache` and `--no-cache` together are a usage error, in char, check and chain alike.
 - Exit status: 0 done, 1 a cell, state or check failed, 2 a usage or input error (CLI11's own codes too).
   `sileak char --help` shows the defaults.
 
