@@ -133,6 +133,8 @@ Group corner_library(const Group& kit_lib, const std::string& library_name, cons
     if (!cd.models.empty()) lib.add_comment("/* Device models: " + comment_safe(cd.models) + " */");
     for (auto& [cell, why] : cd.left_out)
         lib.add_comment("/* Left out, " + cd.left_out_why + ": " + cell + ": " + comment_safe(why) + " */");
+    for (auto& [cell, row] : cd.excused)
+        lib.add_comment("/* Left out, named on the list of unmet figures: " + cell + ": " + comment_safe(row) + " */");
     for (auto& note : cd.notes) lib.add_comment("/* " + comment_safe(note) + " */");
     if (auto* t = kit_lib.attr("technology")) lib.add_complex("technology", t->values);
     for (auto* name : kHeaderCopied)

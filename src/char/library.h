@@ -29,6 +29,7 @@ struct CornerData {
     // "written by sileak char" / "written by sileak scale" (DR18), so this starts with one of those names.
     std::string written_by = "sileak char from ngspice runs";
     std::string left_out_why = "failed in this run";  // "Left out, <this>: <cell>: <reason>"
+    std::vector<std::pair<std::string, std::string>> excused;  // left out by the list of unmet figures: name, row
     std::vector<std::string> notes;  // further header comments, one a line (scale: the fit extrapolated)
     // Each cell's origin comment and the header's netlist kind; its temperature is set from `temp`. The
     // tool must be the one named in written_by.

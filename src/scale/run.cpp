@@ -239,7 +239,7 @@ int run_scale(const ScaleOptions& opt) {
         cd.origin = {"scale", m.netlist_kind, t, model_file, m.temps};
         cd.left_out_why = "its temperature model failed";
         cd.left_out = failed;
-        for (auto& e : excused) cd.left_out.push_back(e);
+        cd.excused = excused;
         if (failed_at.count(t))
             for (auto& f : failed_at.at(t)) cd.left_out.push_back(f);
         if (x.fit) cd.notes.push_back("EXTRAPOLATED: " + x.notes.back());
