@@ -137,9 +137,15 @@ int run_chain(const ChainOptions& opt) {
     chr::check_out_file(opt.json, "--json");
     const sim::ModelTree models = sim::resolve_models(kit.model_lib, opt.corner);
     sim::DeviceModels device_models = chr::open_device_models(kit.model_lib, models);
-    const sim::Cache cache = chr::open_cache(opt.cache, opt.no_cache);
-    sim::RunRoot run_root;
-    device_models.set_folder(chr::models_folder(cache, run_root.path()));
+    // the cache folder is made only once every deck's devices are known to the device models
+    if (!opt.no_cache) {
+        const std::string cache_dir = opt.cache.empty() ? sim::default_cache_folder() : opt.cache;
+        try {
+            if (!cache_dir.empty()) chr::check_out_folder(cache_dir, "cache folder");
+        } catch (const chr::InputError& e) {
+            throw chr::InputError(std::string("--cache: ") + e.what());
+        }
+    }
     // extraction last
     if (opt.extract_to.empty()) {
         netlist_file(netlist, dut.name);
@@ -211,14 +217,18 @@ int run_chain(const ChainOptions& opt) {
                       d->files});
         to.back().states = (held ? disabled_list : enabled_states).size();
         to.back().temps = opt.temps.size();
-        device_models.bind(to.back());
     };
-    // missing devices fail here
-    device_models.bind(jobs.back());
     for (bool held : {false, true}) {
         if ((held ? disabled_list : enabled_states).empty()) continue;
         for (auto& group : deck_groups(counts, sizes, kDeckTransistors)) add_grid(jobs, group, held, 0);
     }
+
+    // missing devices fail here, before the cache folder is made
+    for (auto& j : jobs) device_models.check(j);
+    const sim::Cache cache = chr::open_cache(opt.cache, opt.no_cache);
+    sim::RunRoot run_root;
+    device_models.set_folder(chr::models_folder(cache, run_root.path()));
+    for (auto& j : jobs) device_models.bind(j);
 
     const std::string version = sim::ngspice_version();
     sim::PoolOptions po;
@@ -239,6 +249,7 @@ int run_chain(const ChainOptions& opt) {
                   << grids[g].deck.chains.size() << " chains run again, one deck each\n";
         for (auto& c : grids[g].deck.chains) add_grid(again, {{c.k, c.m}}, grids[g].deck.held, results.size());
     }
+    for (auto& j : again) device_models.bind(j);
     if (!again.empty()) {
         auto more = sim::run_jobs(again, po, cache, version);
         if (sim::stopping()) sim::wait_for_stop();
