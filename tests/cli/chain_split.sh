@@ -43,6 +43,9 @@ assert "chains k 1 m 1 to k 2 m 2 (plain)" in split and "Warning: source steppin
 for s in d["states"]:
     assert sorted((g["k"], g["m"]) for g in s["grid"] if g["ok"]) == [(1, 1), (1, 2), (2, 1), (2, 2)], s
 PY
+    # stamped with one clean commit, so that the report can be made in a tree with uncommitted changes too
+    python3 tests/scripts/stamp_commit.py 0123456789abcdef0123456789abcdef01234567 "$w/chain.json" ||
+      fail "stamp_commit.py failed"
     python3 scripts/report_fanout.py -o "$w/fanout.md" "$w/chain.json" || fail "report_fanout.py failed"
     grep -qF "Decks of several chains that failed and ran again one deck a chain: inv_1 plain, 1." "$w/fanout.md" ||
       fail "the report does not count the failed deck"

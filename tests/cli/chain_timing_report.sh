@@ -14,6 +14,9 @@ t=tests/cases/chain/timing/timing.json
 "$sileak" chain inv_1 --fanin-fanout 1 --fanout 1 --temp 25 --netlist tests/cases/chain/zero_load \
   --netlist-kind extracted --cache "$w/cache" --json "$w/zero.json" >"$w/zero.txt" 2>&1 ||
   { cat "$w/zero.txt"; fail "the zero_load run failed"; }
+# stamped with one clean commit, so that the report can be made in a tree with uncommitted changes too
+python3 tests/scripts/stamp_commit.py 0123456789abcdef0123456789abcdef01234567 "$w/zero.json" ||
+  fail "stamp_commit.py failed"
 python3 scripts/report_fanout.py --timing $t -o "$w/fanout.md" "$w/zero.json" || fail "report_fanout.py failed"
 sed -n '/^## The grid/,/^## Per state/p' "$w/fanout.md"
 has() { grep -qF -- "$1" "$w/fanout.md" || fail "the report does not say: $1"; }
