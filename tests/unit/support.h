@@ -26,6 +26,17 @@ inline std::string slurp(const std::filesystem::path& path) {
     return ss.str();
 }
 
+// "name = value" lines of an ngspice stdout, as printed
+inline std::vector<std::string> printed_lines(const std::string& out) {
+    std::vector<std::string> v;
+    std::istringstream is(out);
+    std::string line, name;
+    double x;
+    while (std::getline(is, line))
+        if (sim::parse_assignment(line, name, x)) v.push_back(line);
+    return v;
+}
+
 // build/unit-tests/NAME, emptied and made again.
 inline std::string fresh(const std::string& name) {
     std::filesystem::path p = std::filesystem::path("build/unit-tests") / name;

@@ -26,6 +26,7 @@ using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
+using testing::printed_lines;
 using testing::slurp;
 
 const std::string kTree = "tests/cases/models_rule";
@@ -42,17 +43,6 @@ const std::string kBody =
     ".control\nset numdgt=12\nop\n"
     "print @m.x1.m1[vth] @m.x2.m1[vth] @m.x3.m1[vth] @m.x4.m1[vth] @m.x1.m1[w] @m.x3.m1[l] i(vd) i(vdp)\n"
     ".endc\n.end\n";
-
-// "name = value" lines of an ngspice stdout, as printed
-std::vector<std::string> printed_lines(const std::string& out) {
-    std::vector<std::string> v;
-    std::istringstream is(out);
-    std::string line, name;
-    double x;
-    while (std::getline(is, line))
-        if (sim::parse_assignment(line, name, x)) v.push_back(line);
-    return v;
-}
 
 std::string thrown(const std::function<void()>& f) {
     try {

@@ -31,20 +31,10 @@ using namespace sileak;
 
 namespace {
 
+using testing::printed_lines;
 using testing::slurp;
 
 const std::string kShownLib = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice";
-
-// "name = value" lines of an ngspice stdout, as printed
-std::vector<std::string> printed_lines(const std::string& out) {
-    std::vector<std::string> v;
-    std::istringstream is(out);
-    std::string line, name;
-    double x;
-    while (std::getline(is, line))
-        if (sim::parse_assignment(line, name, x)) v.push_back(line);
-    return v;
-}
 
 // The job as the commands run it, and the same deck under the kit's own `.lib` of `section`.
 std::pair<sim::Job, sim::Job> both(const sim::DeviceModels& models, const std::string& name, const std::string& deck,
