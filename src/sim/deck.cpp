@@ -2,6 +2,10 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <limits>
 #include <sstream>
 #include <stdexcept>
 
@@ -68,13 +72,14 @@ bool parse_assignment(const std::string& line, std::string& name, double& value)
     std::istringstream is(rhs);
     std::string first;
     is >> first;
-    try {
-        size_t used = 0;
-        value = std::stod(first, &used);
-        if (used != first.size()) return false;
-    } catch (...) {
-        return false;
-    }
+    // strtod, not stod: ngspice prints subnormal currents (6.2e-320), which stod refuses as out of range
+    if (first.empty()) return false;
+    char* end = nullptr;
+    errno = 0;
+    const double v = std::strtod(first.c_str(), &end);
+    if (end != first.c_str() + first.size() || !std::isfinite(v)) return false;
+    if (errno == ERANGE && std::fabs(v) > std::numeric_limits<double>::min()) return false;
+    value = v;
     std::transform(lhs.begin(), lhs.end(), lhs.begin(), [](unsigned char c) { return std::tolower(c); });
     name = lhs;
     return true;
