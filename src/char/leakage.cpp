@@ -9,6 +9,7 @@
 #include "char/deck_common.h"
 #include "char/states.h"
 #include "liberty/expr.h"
+#include "model/thermal.h"
 #include "sim/deck.h"
 
 namespace sileak::chr {
@@ -97,6 +98,10 @@ LeakageDeck leakage_deck(const CellSpec& cell, const spice::Subckt& net, const D
         d.stage = stage[i];
         d.pfet = lower(e.model).find("pfet") != std::string::npos;
         d.vector = "." + lower(e.name) + (lower(e.name)[0] == 'x' ? ".m" + lower(e.model) : "");
+        d.drain = lower(e.nodes[0]);
+        d.source = lower(e.nodes[2]);
+        const PgPin* body = pg_of(cell, net.elements[i].nodes[3]);
+        d.body_voltage = body ? body->voltage : std::nan("");
         if (!deck.held_output.empty() && (lower(e.nodes[0]) == lower(deck.held_output) || lower(e.nodes[2]) == lower(deck.held_output)))
             deck.held_stage = stage[i];
         const std::string gate = e.nodes[1], inner = "sileak_g" + std::to_string(deck.devices.size());
@@ -108,6 +113,15 @@ LeakageDeck leakage_deck(const CellSpec& cell, const spice::Subckt& net, const D
         split.elements.push_back(src);
         deck.devices.push_back(d);
     }
+
+    // inner nodes: source and drain nets that are neither pins nor rails
+    std::set<std::string> outer;
+    for (auto& port : split.ports) outer.insert(lower(port));
+    std::set<std::string> inner;
+    for (auto& d : deck.devices)
+        for (auto* n : {&d.drain, &d.source})
+            if (!outer.count(*n)) inner.insert(*n);
+    deck.inner_nodes.assign(inner.begin(), inner.end());
 
     // One instance of the split subckt with its own sources; `p` prefixes its nets and source names.
     std::ostringstream supplies, inputs, inst;
@@ -150,7 +164,8 @@ LeakageDeck leakage_deck(const CellSpec& cell, const spice::Subckt& net, const D
     auto vectors_of = [&](const std::string& x) {
         std::string v;
         for (auto& d : deck.devices)
-            for (const char* q : {"igidl", "igisl", "vth"}) v += (v.empty() ? "print" : "") + std::string(" @m.") + x + d.vector + "[" + q + "]";
+            for (const char* q : {"igidl", "igisl", "vth", "ibd", "ibs"}) v += (v.empty() ? "print" : "") + std::string(" @m.") + x + d.vector + "[" + q + "]";
+        for (auto& n : deck.inner_nodes) v += (v.empty() ? "print" : "") + std::string(" v(") + x + "." + n + ")";
         return v.empty() ? v : v + "\n";
     };
     const std::string vectors = vectors_of("x1"), vectors_held = vectors_of("x2");
@@ -251,7 +266,62 @@ void split_by_stage(const std::map<std::string, double>& cur, const std::vector<
     if (rest_power) *rest_power = rest;
 }
 
+// Junction current into the bodies at each inner node, from the devices' @m[ibd] and @m[ibs]. ngspice gives
+// them in the nfet's sense for both kinds, so a reverse-biased junction reads negative in an nfet and a pfet.
+bool node_junctions(const std::map<std::string, double>& cur, const std::string& inst, const LeakageDeck& deck,
+                    std::map<std::string, double>& out) {
+    out.clear();
+    for (auto& n : deck.inner_nodes) out[n] = 0;
+    for (auto& d : deck.devices)
+        for (auto [net, q] : {std::pair{&d.drain, "ibd"}, std::pair{&d.source, "ibs"}}) {
+            auto it = cur.find("@m." + inst + d.vector + "[" + q + "]");
+            if (it == cur.end()) return false;
+            if (out.count(*net)) out[*net] -= it->second;
+        }
+    return true;
+}
+
+bool node_voltages(const std::map<std::string, double>& cur, const std::string& inst, const LeakageDeck& deck,
+                   std::map<std::string, double>& out) {
+    out.clear();
+    for (auto& n : deck.inner_nodes) {
+        auto it = cur.find("v(" + inst + "." + n + ")");
+        if (it == cur.end()) return false;
+        out[n] = it->second;
+    }
+    return true;
+}
+
+std::vector<double> fed_by_stage(const std::map<std::string, double>& junction, const std::set<std::string>& fed,
+                                 const LeakageDeck& deck) {
+    std::vector<double> by_stage(static_cast<size_t>(deck.stage_count), 0.0);
+    for (auto& n : fed) {
+        auto it = junction.find(n);
+        if (it == junction.end()) continue;
+        for (auto& d : deck.devices)
+            if (d.drain == n || d.source == n) {
+                by_stage[static_cast<size_t>(d.stage)] += it->second;
+                break;
+            }
+    }
+    return by_stage;
+}
+
 }  // namespace
+
+std::set<std::string> fed_nodes(const Solve& hottest, const LeakageDeck& deck, double temp_c) {
+    const double limit = kFedBias * model::thermal_voltage(model::kelvin(temp_c));
+    std::set<std::string> fed;
+    for (auto& n : deck.inner_nodes) {
+        auto v = hottest.node_v.find(n);
+        if (v == hottest.node_v.end()) continue;
+        bool all = true;
+        for (auto& d : deck.devices)
+            if (d.drain == n || d.source == n) all &= std::fabs(v->second - d.body_voltage) < limit;
+        if (all) fed.insert(n);
+    }
+    return fed;
+}
 
 int written_holder_level(const std::vector<Solve>& held) {
     if (held.empty()) throw std::invalid_argument("no holder levels to pick from");
@@ -330,6 +400,10 @@ LeakageResult read_leakage(const std::string& out, const CellSpec& cell, const L
                     so.stage_gidl[static_cast<size_t>(d.stage)] += gi->second + gs->second;
                     so.vth[d.name] = vt->second;
                 }
+                if (!node_junctions(cur[0], inst, deck, so.node_junction) || !node_voltages(cur[0], inst, deck, so.node_v)) {
+                    r.error = what + ": no junction currents or voltages of the inner nodes";
+                    return r;
+                }
                 // the parts must add up to the total (section 5): a source left out of the split shows here
                 double parts = so.input_power + so.rest_power;
                 for (double p : so.stage_power) parts += p;
@@ -357,6 +431,32 @@ LeakageResult read_leakage(const std::string& out, const CellSpec& cell, const L
             }
             r.states.push_back(sr);
         }
+    // the fed junctions of each state, classified at its hottest temperature
+    if (r.error.empty() && !ctx.temps.empty()) {
+        const double hottest = *std::max_element(ctx.temps.begin(), ctx.temps.end());
+        for (unsigned s = 0; s < n_states; ++s) {
+            auto at = [&](double t) -> StateResult& {
+                for (auto& st : r.states)
+                    if (st.state == s && st.temp == t) return st;
+                throw std::logic_error("a state's temperature went missing");
+            };
+            StateResult& hot = at(hottest);
+            const size_t levels = hot.held.empty() ? 1 : hot.held.size();
+            for (size_t level = 0; level < levels; ++level) {
+                const auto fed = fed_nodes(hot.held.empty() ? hot : hot.held[level], deck, hottest);
+                for (double t : ctx.temps) {
+                    StateResult& st = at(t);
+                    Solve& so = st.held.empty() ? st : st.held[level];
+                    so.stage_fed = fed_by_stage(so.node_junction, fed, deck);
+                }
+            }
+            if (!hot.held.empty())
+                for (double t : ctx.temps) {
+                    StateResult& st = at(t);
+                    static_cast<Solve&>(st) = st.held[static_cast<size_t>(st.written_level)];
+                }
+        }
+    }
     r.ok = r.error.empty();
     return r;
 }

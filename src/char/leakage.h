@@ -2,6 +2,7 @@
 // (R2, section 5, DR1, DR12).
 #pragma once
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -26,6 +27,8 @@ struct Device {
     int stage = -1;
     bool pfet = false;
     std::string vector;        // without the instance: ".x0.msky130_fd_pr__nfet_01v8" (x1/x2 prefixed when printed)
+    std::string drain, source; // nets in the split subckt, lower case
+    double body_voltage = 0;   // V, its body rail's
 };
 
 // Each stage's off devices reach conduction through a series gate source; the nudge solve moves every
@@ -46,6 +49,9 @@ struct LeakageDeck {
     int stage_count = 0;
     std::vector<Device> devices;
     int held_stage = -1;               // the stage that drives the three-state output (its holder's power goes there)
+    // Nets inside a stage that are neither a pin nor a rail (the nodes between series devices), lower case;
+    // their voltages and the devices' junction currents are printed with each solve.
+    std::vector<std::string> inner_nodes;
 };
 
 LeakageDeck leakage_deck(const CellSpec& cell, const spice::Subckt& net, const DeckContext& ctx);
@@ -66,7 +72,19 @@ struct Solve {
     double input_power = 0, rest_power = 0;                    // W
     std::vector<double> nudged_stage_power, nudged_stage_body; // W, A
     std::map<std::string, double> vth;                         // device name -> @m[vth], V
+    // Inner nodes: voltage, and junction current into the bodies from the devices' terminals there (A).
+    // Per stage, the junction current at the inner nodes that the stack feeds (fed_nodes), a part of
+    // stage_body.
+    std::map<std::string, double> node_v, node_junction;
+    std::vector<double> stage_fed;                             // A
 };
+
+// The inner nodes whose junctions the stack feeds in one state: every device terminal there lies within
+// kFedBias thermal voltages of its body at the given solve (the state's hottest characterised temperature).
+// Such a junction is not saturated, so its current follows the off device above it, not a diode's own
+// activation.
+constexpr double kFedBias = 5;  // kT/q
+std::set<std::string> fed_nodes(const Solve& hottest, const LeakageDeck& deck, double temp_c);
 
 struct StateResult : Solve {     // the written solve: the only one, or the larger holder level's
     unsigned state = 0;

@@ -171,11 +171,18 @@ int run_char(const CharOptions& opt) {
             for (size_t k : {first_job[i], first_job[i] + 1})
                 if (!results[k].kept.empty()) cj["kept_run_folders"].push_back(results[k].kept);
         }
-        auto solve_json = [&](const Solve& so) {
+        auto solve_json = [&](const Solve& so, double temp) {
             const Components c = components_of(so, opt.vdd);
+            // each stage's N from this solve's nudge; null where the stage gives none
+            nlohmann::json nudge_n = nlohmann::json::array();
+            for (int k = 0; k < leak_decks[i].stage_count; ++k) {
+                const double n = solve_n(so, k, temp, opt.vdd);
+                nudge_n.push_back(n > 0 ? nlohmann::json(n) : nlohmann::json());
+            }
             return nlohmann::json{{"power_w", so.power},
-                                  {"components_a", {{"channel", c.channel}, {"junction", c.junction}, {"gidl", c.gidl},
+                                  {"components_a", {{"channel", c.channel}, {"junction", c.junction}, {"gidl", c.gidl}, {"fed_junction", c.fed},
                                                     {"gate", c.gate}, {"other", c.other}}},
+                                  {"nudge_n", nudge_n},
                                   {"power_gmin_1e-15_w", so.power_gmin_high},
                                   {"gmin_share", so.power != 0 ? (so.power_gmin_high - so.power) / so.power : 0.0},
                                   {"kcl_a", so.kcl},
@@ -184,7 +191,7 @@ int run_char(const CharOptions& opt) {
                                   {"currents_a", so.currents}};
         };
         for (auto& st : leak[i].states) {
-            auto sj = solve_json(st);
+            auto sj = solve_json(st, st.temp);
             sj["state"] = st.state;
             sj["when"] = when_string(st.state, specs[i].inputs);
             sj["temp"] = st.temp;
@@ -195,7 +202,7 @@ int run_char(const CharOptions& opt) {
                 sj["held_output"] = leak_decks[i].held_output;
                 sj["written_holder_v"] = st.written_level ? opt.vdd : 0.0;
                 for (size_t k = 0; k < st.held.size(); ++k) {
-                    auto hj = solve_json(st.held[k]);
+                    auto hj = solve_json(st.held[k], st.temp);
                     hj["holder_v"] = k ? opt.vdd : 0.0;
                     hj["holder_power_w"] = st.held[k].holder_power;
                     hj["holder_share"] = st.held[k].power != 0 ? st.held[k].holder_power / st.held[k].power : 0.0;

@@ -15,6 +15,7 @@ Components components_of(const Solve& s, double vdd) {
         const double body = s.stage_body[k], gidl = s.stage_gidl.at(k);
         c.channel.push_back(s.stage_power[k] / vdd - body);
         c.junction.push_back(body - gidl);
+        c.fed.push_back(k < s.stage_fed.size() ? s.stage_fed[k] : 0.0);
         c.gidl.push_back(gidl);
     }
     c.gate = s.input_power / vdd;
@@ -23,6 +24,23 @@ Components components_of(const Solve& s, double vdd) {
 }
 
 namespace {
+
+// A stage's fed junction goes with its channel when it is fitted at two or more temperatures and rises like
+// diffusion current there. The stack then feeds it through the off device above, whose current is the sum
+// of the two and follows the channel law, while either part alone bends as the node sinks toward its body
+// with temperature. A flat inner junction (tunnelling, as in a netlist without diode areas) stays apart.
+bool fed_with_channel(const std::vector<model::Point>& fed) {
+    std::vector<model::Point> pts;
+    for (auto& p : fed)
+        if (p.current > 0 && p.share > model::kSignificantShare) pts.push_back(p);
+    if (pts.size() < 2) return false;
+    try {
+        model::fit_junction(pts);
+        return true;
+    } catch (const model::FitError&) {
+        return false;
+    }
+}
 
 // Every solve of a result: a state's only one, or each holder level's.
 std::vector<const Solve*> solves_of(const StateResult& st) {
@@ -34,19 +52,26 @@ std::vector<const Solve*> solves_of(const StateResult& st) {
 
 }  // namespace
 
+double solve_n(const Solve& so, int k, double temp_c, double vdd) {
+    const size_t i = static_cast<size_t>(k);
+    if (so.nudged_stage_power.size() <= i || so.stage_power.size() <= i) return 0;
+    const double total = so.power / vdd;
+    const double ch = so.stage_power[i] / vdd - so.stage_body[i];
+    const double chn = so.nudged_stage_power[i] / vdd - so.nudged_stage_body[i];
+    if (!(total > 0) || !(ch > model::kSignificantShare * total) || !(chn > ch)) return 0;
+    return kNudge / (model::thermal_voltage(model::kelvin(temp_c)) * std::log(chn / ch));
+}
+
 std::vector<double> stage_n(const LeakageResult& r, int stages, double vdd) {
     std::vector<double> sum(static_cast<size_t>(stages), 0.0);
     std::vector<int> count(static_cast<size_t>(stages), 0);
     for (auto& st : r.states)
         for (const Solve* so : solves_of(st)) {
             if (so->nudged_stage_power.size() != static_cast<size_t>(stages)) continue;
-            const double total = so->power / vdd;
-            const double vt = model::thermal_voltage(model::kelvin(st.temp));
             for (int k = 0; k < stages; ++k) {
-                const double ch = so->stage_power[k] / vdd - so->stage_body[k];
-                const double chn = so->nudged_stage_power[k] / vdd - so->nudged_stage_body[k];
-                if (!(total > 0) || !(ch > model::kSignificantShare * total) || !(chn > ch)) continue;
-                sum[k] += kNudge / (vt * std::log(chn / ch));
+                const double n = solve_n(*so, k, st.temp, vdd);
+                if (n == 0) continue;
+                sum[k] += n;
                 ++count[k];
             }
         }
@@ -131,6 +156,7 @@ model::CellModel cell_model(const CellSpec& cell, const LeakageDeck& deck, const
             series.push_back({"gate", model::Law::Linear, -1, {}});
             series.push_back({"other", model::Law::Linear, -1, {}});
             std::vector<double> totals;
+            std::vector<std::vector<model::Point>> fed(static_cast<size_t>(stages));
             for (size_t i = 0; i < temps.size(); ++i) {
                 const Solve& so = at[i]->held.empty() ? *at[i] : at[i]->held[static_cast<size_t>(level)];
                 const double total = so.power / vdd;
@@ -144,6 +170,24 @@ model::CellModel cell_model(const CellSpec& cell, const LeakageDeck& deck, const
                 values.push_back(c.other);
                 for (size_t j = 0; j < series.size(); ++j)
                     series[j].points.push_back({temps[i], values[j], total > 0 ? std::fabs(values[j]) / total : 0.0});
+                for (int k = 0; k < stages; ++k) {
+                    const double f = c.fed[static_cast<size_t>(k)];
+                    fed[static_cast<size_t>(k)].push_back({temps[i], f, total > 0 ? std::fabs(f) / total : 0.0});
+                }
+            }
+            std::vector<bool> merged(static_cast<size_t>(stages), false);
+            for (int k = 0; k < stages; ++k) {
+                const size_t u = static_cast<size_t>(k);
+                if (!fed_with_channel(fed[u])) continue;
+                merged[u] = true;
+                auto& channel = series[3 * u].points;
+                auto& junction = series[3 * u + 1].points;
+                for (size_t i = 0; i < temps.size(); ++i) {
+                    channel[i].current += fed[u][i].current;
+                    junction[i].current -= fed[u][i].current;
+                    channel[i].share = totals[i] > 0 ? std::fabs(channel[i].current) / totals[i] : 0.0;
+                    junction[i].share = totals[i] > 0 ? std::fabs(junction[i].current) / totals[i] : 0.0;
+                }
             }
             // One N per stage for this state: the mean of its nudged values over the characterised temperatures
             // (DR15: N from 125 C alone missed inv_8 A at 150 C by 7.6 %); the stage's Vth window is shared.
@@ -154,11 +198,9 @@ model::CellModel cell_model(const CellSpec& cell, const LeakageDeck& deck, const
                 for (size_t i = 0; i < temps.size(); ++i) {
                     const Solve& so = at[i]->held.empty() ? *at[i] : at[i]->held[static_cast<size_t>(level)];
                     if (so.nudged_stage_power.size() != static_cast<size_t>(stages)) continue;
-                    const double total = so.power / vdd;
-                    const double ch = so.stage_power[k] / vdd - so.stage_body[k];
-                    const double chn = so.nudged_stage_power[k] / vdd - so.nudged_stage_body[k];
-                    if (!(total > 0) || !(ch > model::kSignificantShare * total) || !(chn > ch)) continue;
-                    sum += kNudge / (model::thermal_voltage(model::kelvin(temps[i])) * std::log(chn / ch));
+                    const double one = solve_n(so, k, temps[i], vdd);
+                    if (one == 0) continue;
+                    sum += one;
                     ++count;
                 }
                 // a stack of off devices all nudged together can show less than 1; N is held at 1 there
@@ -176,6 +218,11 @@ model::CellModel cell_model(const CellSpec& cell, const LeakageDeck& deck, const
                             if (p.share > model::kSignificantShare)
                                 throw model::FitError(se.name + ": its stage has no nudge sample to give N");
                 e.model = model::fit_state(series, totals, state_facts);
+                for (int k = 0; k < stages; ++k)
+                    if (merged[static_cast<size_t>(k)])
+                        for (auto& c : e.model.components)
+                            if (c.name == "channel_" + std::to_string(k))
+                                c.note += std::string(c.note.empty() ? "" : "; ") + kFedNote;
             } catch (const model::FitError& x) {
                 m.error = "state " + e.when + (e.holder_level >= 0 ? (e.holder_level ? " (output held at vdd)" : " (output held at 0 V)") : "") +
                           ": " + x.what();

@@ -17,9 +17,18 @@ namespace sileak::chr {
 // per stage channel_k, junction_k and gidl_k, then gate (the inputs' power) and other (the rest).
 struct Components {
     std::vector<double> channel, junction, gidl;
+    std::vector<double> fed;  // of junction: the current at inner nodes that the stack feeds (fed_nodes)
     double gate = 0, other = 0;
 };
 Components components_of(const Solve& s, double vdd);
+
+// Stage k's N from one solve and its nudged twin at temp C: 20 mV / (kT/q ln(I_nudged / I)), or 0 when its
+// channel is not above 1 % of the solve's total or did not grow with the nudge.
+double solve_n(const Solve& s, int k, double temp_c, double vdd);
+
+// The note on a channel law that holds its stage's fed junction (see fed_nodes) because that junction rises
+// like diffusion current; leakage_model.json and the reports show it.
+constexpr const char* kFedNote = "holds the junction current of the inner nodes that the stack feeds";
 
 // One stage's N from its nudged solves: the mean, over every solve whose channel is above 1 % of the
 // total and grew with the nudge, of 20 mV / (kT/q ln(I_nudged / I)). 0 when no solve qualifies.

@@ -18,7 +18,7 @@ ChannelLaw fit_channel(const std::vector<Point>& points, double n, double vth_lo
     }
     ChannelLaw law;
     law.n = n;
-    std::vector<double> x, y, w;
+    std::vector<double> x, y;
     int sign = 0;
     for (auto& p : points) {
         if (!(p.current != 0) || !std::isfinite(p.current)) throw FitError("channel: a current of zero or not finite");
@@ -29,8 +29,8 @@ ChannelLaw fit_channel(const std::vector<Point>& points, double n, double vth_lo
         // ln|I| - 2 ln(kT/q) = ln A - Vth * (1 / (N kT/q))
         x.push_back(1.0 / (n * vt));
         y.push_back(std::log(std::fabs(p.current)) - 2 * std::log(vt));
-        w.push_back(std::fabs(p.share));  // a component against the total has a negative share
     }
+    const std::vector<double> w = own_size_weights(points);
     Line l = weighted_line(x, y, w);
     law.a = std::exp(l.a);
     law.vth = -l.b;

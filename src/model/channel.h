@@ -18,7 +18,7 @@ struct ChannelLaw {
     double eval(double temp_c) const;
 };
 
-// Fits A and Vth with N given, in log space weighted by share; a Vth outside [vth_low, vth_high] is held at
+// Fits A and Vth with N given, in log space weighted by own size; a Vth outside [vth_low, vth_high] is held at
 // the nearer end (at_bound) and A fitted again. Throws FitError for N < 1, mixed signs, a zero current or
 // an empty window.
 ChannelLaw fit_channel(const std::vector<Point>& points, double n, double vth_low, double vth_high);

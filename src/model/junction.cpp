@@ -11,7 +11,7 @@ double JunctionLaw::eval(double temp_c) const {
 }
 
 JunctionLaw fit_junction(const std::vector<Point>& points) {
-    std::vector<double> x, y, w;
+    std::vector<double> x, y;
     int sign = 0;
     for (auto& p : points) {
         if (!(p.current != 0) || !std::isfinite(p.current)) throw FitError("junction: a current of zero or not finite");
@@ -22,8 +22,8 @@ JunctionLaw fit_junction(const std::vector<Point>& points) {
         // ln|I| - 3 ln(T/T0) = ln J - (Eg/k) (1/T - 1/T0)
         x.push_back(1 / t - 1 / kT0);
         y.push_back(std::log(std::fabs(p.current)) - 3 * std::log(t / kT0));
-        w.push_back(std::fabs(p.share));  // a component against the total has a negative share
     }
+    const std::vector<double> w = own_size_weights(points);
     Line l = weighted_line(x, y, w);
     JunctionLaw law;
     law.j = std::exp(l.a);

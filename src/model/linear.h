@@ -13,7 +13,7 @@ struct LinearLaw {
     double eval(double temp_c) const;
 };
 
-// Least squares weighted by share. Throws FitError with fewer than two points or G = 0.
+// Least squares weighted by own size. Throws FitError with fewer than two points or G = 0.
 LinearLaw fit_linear(const std::vector<Point>& points);
 
 }  // namespace sileak::model

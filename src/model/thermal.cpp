@@ -1,5 +1,6 @@
 #include "model/thermal.h"
 
+#include <algorithm>
 #include <cmath>
 
 namespace sileak::model {
@@ -26,6 +27,14 @@ Line weighted_line(const std::vector<double>& x, const std::vector<double>& y, c
     l.b = sxy / sxx;
     l.a = my - l.b * mx;
     return l;
+}
+
+std::vector<double> own_size_weights(const std::vector<Point>& points) {
+    double largest = 0;
+    for (auto& p : points) largest = std::max(largest, std::fabs(p.current));
+    std::vector<double> w;
+    for (auto& p : points) w.push_back(largest > 0 ? std::fabs(p.current) / largest : 0.0);
+    return w;
 }
 
 }  // namespace sileak::model

@@ -21,7 +21,7 @@ struct FitError : std::runtime_error {
 };
 
 // One characterised point of a component: temperature (C), current (A, power-equivalent: P = vdd x I) and
-// its share of the state's total at that temperature (the fit's weight).
+// its share of the state's total at that temperature (which decides whether the point is fitted).
 struct Point {
     double temp_c = 0;
     double current = 0;
@@ -34,5 +34,11 @@ struct Line {
     double a = 0, b = 0;
 };
 Line weighted_line(const std::vector<double>& x, const std::vector<double>& y, const std::vector<double>& w);
+
+// The fit's weights: each point's current over the largest of the component's points. The laws are fitted
+// in log space, where a point of small current would otherwise pull as hard as the largest; weighting by
+// share of the total instead let a stack's 25 C point tilt the line and put every state above its direct
+// value at 150 C.
+std::vector<double> own_size_weights(const std::vector<Point>& points);
 
 }  // namespace sileak::model

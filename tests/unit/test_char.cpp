@@ -81,7 +81,7 @@ std::string fake_output(const chr::LeakageDeck& deck, double i_vpwr, double i_vg
             }
             if (std::string(g) == "1e-18")  // the device vectors follow the gmin 1e-18 solve
                 for (auto& d : deck.devices)
-                    for (const char* q : {"igidl", "igisl", "vth"})
+                    for (const char* q : {"igidl", "igisl", "vth", "ibd", "ibs"})
                         out += "@m.x1" + d.vector + "[" + q + "] = " + (std::string(q) == "vth" ? "0.5" : "0") + "\n";
             out += "@@end\n";
             if (std::string(g) == "1e-15") {  // the nudge solve: the same currents
@@ -137,6 +137,20 @@ TEST_CASE("leakage: reading output; a negative total or an ngspice error or a mi
     auto missing = chr::read_leakage(cut, cell, deck, ctx);
     CHECK_FALSE(missing.ok);
     CHECK_THAT(missing.error, ContainsSubstring("no result"));
+}
+
+TEST_CASE("deck output: a subnormal value reads as printed - an overflowing or garbled one does not") {
+    std::string name;
+    double v = 0;
+    REQUIRE(sim::parse_assignment("i(vh_vgnd_s1) = 6.214357693391e-320", name, v));
+    CHECK(name == "i(vh_vgnd_s1)");
+    CHECK(v > 6.2e-320);
+    CHECK(v < 6.3e-320);
+    REQUIRE(sim::parse_assignment("i(vh_vnb_s1) = -2.48599011018e-319", name, v));
+    CHECK(v < 0);
+    CHECK_FALSE(sim::parse_assignment("i(vvpwr) = 1e400", name, v));
+    CHECK_FALSE(sim::parse_assignment("i(vvpwr) = 1.5e-1x", name, v));
+    CHECK_FALSE(sim::parse_assignment("i(vvpwr) = ", name, v));
 }
 
 TEST_CASE("library: cell_leakage_power is the mean of the states (hand calculation) - in the kit's unit") {
