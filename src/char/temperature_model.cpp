@@ -25,10 +25,16 @@ Components components_of(const Solve& s, double vdd) {
 
 namespace {
 
-// A stage's fed junction goes with its channel when it is fitted at two or more temperatures and rises like
-// diffusion current there. The stack then feeds it through the off device above, whose current is the sum
-// of the two and follows the channel law, while either part alone bends as the node sinks toward its body
-// with temperature. A flat inner junction (tunnelling, as in a netlist without diode areas) stays apart.
+// Every solve of a result: a state's only one, or each holder level's.
+std::vector<const Solve*> solves_of(const StateResult& st) {
+    std::vector<const Solve*> v;
+    if (st.held.empty()) v.push_back(&st);
+    else for (auto& h : st.held) v.push_back(&h);
+    return v;
+}
+
+}  // namespace
+
 bool fed_with_channel(const std::vector<model::Point>& fed) {
     std::vector<model::Point> pts;
     for (auto& p : fed)
@@ -41,16 +47,6 @@ bool fed_with_channel(const std::vector<model::Point>& fed) {
         return false;
     }
 }
-
-// Every solve of a result: a state's only one, or each holder level's.
-std::vector<const Solve*> solves_of(const StateResult& st) {
-    std::vector<const Solve*> v;
-    if (st.held.empty()) v.push_back(&st);
-    else for (auto& h : st.held) v.push_back(&h);
-    return v;
-}
-
-}  // namespace
 
 double solve_n(const Solve& so, int k, double temp_c, double vdd) {
     const size_t i = static_cast<size_t>(k);

@@ -26,6 +26,13 @@ Components components_of(const Solve& s, double vdd);
 // channel is not above 1 % of the solve's total or did not grow with the nudge.
 double solve_n(const Solve& s, int k, double temp_c, double vdd);
 
+// A stage's fed junction goes with its channel when it is above 1 % of the total at two or more
+// temperatures and rises like diffusion current there (the junction law fits it, Eg at least 0.6 eV). The
+// stack then feeds it through the off device above, whose current is the sum of the two and follows the
+// channel law, while either part alone bends as the node sinks toward its body with temperature. A flat
+// inner junction (tunnelling, as in a netlist without diode areas) stays with the junction component.
+bool fed_with_channel(const std::vector<model::Point>& fed);
+
 // The note on a channel law that holds its stage's fed junction (see fed_nodes) because that junction rises
 // like diffusion current; leakage_model.json and the reports show it.
 constexpr const char* kFedNote = "holds the junction current of the inner nodes that the stack feeds";
