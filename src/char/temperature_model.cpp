@@ -13,9 +13,10 @@ Components components_of(const Solve& s, double vdd) {
     Components c;
     for (size_t k = 0; k < s.stage_power.size(); ++k) {
         const double body = s.stage_body[k], gidl = s.stage_gidl.at(k);
+        const double fed = k < s.stage_fed.size() ? s.stage_fed[k] : 0.0;
         c.channel.push_back(s.stage_power[k] / vdd - body);
-        c.junction.push_back(body - gidl);
-        c.fed.push_back(k < s.stage_fed.size() ? s.stage_fed[k] : 0.0);
+        c.junction.push_back(body - gidl - fed);
+        c.fed.push_back(fed);
         c.gidl.push_back(gidl);
     }
     c.gate = s.input_power / vdd;
@@ -147,42 +148,39 @@ model::CellModel cell_model(const CellSpec& cell, const LeakageDeck& deck, const
                 const std::string ks = std::to_string(k);
                 series.push_back({"channel_" + ks, model::Law::Channel, k, {}});
                 series.push_back({"junction_" + ks, model::Law::Junction, k, {}});
+                series.push_back({"fed_junction_" + ks, model::Law::Junction, k, {}});
                 series.push_back({"gidl_" + ks, model::Law::Linear, k, {}});
             }
             series.push_back({"gate", model::Law::Linear, -1, {}});
             series.push_back({"other", model::Law::Linear, -1, {}});
             std::vector<double> totals;
-            std::vector<std::vector<model::Point>> fed(static_cast<size_t>(stages));
             for (size_t i = 0; i < temps.size(); ++i) {
                 const Solve& so = at[i]->held.empty() ? *at[i] : at[i]->held[static_cast<size_t>(level)];
                 const double total = so.power / vdd;
                 totals.push_back(total);
                 Components c = components_of(so, vdd);
                 std::vector<double> values;
-                for (int k = 0; k < stages; ++k)
-                    values.insert(values.end(), {c.channel[static_cast<size_t>(k)], c.junction[static_cast<size_t>(k)],
-                                                 c.gidl[static_cast<size_t>(k)]});
+                for (int k = 0; k < stages; ++k) {
+                    const size_t u = static_cast<size_t>(k);
+                    values.insert(values.end(), {c.channel[u], c.junction[u], c.fed[u], c.gidl[u]});
+                }
                 values.push_back(c.gate);
                 values.push_back(c.other);
                 for (size_t j = 0; j < series.size(); ++j)
                     series[j].points.push_back({temps[i], values[j], total > 0 ? std::fabs(values[j]) / total : 0.0});
-                for (int k = 0; k < stages; ++k) {
-                    const double f = c.fed[static_cast<size_t>(k)];
-                    fed[static_cast<size_t>(k)].push_back({temps[i], f, total > 0 ? std::fabs(f) / total : 0.0});
-                }
             }
+            // a fed junction that rises like diffusion current moves into its stage's channel
             std::vector<bool> merged(static_cast<size_t>(stages), false);
             for (int k = 0; k < stages; ++k) {
                 const size_t u = static_cast<size_t>(k);
-                if (!fed_with_channel(fed[u])) continue;
+                auto& channel = series[4 * u].points;
+                auto& fed = series[4 * u + 2].points;
+                if (!fed_with_channel(fed)) continue;
                 merged[u] = true;
-                auto& channel = series[3 * u].points;
-                auto& junction = series[3 * u + 1].points;
                 for (size_t i = 0; i < temps.size(); ++i) {
-                    channel[i].current += fed[u][i].current;
-                    junction[i].current -= fed[u][i].current;
+                    channel[i].current += fed[i].current;
                     channel[i].share = totals[i] > 0 ? std::fabs(channel[i].current) / totals[i] : 0.0;
-                    junction[i].share = totals[i] > 0 ? std::fabs(junction[i].current) / totals[i] : 0.0;
+                    fed[i].current = fed[i].share = 0;
                 }
             }
             // One N per stage for this state: the mean of its nudged values over the characterised temperatures

@@ -17,7 +17,7 @@ namespace sileak::chr {
 // per stage channel_k, junction_k and gidl_k, then gate (the inputs' power) and other (the rest).
 struct Components {
     std::vector<double> channel, junction, gidl;
-    std::vector<double> fed;  // of junction: the current at inner nodes that the stack feeds (fed_nodes)
+    std::vector<double> fed;  // the junction current at inner nodes that the stack feeds (fed_nodes), not in junction
     double gate = 0, other = 0;
 };
 Components components_of(const Solve& s, double vdd);
@@ -30,7 +30,8 @@ double solve_n(const Solve& s, int k, double temp_c, double vdd);
 // temperatures and rises like diffusion current there (the junction law fits it, Eg at least 0.6 eV). The
 // stack then feeds it through the off device above, whose current is the sum of the two and follows the
 // channel law, while either part alone bends as the node sinks toward its body with temperature. A flat
-// inner junction (tunnelling, as in a netlist without diode areas) stays with the junction component.
+// inner junction (tunnelling, as in a netlist without diode areas) is fitted as fed_junction_k, apart
+// from the stage's other junctions.
 bool fed_with_channel(const std::vector<model::Point>& fed);
 
 // The note on a channel law that holds its stage's fed junction (see fed_nodes) because that junction rises

@@ -165,9 +165,24 @@ Each line is written whole in one write, so lines from the workers never mix.
   with the laws of src/model/, one file a law: channel per stage, the reference paper's eq. (3) with its
   (kT/q)^2 prefactor, Vth held inside the stage's window; junction with T^3 and an activation, Eg held at
   1.4 eV at most; GIDL, gate and the rest linear in T. A component is fitted only where it is above 1 % of
-  the total, on those temperatures alone. Two departures from the plan, each measured: a body current
-  that does not activate (fitted Eg below 0.6 eV; the plain netlists' flat ~30 fA at 25 C) is fitted with
-  the linear law, as tunnelling, and a component significant at one temperature only is held constant.
+  the total, on those temperatures alone. The plan's departures, each measured: every point of a fit is
+  weighted by the component's own size (its current over the component's largest), because weights by
+  share of the total let a stack's 25 C point tilt the line and put every state above 36 pW over its
+  direct value at 150 C (bench/temperature_candidates.py, reports/temperature-candidates.md); a body
+  current that does not activate (fitted Eg below 0.6 eV; the plain netlists' flat ~30 fA at 25 C) is
+  fitted with the linear law, as tunnelling; and a component significant at one temperature only is held
+  constant.
+- Each solve also reads the devices' junction currents (@m[ibd], @m[ibs]) and the voltages of the inner
+  nodes, the source and drain nets that are neither pins nor rails. An inner node whose device terminals
+  all lie within 5 kT/q of their bodies at the state's hottest characterised temperature sits between off
+  devices, and its junction is fed through the off device above it. Where that fed junction rises like
+  diffusion current (the junction law fits it, Eg at least 0.6 eV, at two or more temperatures above 1 %
+  of the total), it is fitted with its stage's channel, because the two together are the current of the
+  device above, while each alone bends as the node sinks toward its body; the channel's entry in
+  `leakage_model.json` carries a note saying so. A fed junction that does not rise so (tunnelling, in
+  a netlist without diode areas) is fitted apart as `fed_junction_k`. `char_results.json` gives each
+  solve's fed junction (`fed_junction`, apart from `junction`) and each stage's N from that solve's nudge
+  (`nudge_n`).
   The fit goes to `leakage_model.json` beside the libraries (netlist path and SHA-256, kit, model file,
   corner, vdd, temperatures, per state each component's law, parameters and residual, and per pin char's
   written rise, fall and capacitance). A netlist under the kit is stored as `$PDK_ROOT/...`; any other
