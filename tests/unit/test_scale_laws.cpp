@@ -41,6 +41,30 @@ std::vector<Point> points(double (*f)(double, double, double, double), double p1
 double channel4(double a, double vth, double n, double t) { return channel_by_hand(a, vth, n, t); }
 double junction4(double j, double eg, double, double t) { return junction_by_hand(j, eg, t); }
 
+// y = a + b x weighted by w, from the normal equations
+Line normal_equations(const std::vector<double>& x, const std::vector<double>& y, const std::vector<double>& w) {
+    double sw = 0, swx = 0, swy = 0, swxx = 0, swxy = 0;
+    for (size_t i = 0; i < x.size(); ++i) {
+        sw += w[i];
+        swx += w[i] * x[i];
+        swy += w[i] * y[i];
+        swxx += w[i] * x[i] * x[i];
+        swxy += w[i] * x[i] * y[i];
+    }
+    Line l;
+    l.b = (sw * swxy - swx * swy) / (sw * swxx - swx * swx);
+    l.a = (swy - l.b * swx) / sw;
+    return l;
+}
+
+// sum w (y + slope x) / sum w: the intercept of a line whose slope is held
+double held_intercept(const std::vector<double>& x, const std::vector<double>& y, const std::vector<double>& w,
+                      double slope) {
+    double sw = 0, s = 0;
+    for (size_t i = 0; i < x.size(); ++i) sw += w[i], s += w[i] * (y[i] + slope * x[i]);
+    return s / sw;
+}
+
 }  // namespace
 
 TEST_CASE("scale laws: channel, eq. (3), at 100 C against a hand calculation") {
@@ -159,4 +183,104 @@ TEST_CASE("scale laws: significance, a component at 0.99 % of the total is liste
         CHECK(m.components[1].significant == (share > 0.01));
         CHECK(m.components[0].significant);
     }
+}
+
+TEST_CASE("scale laws: own-size weights, each |current| over the largest in either order - all-zero currents weigh nothing") {
+    // the shares play no part
+    const std::vector<Point> largest_last = {{25, 2e-12, 0.9}, {85, 3e-12, 0.5}, {125, -8e-12, -0.1}};
+    const std::vector<Point> largest_first = {{25, -8e-12, -0.1}, {85, 3e-12, 0.5}, {125, 2e-12, 0.9}};
+    const std::vector<double> last = own_size_weights(largest_last), first = own_size_weights(largest_first);
+    REQUIRE(last.size() == 3);
+    REQUIRE(first.size() == 3);
+    CHECK_THAT(last[0], WithinRel(0.25, 1e-15));
+    CHECK_THAT(last[1], WithinRel(0.375, 1e-15));
+    CHECK(last[2] == 1.0);
+    CHECK(first[0] == 1.0);
+    CHECK_THAT(first[1], WithinRel(0.375, 1e-15));
+    CHECK_THAT(first[2], WithinRel(0.25, 1e-15));
+
+    const std::vector<Point> zero = {{25, 0, 0.5}, {85, 0, 0.5}, {125, 0, 0.5}};
+    CHECK(own_size_weights(zero) == std::vector<double>{0, 0, 0});
+    CHECK_THROWS_WITH(fit_linear(zero), ContainsSubstring("fewer than two weighted points"));
+}
+
+TEST_CASE("scale laws: a current that is not finite fails each law's fit") {
+    for (double bad : {std::nan(""), HUGE_VAL}) {
+        INFO("current " << bad);
+        const std::vector<Point> p = {{25, 1e-12, 0.5}, {85, bad, 0.5}, {125, 2e-12, 0.5}};
+        CHECK_THROWS_AS(fit_channel(p, 1.3, 0.5, 1.5), FitError);
+        CHECK_THROWS_AS(fit_junction(p), FitError);
+        CHECK_THROWS_AS(fit_linear(p), FitError);
+    }
+}
+
+TEST_CASE("scale laws: the channel fit weighs by own size - A and Vth against the weighted sums by hand, free and held") {
+    // three points off any one law, with shares that would weigh them otherwise
+    const double n = 1.3;
+    const std::vector<Point> p = {{25, 1e-12, 0.9}, {85, 6e-11, 0.5}, {125, 4e-10, 0.2}};
+    const std::vector<double> w = {1e-12 / 4e-10, 6e-11 / 4e-10, 1};
+    std::vector<double> x, y;
+    for (auto& q : p) {
+        // ln I - 2 ln(kT/q) = ln A - Vth / (N kT/q)
+        const double vt = kQ * (q.temp_c + 273.15);
+        x.push_back(1 / (n * vt));
+        y.push_back(std::log(q.current) - 2 * std::log(vt));
+    }
+    const Line hand = normal_equations(x, y, w);
+    const ChannelLaw law = fit_channel(p, n, 0.5, 1.5);
+    CHECK_FALSE(law.at_bound);
+    CHECK_THAT(law.vth, WithinRel(-hand.b, 1e-9));  // about 0.68 V
+    CHECK_THAT(law.a, WithinRel(std::exp(hand.a), 1e-9));
+
+    // Vth held at the window's upper end, 0.65 V, and ln A fitted again with the same weights
+    const ChannelLaw held = fit_channel(p, n, 0.5, 0.65);
+    REQUIRE(held.at_bound);
+    CHECK(held.vth == 0.65);
+    CHECK_THAT(held.a, WithinRel(std::exp(held_intercept(x, y, w, 0.65)), 1e-9));
+}
+
+TEST_CASE("scale laws: the junction fit weighs by own size - J and Eg against the weighted sums by hand, free and held") {
+    auto line_of = [](const std::vector<Point>& p, std::vector<double>& x, std::vector<double>& y) {
+        for (auto& q : p) {
+            // ln I - 3 ln(T/T0) = ln J - (Eg/k) (1/T - 1/T0)
+            const double t = q.temp_c + 273.15;
+            x.push_back(1 / t - 1 / 298.15);
+            y.push_back(std::log(q.current) - 3 * std::log(t / 298.15));
+        }
+    };
+    const std::vector<Point> p = {{25, 1e-15, 0.05}, {85, 1.5e-13, 0.3}, {125, 3e-12, 0.6}};
+    std::vector<double> x, y;
+    line_of(p, x, y);
+    const Line hand = normal_equations(x, y, {1e-15 / 3e-12, 1.5e-13 / 3e-12, 1});
+    const JunctionLaw law = fit_junction(p);
+    CHECK_FALSE(law.at_bound);
+    CHECK_THAT(law.eg, WithinRel(-hand.b * kQ, 1e-9));  // about 0.82 eV
+    CHECK_THAT(law.j, WithinRel(std::exp(hand.a), 1e-9));
+
+    // steeper points: Eg about 1.69 eV free, held at 1.4 eV and ln J fitted again with the same weights
+    const std::vector<Point> steep = {{25, 1e-18, 0.05}, {85, 3e-14, 0.3}, {125, 1e-11, 0.6}};
+    std::vector<double> xs, ys;
+    line_of(steep, xs, ys);
+    const std::vector<double> ws = {1e-18 / 1e-11, 3e-14 / 1e-11, 1};
+    CHECK(-normal_equations(xs, ys, ws).b * kQ > 1.6);
+    const JunctionLaw held = fit_junction(steep);
+    REQUIRE(held.at_bound);
+    CHECK(held.eg == 1.4);
+    CHECK_THAT(held.j, WithinRel(std::exp(held_intercept(xs, ys, ws, 1.4 / kQ)), 1e-9));
+}
+
+TEST_CASE("scale laws: the linear fit weighs by own size - G and g of a negative component against the weighted sums by hand") {
+    // a component that flows against the total: its shares are negative, its weights its size
+    const std::vector<Point> p = {{25, -2e-12, -0.5}, {85, -2.6e-12, -0.3}, {125, -2.5e-12, -0.02}};
+    std::vector<double> x, y;
+    for (auto& q : p) {
+        x.push_back(q.temp_c + 273.15 - 298.15);
+        y.push_back(q.current);
+    }
+    // I = G + G g (T - T0)
+    const Line hand = normal_equations(x, y, {2 / 2.6, 1, 2.5 / 2.6});
+    const LinearLaw law = fit_linear(p);
+    CHECK_THAT(law.g0, WithinRel(hand.a, 1e-9));  // about -2.10 pA
+    CHECK_THAT(law.slope, WithinRel(hand.b / hand.a, 1e-9));  // about 2.48e-3 per K
+    CHECK(law.g0 < 0);
 }
