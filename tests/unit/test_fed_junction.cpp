@@ -219,3 +219,30 @@ TEST_CASE("node junction: the current into the bodies is -(ibd + ibs) of the ter
         CHECK(st.stage_fed[1] == 0);
     }
 }
+
+TEST_CASE("fed with channel: two or more activated points above 1 % join the channel - flat, single, small or negative ones do not") {
+    // Eg about 1 eV, and just inside and past the 0.6 eV floor; above 1.4 eV the fit is held, still activated
+    CHECK(chr::fed_with_channel(junction_points(1.0, {0.02, 0.1, 0.3})));
+    CHECK(chr::fed_with_channel(junction_points(0.601, {0.02, 0.1, 0.3})));
+    CHECK_FALSE(chr::fed_with_channel(junction_points(0.599, {0.02, 0.1, 0.3})));
+    CHECK_FALSE(chr::fed_with_channel(junction_points(0.3, {0.02, 0.1, 0.3})));
+    CHECK(chr::fed_with_channel(junction_points(1.5, {0.02, 0.1, 0.3})));
+
+    // one point above 1 %
+    CHECK_FALSE(chr::fed_with_channel(junction_points(1.0, {0.005, 0.008, 0.3})));
+
+    // the second point just past, at and just below 1 %
+    CHECK(chr::fed_with_channel(junction_points(1.0, {0.005, 0.0101, 0.3})));
+    CHECK_FALSE(chr::fed_with_channel(junction_points(1.0, {0.005, 0.01, 0.3})));
+    CHECK_FALSE(chr::fed_with_channel(junction_points(1.0, {0.005, 0.0099, 0.3})));
+
+    // a negative fed current is left out: with it the signs would be mixed, without it two points remain
+    auto negative = junction_points(1.0, {0.2, 0.2, 0.3});
+    negative[1].current = -negative[1].current;
+    CHECK(chr::fed_with_channel(negative));
+    negative[0].share = 0.005;
+    CHECK_FALSE(chr::fed_with_channel(negative));
+
+    CHECK_FALSE(chr::fed_with_channel({}));
+    CHECK_FALSE(chr::fed_with_channel({{25, 0, 0}, {85, 0, 0}, {125, 0, 0}}));
+}
