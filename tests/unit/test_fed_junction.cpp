@@ -246,3 +246,61 @@ TEST_CASE("fed with channel: two or more activated points above 1 % join the cha
     CHECK_FALSE(chr::fed_with_channel({}));
     CHECK_FALSE(chr::fed_with_channel({{25, 0, 0}, {85, 0, 0}, {125, 0, 0}}));
 }
+
+TEST_CASE("fed junction: extracted nand3_1 !A&B&!C at 125 C against a second deck written apart from char's within 0.5 %") {
+    // the flow's extraction; a tree without it fails here
+    const fs::path netlist = "build/extracted/sky130_fd_sc_hd__nand3_1.spice";
+    REQUIRE(fs::exists(netlist));
+
+    // the flow's temperatures, so char's decks come from its simulation cache
+    chr::CharOptions o;
+    o.cells = "nand3_1";
+    o.netlist = "build/extracted";
+    o.netlist_kind = "extracted";
+    o.temps = {25, 85, 125};
+    o.out = "build/unit-tests/char-nand3-fed";
+    o.cache = "build/simcache";
+    o.workers = 2;
+    REQUIRE(chr::run_char(o) == 0);
+    std::ifstream in(o.out + "/char_results.json");
+    auto j = nlohmann::json::parse(in);
+    double fed_char = -1;
+    for (auto& s : j["cells"]["sky130_fd_sc_hd__nand3_1"]["states"])
+        if (s["when"] == "!A&B&!C" && s["temp"] == 125.0) {
+            REQUIRE(s["components_a"]["fed_junction"].size() == 1);
+            fed_char = s["components_a"]["fed_junction"][0];
+        }
+
+    // The second deck: the extracted netlist included whole, no stage split, the inner nodes' devices printed.
+    const std::string nfet = "msky130_fd_pr__nfet_01v8";
+    const std::string deck = "* nand3_1 !A&B&!C at 125 C, junctions at the inner nodes, written apart from char's decks\n"
+                             ".lib " + testing::kit_model_lib() + " tt\n"
+                             ".include " + fs::absolute(netlist).string() + "\n"
+                             ".option gmin=1e-18 abstol=1e-18\n"
+                             ".temp 125\n"
+                             "xdut a b c vss vsub vnw vdd y sky130_fd_sc_hd__nand3_1\n"
+                             "vdd vdd 0 1.8\nvnw vnw 0 1.8\nvss vss 0 0\nvsub vsub 0 0\n"
+                             "va a 0 0\nvb b 0 1.8\nvc c 0 0\n"
+                             ".control\nop\n"
+                             "print v(xdut.a_193_47#) v(xdut.a_109_47#)\n"
+                             "print @m.xdut.x2." + nfet + "[ibd] @m.xdut.x3." + nfet + "[ibs] @m.xdut.x2." + nfet +
+                             "[ibs] @m.xdut.x5." + nfet + "[ibd]\n"
+                             ".endc\n.end\n";
+    auto run = sim::run_ngspice(deck, "build/unit-tests/nand3-fed-hand");
+    REQUIRE(run.exit_code == 0);
+    auto at = [&](const std::string& name) { return testing::printed(run.out, name); };
+
+    // a_193_47#: X2's drain and X3's source; a_109_47#: X2's source and X5's drain; every body at VNB, 0 V
+    const double limit = 5 * kQ * (125 + 273.15);
+    const bool fed193 = std::fabs(at("v(xdut.a_193_47#)")) < limit, fed109 = std::fabs(at("v(xdut.a_109_47#)")) < limit;
+    double fed_hand = 0;
+    if (fed193) fed_hand -= at("@m.xdut.x2." + nfet + "[ibd]") + at("@m.xdut.x3." + nfet + "[ibs]");
+    if (fed109) fed_hand -= at("@m.xdut.x2." + nfet + "[ibs]") + at("@m.xdut.x5." + nfet + "[ibd]");
+
+    // both nodes sit about 37 mV above VGND, well inside 171.55 mV
+    CHECK(fed193);
+    CHECK(fed109);
+    INFO("char " << fed_char << " A, second deck " << fed_hand << " A");
+    REQUIRE(fed_hand > 0);
+    CHECK(std::fabs(fed_char / fed_hand - 1) < 0.005);
+}
