@@ -12,6 +12,7 @@
 #include <fstream>
 #include <functional>
 #include <iostream>
+#include <map>
 #include <nlohmann/json.hpp>
 #include <sstream>
 #include <variant>
@@ -257,6 +258,53 @@ TEST_CASE("scale: at 25, 85 and 125 C the model gives each state char's measured
             CHECK(std::fabs(sv.power_w - measured) <= std::fabs(residual) * (1 + 1e-9));
         }
     }
+}
+
+TEST_CASE("scale: at 150 C a state's channel, junction and linear components against the laws written out - the total vdd times their sum") {
+    // !A&TE_B with its output held at 0 V: all three components lie above 1 % of its total at 150 C
+    const model::ModelFile mf = scale::read_checked_model(kCases + "/ebufn_2", "");
+    REQUIRE(mf.cells.size() == 1);
+    const model::StateEntry* entry = nullptr;
+    for (auto& e : mf.cells[0].states)
+        if (e.state == 1 && e.holder_level == 0) entry = &e;
+    REQUIRE(entry);
+
+    // T = 423.15 K, kT/q = 8.617333262e-5 x 423.15 = 0.036464245698 V
+    const double t = 423.15, vt = 8.617333262e-5 * t;
+    // channel_1, A 35, Vth 1.08 V, N 1.31: 35 x 1.3296412143e-3 x exp(-22.609201565) = 7.0591276061e-12 A
+    const double channel = 35 * vt * vt * std::exp(-1.08 / (1.31 * vt));
+    // junction_1, J 1.3e-16 A, Eg 1.05 eV: 1.3e-16 x 2.8587659098 x exp(12.072501395) = 6.5034332252e-11 A
+    const double junction = 1.3e-16 * std::pow(t / 298.15, 3) * std::exp(-(1.05 / 8.617333262e-5) * (1 / t - 1 / 298.15));
+    // gidl_1, G 9e-12 A, g 0.8e-3 per K: 9e-12 x (1 + 0.8e-3 x 125) = 9.9e-12 A
+    const double linear = 9e-12 * (1 + 0.8e-3 * (t - 298.15));
+    const double sum = channel + junction + linear;  // 8.1993459858e-11 A
+    CHECK_THAT(channel, WithinRel(7.0591276061e-12, 1e-9));
+    CHECK_THAT(junction, WithinRel(6.5034332252e-11, 1e-9));
+
+    const std::map<std::string, double> by_hand = {{"channel_1", channel}, {"junction_1", junction}, {"gidl_1", linear}};
+    int fitted = 0;
+    for (auto& c : entry->model.components) {
+        INFO(c.name);
+        if (!c.significant) {
+            CHECK(c.eval(150) == 0);
+            continue;
+        }
+        REQUIRE(by_hand.count(c.name));
+        ++fitted;
+        CHECK_THAT(c.eval(150), WithinRel(by_hand.at(c.name), 1e-9));
+        CHECK(by_hand.at(c.name) > 0.01 * sum);
+    }
+    CHECK(fitted == 3);
+
+    const scale::CellAtTemp v = scale::evaluate_cell(mf.cells[0], mf.vdd, mf.temps, 150);
+    const scale::StateValue& sv = v.states.at(1);
+    CHECK(sv.when == "!A&TE_B");
+    REQUIRE(sv.held_w.size() == 2);
+    CHECK_THAT(sv.held_w[0], WithinRel(1.8 * sum, 1e-9));  // 1.4758822774e-10 W
+    // held at vdd the state leaks more at 150 C, and that level is written
+    CHECK(sv.holder_level == 1);
+    CHECK(sv.power_w == sv.held_w[1]);
+    CHECK(sv.held_w[1] > sv.held_w[0]);
 }
 
 TEST_CASE("scale: a characterised corner is refused naming char's library, 86 C is written") {
