@@ -314,7 +314,7 @@ std::set<std::string> fed_nodes(const Solve& hottest, const LeakageDeck& deck, d
     std::set<std::string> fed;
     for (auto& n : deck.inner_nodes) {
         auto v = hottest.node_v.find(n);
-        if (v == hottest.node_v.end()) continue;
+        if (v == hottest.node_v.end()) throw std::runtime_error("no voltage of the inner node " + n);
         bool all = true;
         for (auto& d : deck.devices)
             if (d.drain == n || d.source == n) all &= std::fabs(v->second - d.body_voltage) < limit;

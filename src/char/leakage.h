@@ -84,6 +84,7 @@ struct Solve {
 // Such a junction is not saturated, so its current follows the off device above it, not a diode's own
 // activation.
 constexpr double kFedBias = 5;  // kT/q
+// Throws std::runtime_error naming an inner node that has no voltage in the solve.
 std::set<std::string> fed_nodes(const Solve& hottest, const LeakageDeck& deck, double temp_c);
 
 struct StateResult : Solve {     // the written solve: the only one, or the larger holder level's

@@ -31,7 +31,10 @@ Line weighted_line(const std::vector<double>& x, const std::vector<double>& y, c
 
 std::vector<double> own_size_weights(const std::vector<Point>& points) {
     double largest = 0;
-    for (auto& p : points) largest = std::max(largest, std::fabs(p.current));
+    for (auto& p : points) {
+        if (!std::isfinite(p.current)) throw FitError("fit: a point is not finite");
+        largest = std::max(largest, std::fabs(p.current));
+    }
     std::vector<double> w;
     for (auto& p : points) w.push_back(largest > 0 ? std::fabs(p.current) / largest : 0.0);
     return w;

@@ -38,7 +38,7 @@ Line weighted_line(const std::vector<double>& x, const std::vector<double>& y, c
 // The fit's weights: each point's current over the largest of the component's points. The laws are fitted
 // in log space, where a point of small current would otherwise pull as hard as the largest; weighting by
 // share of the total instead let a stack's 25 C point tilt the line and put every state above its direct
-// value at 150 C.
+// value at 150 C. Throws FitError for a current that is not finite.
 std::vector<double> own_size_weights(const std::vector<Point>& points);
 
 }  // namespace sileak::model

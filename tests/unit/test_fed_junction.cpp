@@ -170,7 +170,7 @@ TEST_CASE("fed nodes: nfet and pfet nodes just inside 5 kT/q of their bodies at 
         }
 }
 
-TEST_CASE("fed nodes: a node with no voltage or junction current printed fails the reading - fed_nodes leaves it out") {
+TEST_CASE("fed nodes: a node with no voltage or junction current printed fails the reading - and fails fed_nodes") {
     const auto deck = stack_deck();
     Printed p;
     p.node_v = {{"n1", 0.02}, {"n2", 0.03}, {"p1", 1.79}, {"p2", 1.77}, {"m", 0.9}};
@@ -188,7 +188,7 @@ TEST_CASE("fed nodes: a node with no voltage or junction current printed fails t
     chr::Solve hot = state_at(r, 0, 125);
     CHECK(chr::fed_nodes(hot, deck, 125) == std::set<std::string>{"n1", "n2", "p1", "p2"});
     hot.node_v.erase("n1");
-    CHECK(chr::fed_nodes(hot, deck, 125) == std::set<std::string>{"n2", "p1", "p2"});
+    CHECK_THROWS_WITH(chr::fed_nodes(hot, deck, 125), ContainsSubstring("no voltage of the inner node n1"));
 }
 
 TEST_CASE("node junction: the current into the bodies is -(ibd + ibs) of the terminals at each inner node, on nfets and pfets") {
