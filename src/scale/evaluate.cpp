@@ -39,6 +39,15 @@ double line_at(const std::vector<double>& t, const std::vector<double>& v, doubl
     return l.a + l.b * temp;
 }
 
+EntryValue evaluate_entry(const model::StateEntry& e, double vdd, double temp) {
+    EntryValue v;
+    for (auto& c : e.model.components) {
+        v.components.push_back({c.name, vdd * c.eval(temp)});
+        v.power_w += v.components.back().power_w;
+    }
+    return v;
+}
+
 CellAtTemp evaluate_cell(const model::CellModel& c, double vdd, const std::vector<double>& char_temps, double temp) {
     CellAtTemp out;
     out.temp = temp;
@@ -49,17 +58,22 @@ CellAtTemp evaluate_cell(const model::CellModel& c, double vdd, const std::vecto
         sv.state = s;
         sv.when = chr::when_string(s, c.inputs);
         for (auto* e : by_state[s]) {
-            const double w = vdd * e->model.eval(temp);
+            EntryValue ev = evaluate_entry(*e, vdd, temp);
+            const double w = ev.power_w;
             if (!std::isfinite(w) || w < 0)
                 throw model::FitError("state " + sv.when + (e->holder_level >= 0 ? " (holder level " +
                                       std::to_string(e->holder_level) + ")" : std::string()) + ": the model gives " +
                                       liberty::fmt_number(w) + " W at " + liberty::fmt_number(temp) +
                                       " C, not a leakage power");
-            if (e->holder_level >= 0) sv.held_w.push_back(w);
+            if (e->holder_level >= 0) {
+                sv.held_w.push_back(w);
+                sv.held_components.push_back(ev.components);
+            }
             // the larger holder level is written; a tie goes to the first (0 V), as char decides (DR2)
             if (e == by_state[s].front() || w > sv.power_w) {
                 sv.power_w = w;
                 sv.holder_level = e->holder_level;
+                sv.components = std::move(ev.components);
             }
         }
         sum += sv.power_w;

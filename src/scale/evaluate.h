@@ -18,12 +18,29 @@ struct ModelError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// One component of an entry at one temperature: vdd x its law (W), named as in leakage_model.json; 0 where
+// the component is not significant.
+struct ComponentValue {
+    std::string name;
+    double power_w = 0;
+};
+
+// One entry of a state at one temperature: its components in the model's order, and their sum in that
+// order, which is the entry's value. Summing the written components in their order gives it exactly.
+struct EntryValue {
+    std::vector<ComponentValue> components;
+    double power_w = 0;
+};
+EntryValue evaluate_entry(const model::StateEntry& e, double vdd, double temp);
+
 struct StateValue {
     unsigned state = 0;
     std::string when;
-    double power_w = 0;           // written: vdd x the model, the larger holder level's for a disabled state
+    double power_w = 0;           // written: the entry's value, the larger holder level's for a disabled state
     int holder_level = -1;        // the level written (0: output held at 0 V, 1: at vdd); -1 without a holder
-    std::vector<double> held_w;   // a disabled state: vdd x the model at holder level 0, then at 1
+    std::vector<double> held_w;   // a disabled state: the entry's value at holder level 0, then at 1
+    std::vector<ComponentValue> components;                    // of the written entry
+    std::vector<std::vector<ComponentValue>> held_components;  // a disabled state: per holder level, as held_w
 };
 
 struct CellAtTemp {
@@ -38,7 +55,7 @@ struct CellAtTemp {
 // its when is not the state's, or a held state lacks a level.
 std::vector<std::vector<const model::StateEntry*>> state_entries(const model::CellModel& c);
 
-// Evaluates an ok cell at `temp` (C): each state's value = vdd x StateModel::eval(temp) (W); a disabled
+// Evaluates an ok cell at `temp` (C): each state's value is its entry's (evaluate_entry, W); a disabled
 // three-state state writes the larger of its holder levels at this temperature. Throws ModelError for a
 // garbled model and model::FitError when a state's value is negative or not finite (the cell is then left
 // out, as char leaves out a state with a negative total).

@@ -100,7 +100,7 @@ std::string plot_script(const model::ModelFile& m, const model::CellModel& c, co
       << "set xrange [" << g(lo) << ":" << g(hi) << "]\n"
       << "set arrow from 125, graph 0 to 125, graph 1 nohead dashtype 2\n"
       << "set label \"device models' range ends (125 C)\" at 125, graph 0.97 right offset -1,0\n";
-    const double pw = m.vdd * 1e12;  // model and char in A (power-equivalent), plotted in pW
+    const double pw = m.vdd * 1e12;  // char's points in A (power-equivalent), plotted in pW
     std::vector<std::string> plots;
     for (size_t k = 0; k < c.states.size(); ++k) {
         const auto& e = c.states[k];
@@ -108,7 +108,7 @@ std::string plot_script(const model::ModelFile& m, const model::CellModel& c, co
         const int colour = static_cast<int>(k) + 1;
         o << "$model" << k << " << EOD\n";
         for (double t = lo; t <= hi + 1e-9; t += 1) {
-            const double v = e.model.eval(t) * pw;
+            const double v = evaluate_entry(e, m.vdd, t).power_w * 1e12;
             if (v > 0) o << g(t) << " " << g(v) << "\n";
         }
         o << "EOD\n$char" << k << " << EOD\n";

@@ -59,6 +59,13 @@ Synthetic synthetic(const CellAtTemp& v) {
 
 std::string num(double x) { return liberty::fmt_number(x); }
 
+// in the model's order, so that they add up to the entry's value as written
+nlohmann::json components_json(const std::vector<ComponentValue>& components) {
+    nlohmann::json out = nlohmann::json::array();
+    for (auto& c : components) out.push_back({{"name", c.name}, {"power_w", c.power_w}});
+    return out;
+}
+
 // Whether the file at `path` is a library that char wrote (its header says so).
 bool written_by_char(const fs::path& path) {
     std::error_code ec;
@@ -266,8 +273,14 @@ int run_scale(const ScaleOptions& opt) {
             auto& cj = rj["cells"][c.name];
             nlohmann::json tj = {{"temp", t}, {"cell_leakage_power_w", v->mean_w}, {"states", nlohmann::json::array()}};
             for (auto& sv : v->states) {
-                nlohmann::json sj = {{"state", sv.state}, {"when", sv.when}, {"power_w", sv.power_w}};
-                if (sv.holder_level >= 0) sj["holder_level"] = sv.holder_level, sj["held_w"] = sv.held_w;
+                nlohmann::json sj = {{"state", sv.state}, {"when", sv.when}, {"power_w", sv.power_w},
+                                     {"components", components_json(sv.components)}};
+                if (sv.holder_level >= 0) {
+                    sj["holder_level"] = sv.holder_level;
+                    sj["held_w"] = sv.held_w;
+                    sj["held_components"] = nlohmann::json::array();
+                    for (auto& level : sv.held_components) sj["held_components"].push_back(components_json(level));
+                }
                 tj["states"].push_back(sj);
             }
             for (auto& [pin, pc] : v->caps)

@@ -231,6 +231,65 @@ TEST_CASE("scale: P3 - off the grid at 60 C and in the last interval at 105 C, e
     }
 }
 
+TEST_CASE("scale: each state's components add up to its written value, each holder level's to its own") {
+    const std::string out = testing::fresh("scale_components");
+    const json m = read_json(kCases + "/ebufn_2/leakage_model.json");
+    std::string err;
+    REQUIRE(run_scale(kCases + "/ebufn_2", {60, 150}, out, err) == 0);
+    const json r = read_json(out + "/scale_results.json");
+    const double vdd = m.at("vdd");
+
+    // summed in the written order, as scale sums them
+    auto sum = [](const json& components) {
+        double w = 0;
+        for (auto& c : components) w += c.at("power_w").get<double>();
+        return w;
+    };
+
+    for (auto& tj : r.at("cells").at(kCell).at("temps")) {
+        const double t = tj.at("temp");
+        const std::string file = lib_file(out, t == 60 ? "tt_060C_1v80" : "tt_150C_1v80");
+        const auto values = libops::read_library_values(liberty::parse_file(file), file);
+        REQUIRE(values.size() == 1);
+        REQUIRE(values[0].states.size() == tj.at("states").size());
+        for (auto& sj : tj.at("states")) {
+            INFO(sj.at("when") << " at " << t << " C");
+            const unsigned state = sj.at("state");
+            CHECK(sum(sj.at("components")) == sj.at("power_w").get<double>());
+            CHECK_THAT(values[0].states.at(state).value * 1e-9, WithinRel(sum(sj.at("components")), 1e-9));
+            const int level = sj.value("holder_level", -1);
+            std::vector<std::pair<int, json>> entries{{level, sj.at("components")}};
+            if (level >= 0) {
+                REQUIRE(sj.at("held_components").size() == 2);
+                for (int k = 0; k < 2; ++k) {
+                    CHECK(sum(sj.at("held_components").at(k)) == sj.at("held_w").at(k).get<double>());
+                    entries.emplace_back(k, sj.at("held_components").at(k));
+                }
+                CHECK(sj.at("components") == sj.at("held_components").at(level));
+            } else {
+                CHECK_FALSE(sj.contains("held_components"));
+            }
+            // each component against its own law by hand, in the entry of its holder level
+            for (auto& [lv, components] : entries) {
+                const json* entry = nullptr;
+                for (auto& e : m.at("cells").at(0).at("states"))
+                    if (e.at("state") == state && e.at("holder_level") == lv) entry = &e;
+                REQUIRE(entry);
+                REQUIRE(components.size() == entry->at("components").size());
+                for (size_t k = 0; k < components.size(); ++k) {
+                    const json& c = entry->at("components").at(k);
+                    INFO("holder level " << lv << ", " << c.at("name"));
+                    CHECK(components.at(k).at("name") == c.at("name"));
+                    if (c.at("significant").get<bool>())
+                        CHECK_THAT(components.at(k).at("power_w").get<double>(), WithinRel(vdd * law_by_hand(c, t), 1e-9));
+                    else
+                        CHECK(components.at(k).at("power_w").get<double>() == 0);
+                }
+            }
+        }
+    }
+}
+
 TEST_CASE("scale: at 25, 85 and 125 C the model gives each state char's measured value within the stored residual") {
     // scale refuses these targets (char's libraries hold them), so the model is evaluated here directly
     const json m = read_json(kCases + "/ebufn_2/leakage_model.json");

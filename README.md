@@ -175,11 +175,14 @@ Each line is written whole in one write, so lines from the workers never mix.
   folder and in a copy of the tree.
 - `scale` evaluates it at each target, the larger holder level of a disabled state at that temperature,
   pin rise, fall and capacitance each on the least-squares line in T through char's written values, and
-  writes one library per target in the kit's naming; it runs no ngspice. The libraries, the plots (drawn
-  in the run's own folder under `${TMPDIR:-/tmp}` first) and `scale_results.json` are written all or
-  nothing as char writes, and `--out` and `--plot` are checked as char checks `--out`. A target above
-  125 C says in the header comment, each cell's comment, on stderr and in `scale_results.json` that the
-  device models are extrapolated; one outside the characterised temperatures that the fit is. A model
+  writes one library per target in the kit's naming; it runs no ngspice. `scale_results.json` gives per
+  target and state the written value and each component's value there in W (vdd times its law, named as in
+  `leakage_model.json`, 0 where the component is not significant). They stand in the model's order and
+  add up to the written value; a disabled state gives them for each holder level as well. The libraries,
+  the plots (drawn in the run's own folder under `${TMPDIR:-/tmp}` first) and `scale_results.json` are
+  written all or nothing as char writes, and `--out` and `--plot` are checked as char checks `--out`. A
+  target above 125 C says in the header comment, each cell's comment, on stderr and in
+  `scale_results.json` that the device models are extrapolated; one outside the characterised temperatures that the fit is. A model
   whose netlist no longer has its SHA-256 is refused. A characterised corner is char's to write: a target
   whose corner name is one the model was characterised at (85 or 85.2 against 85 C, both tt_085C_1v80) is
   refused with exit 2 naming char's library for it, and so is an `--out` that holds a library of the
