@@ -1,22 +1,32 @@
 #!/usr/bin/env python3
 """Writes reports/temperature-model.md: the fitted temperature model per cell and netlist, and P1 from check.
 
-Usage: report_temperature_model.py [--note RUN_NOTE] -o OUT.md CHAR_DIR SCALE_DIR CHECK.json [CHAR_DIR SCALE_DIR CHECK.json]
-One triple per netlist kind, all from one run: CHAR_DIR as `sileak char` wrote it (leakage_model.json,
-char_results.json), SCALE_DIR as `sileak scale CHAR_DIR` wrote it (scale_results.json), and the --json output
+Usage: report_temperature_model.py [--note RUN_NOTE] -o OUT.md CHAR_DIR SCALE_DIR CHECK.json [REF_DIR] [...]
+One set per netlist kind, all from one run: CHAR_DIR as `sileak char` wrote it (leakage_model.json,
+char_results.json), SCALE_DIR as `sileak scale CHAR_DIR` wrote it (scale_results.json), the --json output
 of `sileak check SCALE_DIR --spice` (scripts/p1_gate.sh: build/lib/KIND, build/p1/KIND/lib,
-build/p1/KIND/check.json). RUN_NOTE says which run made them (e.g. the CI run). Per cell and netlist the
-report gives the significant components with their largest share, law and parameters (which were fitted by
-another law than their kind's, with the note, and which sit at a bound of their window), the residuals at
-each characterised temperature, the worst state's ratio to P1's bound at each temperature check ran, each
-state's relative error beside its ratio at the temperatures the fit never saw (which states pass past 5 %
-only by the floor, and how many lie over and under), and scale's time against char's. Every figure comes from those files; the report names the commands and the
-commit of the sileak that made them.
+build/p1/KIND/check.json), and optionally REF_DIR, a char run of the same netlist and device models at the
+temperatures the fit never saw, 150 C among them (scripts/make_reports.sh: OUT/ref150/KIND). Either every
+kind has its REF_DIR or none has. RUN_NOTE says which run made them (e.g. the CI run). Per cell and netlist
+the report gives the significant components with their largest share, law and parameters (which were
+fitted by another law than their kind's, with the note, and which sit at a bound of their window), the
+residuals at each characterised temperature, the worst state's ratio to P1's bound at each temperature
+check ran, each state's relative error beside its ratio at the temperatures the fit never saw (which
+states pass past 5 % only by the floor, and how many lie over and under), the worst state per cell there,
+the states that miss the aim, each component's law against the reference char at 150 C, and scale's time
+against char's. Every figure comes from those files; the report names the commands and the commit of the
+sileak that made them.
 """
 import argparse
 import os
 
 from report_common import build_text, check_out, guarded, load_json, refuse, short, sileak_build, write_report
+
+# char's note on a channel law that holds its stage's fed junction (kFedNote in src/char/temperature_model.h)
+FED_NOTE = "holds the junction current of the inner nodes that the stack feeds"
+ABOVE_W = 1e-12         # states at or below 1 pW are left out of the worst, the aim and the components
+COMPONENTS_AT = 150.0   # the temperature of the components against the reference char
+AIM = {40.0: 0.02, 60.0: 0.02, 105.0: 0.02, 115.0: 0.02, 150.0: 0.05}  # the largest |relative error| per T
 
 
 def fail(msg):
@@ -85,8 +95,8 @@ def at_bound(c):
 class Run:
     """One netlist kind's char, scale and check outputs, checked to belong together."""
 
-    def __init__(self, char_dir, scale_dir, check_json):
-        self.char_dir, self.scale_dir, self.check_json = char_dir, scale_dir, check_json
+    def __init__(self, char_dir, scale_dir, check_json, ref_dir=None):
+        self.char_dir, self.scale_dir, self.check_json, self.ref_dir = char_dir, scale_dir, check_json, ref_dir
         paths = (os.path.join(char_dir, "leakage_model.json"), os.path.join(char_dir, "char_results.json"),
                  os.path.join(scale_dir, "scale_results.json"), check_json)
         self.model = load(paths[0],
@@ -118,6 +128,44 @@ class Run:
                 fail("%s checked %s, which is not in %s" % (check_json, lib, scale_dir))
         self.char_temps = self.model["temps"]
         self.extrap = {x["temp"]: x["notes"] for x in self.scale["extrapolation"]}
+        self.ref = None
+        if ref_dir is not None:
+            self.read_reference(ref_dir)
+
+    def read_reference(self, ref_dir):
+        """The reference char: the same netlist per cell, device models, corner and vdd as the model's char,
+        run at 150 C among other temperatures; scale must have written 150 C too."""
+        path = os.path.join(ref_dir, "char_results.json")
+        self.ref = load(path, ("command", "netlist_kind", "models", "corner", "vdd", "temps", "cells"),
+                        "a char_results.json of sileak char")
+        self.inputs.append((path, self.ref))
+        ref, char = self.ref, self.char
+        if ref["netlist_kind"] != self.kind:
+            fail("the reference char %s is of the %s netlist, %s of the %s one" % (
+                ref_dir, ref["netlist_kind"], self.char_dir, self.kind))
+        if ref["models"]["sha256"] != char["models"]["sha256"]:
+            fail("the reference char %s used other device models than %s (include tree SHA-256 %s against %s)" % (
+                ref_dir, self.char_dir, ref["models"]["sha256"][:16], char["models"]["sha256"][:16]))
+        if ref["corner"] != self.model["corner"] or ref["vdd"] != self.model["vdd"]:
+            fail("the reference char %s ran corner %s at %g V, %s corner %s at %g V" % (
+                ref_dir, ref["corner"], ref["vdd"], self.char_dir, self.model["corner"], self.model["vdd"]))
+        for c in self.model["cells"]:
+            rc = ref["cells"].get(c["name"])
+            if rc is None:
+                fail("the reference char %s has no cell %s" % (ref_dir, c["name"]))
+            if rc["netlist_sha256"] != c["netlist_sha256"]:
+                fail("the reference char %s ran %s on another netlist than %s (SHA-256 %s against %s)" % (
+                    ref_dir, c["name"], self.char_dir, rc["netlist_sha256"][:16], c["netlist_sha256"][:16]))
+        if COMPONENTS_AT not in ref["temps"]:
+            fail("the reference char %s has no %g C: it ran at %s C" % (ref_dir, COMPONENTS_AT, temps_text(ref["temps"])))
+        if COMPONENTS_AT not in self.scale["targets"]:
+            fail("%s has no %g C, so its laws cannot be set against the reference char there" % (
+                self.scale_dir, COMPONENTS_AT))
+        for c in self.scale["cells"].values():
+            for tj in c["temps"]:
+                if any("components" not in st for st in tj["states"]):
+                    fail("%s/scale_results.json gives no components per state: a sileak scale older than the "
+                         "components wrote it" % self.scale_dir)
 
 
 def p1_rows(runs, order):
@@ -169,7 +217,7 @@ def rel_text(x):
 def unseen_states(runs, order):
     """Every state at each temperature check ran that the fit never saw: its relative error beside its ratio
     to P1's bound; the states past 5 % that pass only by the floor; how many lie over and under."""
-    temps = sorted(set(c["temp"] for r in runs for c in r.check["cells"] if c["temp"] not in r.char_temps))
+    temps = unseen_temps(runs)
     if not temps:
         return ["check ran at no temperature that the fit never saw."]
     L = ["Relative error (library - direct) / direct of every state, with |library - direct| / P1's bound in",
@@ -216,9 +264,12 @@ def unseen_states(runs, order):
                 st["ratio"]))
     else:
         L.append("none.")
+    floor_pw = sorted(set(pw(n["floor"]) for n in signs.values()))
+    above = "above %s pW" % floor_pw[0] if len(floor_pw) == 1 else "above the floor"
     L += ["", "The sign: how many states the library puts over and under the direct value, of all states and of",
-          "those whose direct value lies above the floor of 20 pA x vdd.", "",
-          "| netlist | T (C) | states | over | under | above the floor: over | above the floor: under |",
+          "those whose direct value lies %s." % (
+              above + ", the floor of 20 pA x vdd" if len(floor_pw) == 1 else "above the floor of 20 pA x vdd"), "",
+          "| netlist | T (C) | states | over | under | %s: over | %s: under |" % (above, above),
           "|---|---|---|---|---|---|---|"]
     for r in runs:
         for t in temps:
@@ -229,6 +280,179 @@ def unseen_states(runs, order):
     floors = sorted(set("%s pW (%s)" % (pw(n["floor"]), k) for (k, _), n in signs.items()))
     L += ["", "The floor, 20 pA x vdd: %s." % "; ".join(floors)]
     return L
+
+
+def unseen_temps(runs):
+    return sorted(set(c["temp"] for r in runs for c in r.check["cells"] if c["temp"] not in r.char_temps))
+
+
+def checked_cell(r, cell, t):
+    """check's entry of one cell at one temperature, or None."""
+    for c in r.check["cells"]:
+        if c["cell"] == cell and c["temp"] == t:
+            return c
+    return None
+
+
+def compared(c):
+    """The states of one of check's entries whose direct value lies above 1 pW, with their relative error."""
+    return [(s, relative(s)) for s in c.get("states", []) if s["direct_w"] > ABOVE_W]
+
+
+def worst_rows(runs, order):
+    """Per cell, netlist and temperature the fit never saw: the state of largest |relative error| among
+    those above 1 pW, the first in state order on a tie."""
+    temps = unseen_temps(runs)
+    if not temps:
+        return ["check ran at no temperature that the fit never saw."]
+    L = ["The state of largest |relative error| (library - direct) / direct per cell, netlist and temperature the",
+         "fit never saw, among the states whose direct value lies above 1 pW.", "",
+         "| cell | netlist | " + " | ".join("%g C" % t for t in temps) + " |", "|---|---|" + "---|" * len(temps)]
+    for cell in order:
+        for r in runs:
+            if not any(c["cell"] == cell for c in r.check["cells"]):
+                continue
+            row = []
+            for t in temps:
+                c = checked_cell(r, cell, t)
+                if c is None or "excused" in c:
+                    row.append("not checked" if c is None else "left out")
+                    continue
+                worst = None
+                for st, x in compared(c):
+                    if worst is None or abs(x) > abs(worst[1]):
+                        worst = (st, x)
+                row.append("none above 1 pW" if worst is None else "%s (%s)" % (rel_text(worst[1]), worst[0]["when"]))
+            L.append("| %s | %s | %s |" % (short(cell), r.kind, " | ".join(row)))
+    return L
+
+
+def aim_rows(runs, order):
+    """The states above 1 pW whose |relative error| passes the aim at its temperature, worst first, per
+    netlist; the temperatures of the aim that check did not run at are named."""
+    limits = {}
+    for t in sorted(AIM):
+        limits.setdefault(AIM[t], []).append("%g" % t)
+    L = ["The aim: |relative error| (library - direct) / direct at most %s," %
+         " and ".join("%g %% at %s C" % (100 * lim, ", ".join(ts)) for lim, ts in sorted(limits.items())),
+         "for every state whose direct value lies above 1 pW. The states past it, worst first:", ""]
+    for r in runs:
+        checked = set(c["temp"] for c in r.check["cells"])
+        missed = []
+        for cell in order:
+            for t in sorted(AIM):
+                c = checked_cell(r, cell, t)
+                for st, x in compared(c) if c and "excused" not in c else []:
+                    if abs(x) > AIM[t]:
+                        missed.append((abs(x), short(cell), st["when"], t, x, st["direct_w"]))
+        if missed:
+            L += ["| netlist | cell | state | T (C) | relative error | direct (pW) |", "|---|---|---|---|---|---|"]
+            for _, cell, when, t, x, d in sorted(missed, key=lambda m: (-m[0], m[1], m[3], m[2])):
+                L.append("| %s | %s | %s | %g | %s | %s |" % (r.kind, cell, when, t, rel_text(x), pw(d)))
+        else:
+            L.append("%s: none." % r.kind)
+        absent = [t for t in sorted(AIM) if t not in checked]
+        if absent:
+            L.append("%s: check did not run at %s C, so the aim is not judged there." % (r.kind, temps_text(absent)))
+        L.append("")
+    return L[:-1]
+
+
+def stage_of(name):
+    """channel_2 -> 2"""
+    return int(name.rsplit("_", 1)[1])
+
+
+def state_name(when, level):
+    if level < 0:
+        return when
+    return "%s, output held at %s as written" % (when, "vdd" if level else "0 V")
+
+
+def char_components(solve, vdd, fed_stages):
+    """char's components of one solve in W, named as the model names them; a stage whose channel law holds
+    its fed junction gets it moved from junction to channel, as char fitted it."""
+    ca = solve["components_a"]
+    out = {}
+    for k in range(len(ca["channel"])):
+        fed = ca["fed_junction"][k] if k in fed_stages else 0.0
+        out["channel_%d" % k] = vdd * (ca["channel"][k] + fed)
+        out["junction_%d" % k] = vdd * (ca["junction"][k] - fed)
+        out["gidl_%d" % k] = vdd * ca["gidl"][k]
+    out["gate"] = vdd * ca["gate"]
+    out["other"] = vdd * ca["other"]
+    return out
+
+
+def components_rows(runs, order):
+    """Each state above 1 pW in the reference char at 150 C: each component significant in the model or
+    above 1 % of char's total there, char's value beside the law's, and its share of the state's error."""
+    t = COMPONENTS_AT
+    L = ["Each state whose total in the reference char at %g C lies above 1 pW, and each of its components that" % t,
+         "is significant in the model or above 1 % of that total: char's value, the law's (scale_results.json), the",
+         "difference and its share of the state's error, which is law - char of the total (the state's row",
+         "\"total\"). Where the model's channel law holds its stage's fed junction (the note",
+         "\"%s\"), char's side is channel + fed_junction" % FED_NOTE,
+         "and junction - fed_junction, and the row says yes. A disabled three-state state is compared at the",
+         "holder level that scale writes at %g C, on both sides." % t, "",
+         "| netlist | cell | state | component | fed junction with channel | char (pW) | law (pW) | law - char (pW) "
+         "| share of the state's error |", "|---|---|---|---|---|---|---|---|---|"]
+    gaps = []
+    for cell in order:
+        for r in runs:
+            mc = [c for c in r.model["cells"] if c["name"] == cell]
+            if not mc:
+                continue
+            mc = mc[0]
+            vdd = r.model["vdd"]
+            at = [x for x in r.scale["cells"].get(cell, {}).get("temps", []) if x["temp"] == t]
+            if not mc["ok"]:
+                gaps.append("%s %s: its model failed" % (r.kind, short(cell)))
+                continue
+            if not at:
+                gaps.append("%s %s: scale left it out at %g C" % (r.kind, short(cell), t))
+                continue
+            rc = r.ref["cells"][cell]
+            for sj in at[0]["states"]:
+                level = sj.get("holder_level", -1)
+                name = state_name(sj["when"], level)
+                rs = [x for x in rc["states"] if x["state"] == sj["state"] and x["temp"] == t]
+                if not rs or not rs[0]["ok"]:
+                    gaps.append("%s %s %s: the reference char has no value at %g C%s" % (
+                        r.kind, short(cell), name, t, ": " + rs[0]["reason"] if rs else ""))
+                    continue
+                solve = rs[0] if level < 0 else rs[0]["held"][level]
+                total = solve["power_w"]
+                if not total > ABOVE_W:
+                    continue
+                entry = [e for e in mc["states"] if e["state"] == sj["state"] and e["holder_level"] == level][0]
+                model = {c["name"]: c for c in entry["components"]}
+                fed = set(stage_of(c["name"]) for c in entry["components"]
+                          if c["name"].startswith("channel_") and FED_NOTE in c.get("note", ""))
+                char = char_components(solve, vdd, fed)
+                law = {c["name"]: c["power_w"] for c in sj["components"]}
+                error = sj["power_w"] - total
+                names = [c["name"] for c in sj["components"]] + [n for n in char if n not in law]
+                for n in names:
+                    cv, lv = char.get(n, 0.0), law.get(n, 0.0)
+                    if not (model.get(n, {}).get("significant") or abs(cv) > 0.01 * total):
+                        continue
+                    moved = n.startswith(("channel_", "junction_")) and stage_of(n) in fed
+                    L.append("| %s | %s | %s | %s | %s | %s | %s | %s | %s |" % (
+                        r.kind, short(cell), name, n, "yes" if moved else "no", pw(cv), pw(lv), pw(lv - cv),
+                        share_text(lv - cv, error)))
+                L.append("| %s | %s | %s | total | | %s | %s | %s | |" % (
+                    r.kind, short(cell), name, pw(total), pw(sj["power_w"]), pw(error)))
+    if gaps:
+        L += ["", "Not compared:", ""] + ["- " + g for g in gaps]
+    return L
+
+
+def share_text(part, whole):
+    if whole == 0:
+        return "n/a"
+    x = 100 * part / whole
+    return "0.0 %" if abs(x) < 0.05 else "%+.1f %%" % x
 
 
 def time_rows(runs):
@@ -334,16 +558,21 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("-o", required=True, help="the report to write")
     ap.add_argument("--note", default="", help="which run made the inputs")
-    ap.add_argument("inputs", nargs="+", help="CHAR_DIR SCALE_DIR CHECK.json, one triple per netlist kind")
+    ap.add_argument("inputs", nargs="+",
+                    help="CHAR_DIR SCALE_DIR CHECK.json [REF_DIR], one set per netlist kind, every kind with its "
+                         "REF_DIR or none")
     a = ap.parse_args()
     check_out("report_temperature_model", a.o)
-    if len(a.inputs) % 3:
-        fail("inputs come in triples, CHAR_DIR SCALE_DIR CHECK.json; got %d paths" % len(a.inputs))
-    runs = [Run(*a.inputs[i:i + 3]) for i in range(0, len(a.inputs), 3)]
+    # two netlist kinds at most: 3 or 6 paths are triples, 4 or 8 quadruples
+    size = {3: 3, 6: 3, 4: 4, 8: 4}.get(len(a.inputs))
+    if size is None:
+        fail("inputs come as CHAR_DIR SCALE_DIR CHECK.json per netlist kind, or with REF_DIR after each, for one or "
+             "two netlist kinds; got %d paths" % len(a.inputs))
+    runs = [Run(*a.inputs[i:i + size]) for i in range(0, len(a.inputs), size)]
     build = sileak_build("report_temperature_model", [x for r in runs for x in r.inputs])
     kinds = [r.kind for r in runs]
     if len(set(kinds)) != len(kinds):
-        fail("two triples of one netlist kind: %s" % ", ".join(kinds))
+        fail("two sets of one netlist kind: %s" % ", ".join(kinds))
     if any(r.char["models"]["sha256"] != runs[0].char["models"]["sha256"] for r in runs):
         fail("the netlist kinds' runs used different device models")
     order = []
@@ -363,14 +592,22 @@ def main():
         L += ["- %s char: `%s`" % (r.kind, r.char["command"]),
               "- %s scale: `%s`" % (r.kind, r.scale["command"]),
               "- %s check: `%s`" % (r.kind, r.check["command"])]
+        if r.ref:
+            L.append("- %s reference char: `%s`" % (r.kind, r.ref["command"]))
     L += ["",
           "char splits each state's leakage into components (architecture, section 5, \"Instrumented deck\") and fits",
           "each significant one by its law (section 5, \"Laws\"): channel_k per channel-connected stage by the reference",
           "paper's eq. (3) (II.B), I = A (kT/q)^2 exp(-Vth / (N kT/q)), with N from the gate nudge and A and Vth fitted;",
           "junction_k by I = J (T/T0)^3 exp(-(Eg/k)(1/T - 1/T0)); gidl_k, gate and other by I = G (1 + g (T - T0)),",
-          "T0 = 298.15 K. A junction current whose fitted Eg lies below 0.6 eV is fitted by the linear law (the note",
-          "says so); a Vth outside its stage's window (DR15) or an Eg above 1.4 eV is held at that end and the",
-          "prefactor fitted again (DR7). Currents are power-equivalent (P = vdd x I); residuals and totals are in pW.",
+          "T0 = 298.15 K. Each fit weights every point by the component's own size there, its current over its",
+          "largest, so that a small point does not tilt the line. A junction current whose fitted Eg lies below 0.6 eV",
+          "is fitted by the linear law (the note says so); a Vth outside its stage's window (DR15) or an Eg above",
+          "1.4 eV is held at that end and the prefactor fitted again (DR7). A stage's fed junction, the junction",
+          "current at the inner nodes between off devices that its stack feeds, joins that stage's channel when it",
+          "lies above 1 % of the total at two or more temperatures and rises like diffusion current there (Eg at",
+          "least 0.6 eV); the channel law then carries the note",
+          "\"%s\"." % FED_NOTE,
+          "Currents are power-equivalent (P = vdd x I); residuals and totals are in pW.",
           "scale writes vdd times the sum of the laws; check re-simulates every state with its own deck and holds",
           "the scaled library to P1's bound, max(5 % of direct, 20 pA x vdd).", ""]
     L += ["## Summary", ""] + summary_rows(runs, order)
@@ -393,6 +630,14 @@ def main():
     L += ["", "Left out by scale: " + ("none." if not left else "")] + left
     L += ["", "Misses of check: " + ("none." if not misses else "")] + misses
     L += ["", "## P1 state by state at the temperatures the fit never saw", ""] + unseen_states(runs, order)
+    L += ["", "## Worst per cell", ""] + worst_rows(runs, order)
+    L += ["", "## The aim", ""] + aim_rows(runs, order)
+    L += ["", "## Components at %g C against char" % COMPONENTS_AT, ""]
+    if all(r.ref for r in runs):
+        L += components_rows(runs, order)
+    else:
+        L.append("No reference char was given (REF_DIR after each netlist kind's CHECK.json), so the laws are not "
+                 "set against char at %g C." % COMPONENTS_AT)
     tl, tnotes = time_rows(runs)
     L += ["", "## Time: scale against char", "",
           "Wall seconds as each command measured it (char_results.json, scale_results.json, check's --json), all from",

@@ -9,7 +9,9 @@
 #          A   direct 800 pW, library 840.08 pW: +5.01 %, 1.002 of its 5 % bound, a miss, not listed (over,
 #              above the floor)
 # The list goes by |relative error|, largest first; a second check.json puts 60 C at +5.01 % and 150 C at
-# -5.02 %, so the order turns. A state whose direct value is text is refused with exit 2.
+# -5.02 %, so the order turns. A state whose direct value is text is refused with exit 2. A real char of
+# inv_8 at 60 and 150 C, given as the reference, gives each state's channel and total at 150 C against
+# the laws.
 # Usage: report_temperature_states.sh SILEAK
 set -u
 sileak=$1
@@ -20,6 +22,8 @@ plain=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 "$sileak" char --cells inv_8 --netlist "$plain" --temp 25,85,125 --out "$w/char" --cache build/simcache \
   >"$w/char.txt" 2>&1 || { cat "$w/char.txt"; fail "char failed"; }
 "$sileak" scale "$w/char" --temp 60,150 --out "$w/scale" >"$w/scale.txt" 2>&1 || { cat "$w/scale.txt"; fail "scale failed"; }
+"$sileak" char --cells inv_8 --netlist "$plain" --temp 60,150 --out "$w/ref" --cache build/simcache \
+  >"$w/ref.txt" 2>&1 || { cat "$w/ref.txt"; fail "the reference char failed"; }
 
 # check.json WHICH: the values above, or with WHICH swap the two listed states' sizes exchanged
 check_json() {
@@ -50,7 +54,7 @@ PY
 check_json plain >"$w/check.json" || fail "writing check.json failed"
 check_json swap >"$w/check_swap.json" || fail "writing check_swap.json failed"
 python3 tests/scripts/stamp_commit.py 0123456789abcdef0123456789abcdef01234567 \
-  "$w"/char/*.json "$w/scale/scale_results.json" "$w/check.json" "$w/check_swap.json"
+  "$w"/char/*.json "$w/scale/scale_results.json" "$w/check.json" "$w/check_swap.json" "$w/ref/char_results.json"
 
 report() {  # CHECK_JSON OUT
   python3 scripts/report_temperature_model.py -o "$2" "$w/char" "$w/scale" "$1" >"$2.txt" 2>&1 || { cat "$2.txt"; fail "the report failed on $1"; }
@@ -72,6 +76,23 @@ report "$w/check_swap.json" "$w/report_swap.md"
 want="| inv_8 | plain | !A | 150 | 34.1 | 35.9 | -5.02 % | 36 | 0.0501 |
 | inv_8 | plain | !A | 60 | 21 | 20 | +5.01 % | 36 | 0.0278 |"
 [ "$(list "$w/report_swap.md")" = "$want" ] || fail "the list with 150 C at -5.02 %: $(list "$w/report_swap.md")"
+
+# the reference char: per state its channel_0 and total at 150 C, char's total as char_results.json holds it
+python3 scripts/report_temperature_model.py -o "$w/ref.md" "$w/char" "$w/scale" "$w/check.json" "$w/ref" >"$w/ref.md.txt" 2>&1 ||
+  { cat "$w/ref.md.txt"; fail "the report failed with the reference char"; }
+sed -n '/^## Components at 150 C/,/^## Time/p' "$w/ref.md"
+for when in '!A' A; do
+  total=$(python3 - "$w/ref/char_results.json" "$when" <<'PY'
+import json, sys
+d = json.load(open(sys.argv[1]))
+print("%.4g" % [s["power_w"] * 1e12 for s in d["cells"]["sky130_fd_sc_hd__inv_8"]["states"]
+                if s["when"] == sys.argv[2] and s["temp"] == 150][0])
+PY
+)
+  grep -qE "^\| plain \| inv_8 \| $when \| channel_0 \| no \| [0-9.e+-]+ \| [0-9.e+-]+ \| [0-9.e+-]+ \| [+-][0-9.]+ % \|$" "$w/ref.md" ||
+    fail "$w/ref.md has no channel_0 row for $when"
+  grep -qE "^\| plain \| inv_8 \| $when \| total \| \| $total \| " "$w/ref.md" || fail "$w/ref.md has no total $total pW for $when"
+done
 
 # a direct value that is text is refused
 python3 - "$w/check.json" "$w/check_text.json" <<'PY'

@@ -64,6 +64,8 @@ ENTRIES = [
 ]
 # the state's residual (model - measured) at 25, 85, 125 C, as a share of the model's value
 RESIDUAL = [0.004, -0.003, 0.002]
+# char's note on a channel law that holds its stage's fed junction (kFedNote)
+FED_NOTE = "holds the junction current of the inner nodes that the stack feeds"
 # a component below the 1 % share: listed, never evaluated
 GATE = {"name": "gate", "law": "linear", "stage": -1, "significant": False, "largest_share": 0.0021}
 
@@ -139,6 +141,14 @@ def main():
     short = model([cell(net, sha)])
     short["cells"][0]["capacitance"]["Z"]["capacitance_f"].pop()
     write("capacitance_short", json.dumps(short, indent=1) + "\n")
+    # channel laws that hold their stage's fed junction, as char notes them: !A&!TE_B's channel_0, and
+    # channel_2 of A&TE_B held at vdd, the level written above 85 C
+    fed = json.loads(text)
+    for e in fed["cells"][0]["states"]:
+        for c in e["components"]:
+            if (e["state"], e["holder_level"], c["name"]) in ((0, -1, "channel_0"), (3, 1, "channel_2")):
+                c["note"] = FED_NOTE
+    write("fed", json.dumps(fed, indent=1) + "\n")
     # check's JSON for the plots (sileak check --json's form): the model's value x 1.02 at 60 and 150 C
     cells = []
     for t in (60.0, 150.0):

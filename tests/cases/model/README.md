@@ -8,6 +8,8 @@ are the laws at 25, 85 and 125 C less a chosen residual. The first key of each f
 
 - ebufn_2: the good model. State !A&TE_B's larger holder level flips between 60 C (output held at 0 V)
   and 85 C (held at vdd).
+- fed: the good model with char's fed-junction note on the channel laws of !A&!TE_B (channel_0) and of
+  A&TE_B held at vdd (channel_2), for the report's components against a reference char.
 - one_failed, all_failed: a second cell (ebufn_1) whose fit failed, beside ebufn_2 and alone.
 - netlist_changed: the netlist's SHA-256 is not the file's. garbled: cut in half. wrong_type: vdd is text.
 - no_capacitance: pin Z has no written capacitance. capacitance_short: Z's written capacitance has two
