@@ -25,9 +25,16 @@ for kind in plain extracted; do
   bash scripts/p1_gate.sh "$kind"
 done
 python3 scripts/report_check.py --note "$note" -o "$out/check.md" build/check/plain.json build/check/extracted.json
+
+# the reference char: the flow's char of each netlist at the temperatures the fit never saw
+rm -rf "$out/ref150"
+build/sileak char --cells "${CELLS:-cells/hot6.txt}" --netlist "$kit_spice" --netlist-kind plain \
+  --temp 40,60,105,115,150 --out "$out/ref150/plain" --cache "${SILEAK_CACHE:-build/simcache}" --quiet
+build/sileak char --cells "${CELLS:-cells/hot6.txt}" --netlist build/extracted --netlist-kind extracted \
+  --temp 40,60,105,115,150 --out "$out/ref150/extracted" --cache "${SILEAK_CACHE:-build/simcache}" --quiet
 python3 scripts/report_temperature_model.py --note "$note" -o "$out/temperature-model.md" \
-  build/lib/plain build/p1/plain/lib build/p1/plain/check.json \
-  build/lib/extracted build/p1/extracted/lib build/p1/extracted/check.json
+  build/lib/plain build/p1/plain/lib build/p1/plain/check.json "$out/ref150/plain" \
+  build/lib/extracted build/p1/extracted/lib build/p1/extracted/check.json "$out/ref150/extracted"
 
 # fanout chains on an empty cache, and the grid's time against an earlier commit
 rm -rf build/chain
@@ -52,4 +59,4 @@ bash bench/liberty_speed.sh build 5 >"$out/liberty-speed.md"
 bash bench/models_load.sh build 1000 2 >"$out/models-load.md"
 
 [ -z "$(git status --porcelain)" ] || { echo "make_reports: the run left the tree changed" >&2; git status --short >&2; exit 1; }
-echo "make_reports: $out holds the reports; copy *.md into reports/ and samples/ into docs/samples/"
+echo "make_reports: $out holds the reports; copy *.md into reports/ and samples/ into docs/samples/ (ref150/ is the reference char)"

@@ -317,7 +317,10 @@ All reports and the Liberty sample in docs/samples come from one clean clone of 
 `.ci/run` has passed: `bash scripts/make_reports.sh OUT "RUN_NOTE"` reruns the flow cold and warm, check,
 the P1 gate, the fanout chains on an empty cache, the first cells and both benchmarks, and writes every
 report into OUT, outside the tree, so that no report names a tree with uncommitted changes. Its files
-are then copied into reports/ and docs/samples/.
+are then copied into reports/ and docs/samples/. For reports/temperature-model.md it also runs the flow's
+char of each netlist at 40, 60, 105, 115 and 150 C into OUT/ref150/KIND, the reference against which
+the report sets each component's law at 150 C. The report refuses a reference char of another netlist
+or other device models than the model's char, and one without 150 C.
 
 ## Layout
 
