@@ -190,11 +190,14 @@ Each line is written whole in one write, so lines from the workers never mix.
   folder and in a copy of the tree.
 - `scale` evaluates it at each target, the larger holder level of a disabled state at that temperature,
   pin rise, fall and capacitance each on the least-squares line in T through char's written values, and
-  writes one library per target in the kit's naming; it runs no ngspice. The libraries, the plots (drawn
-  in the run's own folder under `${TMPDIR:-/tmp}` first) and `scale_results.json` are written all or
-  nothing as char writes, and `--out` and `--plot` are checked as char checks `--out`. A target above
-  125 C says in the header comment, each cell's comment, on stderr and in `scale_results.json` that the
-  device models are extrapolated; one outside the characterised temperatures that the fit is. A model
+  writes one library per target in the kit's naming; it runs no ngspice. `scale_results.json` gives per
+  target and state the written value and each component's value there in W (vdd times its law, named as in
+  `leakage_model.json`, 0 where the component is not significant). They stand in the model's order and
+  add up to the written value; a disabled state gives them for each holder level as well. The libraries,
+  the plots (drawn in the run's own folder under `${TMPDIR:-/tmp}` first) and `scale_results.json` are
+  written all or nothing as char writes, and `--out` and `--plot` are checked as char checks `--out`. A
+  target above 125 C says in the header comment, each cell's comment, on stderr and in
+  `scale_results.json` that the device models are extrapolated; one outside the characterised temperatures that the fit is. A model
   whose netlist no longer has its SHA-256 is refused. A characterised corner is char's to write: a target
   whose corner name is one the model was characterised at (85 or 85.2 against 85 C, both tt_085C_1v80) is
   refused with exit 2 naming char's library for it, and so is an `--out` that holds a library of the
@@ -329,7 +332,10 @@ All reports and the Liberty sample in docs/samples come from one clean clone of 
 `.ci/run` has passed: `bash scripts/make_reports.sh OUT "RUN_NOTE"` reruns the flow cold and warm, check,
 the P1 gate, the fanout chains on an empty cache, the first cells and both benchmarks, and writes every
 report into OUT, outside the tree, so that no report names a tree with uncommitted changes. Its files
-are then copied into reports/ and docs/samples/.
+are then copied into reports/ and docs/samples/. For reports/temperature-model.md it also runs the flow's
+char of each netlist at 40, 60, 105, 115 and 150 C into OUT/ref150/KIND, the reference against which
+the report sets each component's law at 150 C. The report refuses a reference char of another netlist
+or other device models than the model's char, and one without 150 C.
 
 ## Layout
 
