@@ -36,6 +36,9 @@ python3 scripts/report_temperature_model.py --note "$note" -o "$out/temperature-
   build/lib/plain build/p1/plain/lib build/p1/plain/check.json "$out/ref150/plain" \
   build/lib/extracted build/p1/extracted/lib build/p1/extracted/check.json "$out/ref150/extracted"
 
+# the temperature model's candidate fits against a sweep of 25..160 C
+bash bench/temperature_sweep.sh "$out/temperature-candidates.md" "$note"
+
 # fanout chains on an empty cache, and the grid's time against an earlier commit
 rm -rf build/chain
 SILEAK_CACHE=build/chain/fresh-cache bash scripts/chain_ci.sh report

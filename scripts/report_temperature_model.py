@@ -58,7 +58,7 @@ def kind_law(name):
     """The law a component's kind takes (architecture, section 5, "Laws")."""
     if name.startswith("channel"):
         return "channel"
-    if name.startswith("junction"):
+    if name.startswith(("junction", "fed_junction")):
         return "junction"
     return "linear"
 
@@ -371,13 +371,15 @@ def state_name(when, level):
 
 def char_components(solve, vdd, fed_stages):
     """char's components of one solve in W, named as the model names them; a stage whose channel law holds
-    its fed junction gets it moved from junction to channel, as char fitted it."""
+    its fed junction gets it moved from fed_junction to channel, as char fitted it."""
     ca = solve["components_a"]
     out = {}
     for k in range(len(ca["channel"])):
-        fed = ca["fed_junction"][k] if k in fed_stages else 0.0
-        out["channel_%d" % k] = vdd * (ca["channel"][k] + fed)
-        out["junction_%d" % k] = vdd * (ca["junction"][k] - fed)
+        fed = ca["fed_junction"][k]
+        moved = k in fed_stages
+        out["channel_%d" % k] = vdd * (ca["channel"][k] + (fed if moved else 0.0))
+        out["junction_%d" % k] = vdd * ca["junction"][k]
+        out["fed_junction_%d" % k] = 0.0 if moved else vdd * fed
         out["gidl_%d" % k] = vdd * ca["gidl"][k]
     out["gate"] = vdd * ca["gate"]
     out["other"] = vdd * ca["other"]
@@ -393,7 +395,8 @@ def components_rows(runs, order):
          "difference and its share of the state's error, which is law - char of the total (the state's row",
          "\"total\"). Where the model's channel law holds its stage's fed junction (the note",
          "\"%s\"), char's side is channel + fed_junction" % FED_NOTE,
-         "and junction - fed_junction, and the row says yes. A disabled three-state state is compared at the",
+         "and the row says yes; elsewhere char's fed junction is compared with the law's fed_junction_k. A disabled",
+         "three-state state is compared at the",
          "holder level that scale writes at %g C, on both sides." % t, "",
          "| netlist | cell | state | component | fed junction with channel | char (pW) | law (pW) | law - char (pW) "
          "| share of the state's error |", "|---|---|---|---|---|---|---|---|---|"]
@@ -437,7 +440,7 @@ def components_rows(runs, order):
                     cv, lv = char.get(n, 0.0), law.get(n, 0.0)
                     if not (model.get(n, {}).get("significant") or abs(cv) > 0.01 * total):
                         continue
-                    moved = n.startswith(("channel_", "junction_")) and stage_of(n) in fed
+                    moved = n.startswith("channel_") and stage_of(n) in fed
                     L.append("| %s | %s | %s | %s | %s | %s | %s | %s | %s |" % (
                         r.kind, short(cell), name, n, "yes" if moved else "no", pw(cv), pw(lv), pw(lv - cv),
                         share_text(lv - cv, error)))
@@ -606,7 +609,7 @@ def main():
           "current at the inner nodes between off devices that its stack feeds, joins that stage's channel when it",
           "lies above 1 % of the total at two or more temperatures and rises like diffusion current there (Eg at",
           "least 0.6 eV); the channel law then carries the note",
-          "\"%s\"." % FED_NOTE,
+          "\"%s\"; a flat one is fitted apart as fed_junction_k." % FED_NOTE,
           "Currents are power-equivalent (P = vdd x I); residuals and totals are in pW.",
           "scale writes vdd times the sum of the laws; check re-simulates every state with its own deck and holds",
           "the scaled library to P1's bound, max(5 % of direct, 20 pA x vdd).", ""]

@@ -43,11 +43,11 @@ report() {  # OUT PATHS...
 report "$w/report.md" "$w/char" "$w/scale" "$w/check.json" "$w/ref"
 sed -n '/^## Worst per cell/,/^## Time/p' "$w/report.md"
 
-# the components at 150 C: !A&!TE_B and A&TE_B held at vdd compare channel + fed and junction - fed; !A&TE_B
+# the components at 150 C: !A&!TE_B and A&TE_B held at vdd compare channel + fed with the channel law; !A&TE_B
 # held at vdd lies at 0.999 pW, A&!TE_B at 1.001 pW, where other at 1.01 % is compared and gate at 0.99 % is not
 section() { sed -n "/^## $2/,/^## /p" "$1" | grep '^| extracted'; }
 want="| extracted | ebufn_2 | !A&!TE_B | channel_0 | yes | 160 | 156 | -4.039 | +351.2 % |
-| extracted | ebufn_2 | !A&!TE_B | junction_0 | yes | 420 | 422.9 | 2.888 | -251.2 % |
+| extracted | ebufn_2 | !A&!TE_B | junction_0 | no | 420 | 422.9 | 2.888 | -251.2 % |
 | extracted | ebufn_2 | !A&!TE_B | gidl_0 | no | 1.755 | 1.755 | 0 | 0.0 % |
 | extracted | ebufn_2 | !A&!TE_B | total | | 581.8 | 580.6 | -1.15 | |
 | extracted | ebufn_2 | A&!TE_B | channel_1 | no | 0.726 | 1912 | 1912 | +78.8 % |
@@ -56,7 +56,7 @@ want="| extracted | ebufn_2 | !A&!TE_B | channel_0 | yes | 160 | 156 | -4.039 | 
 | extracted | ebufn_2 | A&!TE_B | other | no | 0.01011 | 0 | -0.01011 | 0.0 % |
 | extracted | ebufn_2 | A&!TE_B | total | | 1.001 | 2426 | 2425 | |
 | extracted | ebufn_2 | A&TE_B, output held at vdd as written | channel_2 | yes | 6.5e+04 | 6.672e+04 | 1722 | -140.4 % |
-| extracted | ebufn_2 | A&TE_B, output held at vdd as written | junction_2 | yes | 7000 | 4052 | -2948 | +240.4 % |
+| extracted | ebufn_2 | A&TE_B, output held at vdd as written | junction_2 | no | 7000 | 4052 | -2948 | +240.4 % |
 | extracted | ebufn_2 | A&TE_B, output held at vdd as written | gidl_2 | no | 8.395 | 8.395 | -5e-05 | 0.0 % |
 | extracted | ebufn_2 | A&TE_B, output held at vdd as written | total | | 7.201e+04 | 7.078e+04 | -1226 | |"
 got=$(section "$w/report.md" "Components at 150 C")

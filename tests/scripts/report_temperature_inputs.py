@@ -44,30 +44,31 @@ write(os.path.join(w, "char", "char_results.json"), {
     "cells": {CELL: {"netlist_sha256": cell["netlist_sha256"], "ok": True, "error": "", "states": []}}})
 
 
-# one solve: {"channel_k": pW, "junction_k": pW (the fed part included), "fed_k": pW, "gidl_k", "gate", "other"}
+# one solve: {"channel_k": pW, "junction_k": pW (without the fed part), "fed_k": pW, "gidl_k", "gate", "other"}
 def solve(parts):
     def per_stage(kind):
         return [amps(parts.get("%s_%d" % (kind, k), 0.0)) for k in range(3)]
     ca = {"channel": per_stage("channel"), "junction": per_stage("junction"), "gidl": per_stage("gidl"),
           "fed_junction": per_stage("fed"), "gate": amps(parts.get("gate", 0.0)), "other": amps(parts.get("other", 0.0))}
-    total = sum(ca["channel"]) + sum(ca["junction"]) + sum(ca["gidl"]) + ca["gate"] + ca["other"]
+    total = (sum(ca["channel"]) + sum(ca["junction"]) + sum(ca["fed_junction"]) + sum(ca["gidl"]) + ca["gate"] +
+             ca["other"])
     return {"power_w": vdd * total, "components_a": ca, "nudge_n": [None, None, None], "ok": True, "reason": ""}
 
 
 # A&!TE_B at 150 C: 1.001 pW in all, other 1.01 % of it (compared though no law holds it), gate 0.99 % (not)
 a_total = 1.001
-a_parts = {"junction_0": 0.15, "gidl_1": 0.10, "junction_1": 0.005, "fed_1": 0.004, "other": 0.0101 * a_total,
+a_parts = {"junction_0": 0.15, "gidl_1": 0.10, "junction_1": 0.001, "fed_1": 0.004, "other": 0.0101 * a_total,
            "gate": 0.0099 * a_total}
-a_parts["channel_1"] = a_total - sum(v for k, v in a_parts.items() if not k.startswith("fed"))
+a_parts["channel_1"] = a_total - sum(a_parts.values())
 AT_150 = [
     # !A&!TE_B: channel_0 holds the fed junction, so char's side is 160 and 420
-    [{"channel_0": 150.0, "junction_0": 430.0, "fed_0": 10.0, "gidl_0": 1.755}],
+    [{"channel_0": 150.0, "junction_0": 420.0, "fed_0": 10.0, "gidl_0": 1.755}],
     # !A&TE_B: scale writes held at vdd, whose 0.999 pW is left out; held at 0 V is larger in char
     [{"channel_1": 150.0, "junction_1": 40.0, "gidl_1": 10.0}, {"channel_2": 0.9, "junction_2": 0.09, "gidl_2": 0.009}],
     [a_parts],
     # A&TE_B: held at vdd, written, its channel_2 holds the fed junction: 65000 and 7000 on char's side
     [{"channel_2": 1.0, "junction_2": 1.0, "gidl_2": 1.0},
-     {"channel_2": 60000.0, "junction_2": 12000.0, "fed_2": 5000.0, "gidl_2": 8.3948}],
+     {"channel_2": 60000.0, "junction_2": 7000.0, "fed_2": 5000.0, "gidl_2": 8.3948}],
 ]
 
 
