@@ -164,8 +164,10 @@ void draw(const std::string& gnuplot, const std::string& dir, const std::string&
     const fs::path out = fs::path(dir) / png;
     std::error_code ec;
     fs::remove(out, ec);
-    // A tracked child, so that a stop ends it
-    const sim::RunResult r = sim::run_child({"gnuplot", {gnuplot, script}, dir, log.string(), false});
+    // A tracked child, so that a stop ends it. HOME is its own folder because gnuplot 6.0 dies of SIGSEGV
+    // when HOME is set but empty, as it is in CI's runs.
+    const sim::RunResult r =
+        sim::run_child({"gnuplot", {gnuplot, script}, dir, log.string(), false, {"HOME=" + fs::absolute(dir).string()}});
     if (r.stopped) sim::wait_for_stop();
     if (r.exit_code < 0) throw PlotError("cannot start gnuplot for " + script + ": " + r.err);
     std::string said;

@@ -203,7 +203,14 @@ RunResult run_child(const ChildRun& run) {
     if (run.argv.empty()) throw std::invalid_argument("run_child: no program");
     std::string log;
     if (!run.log.empty()) log = fs::absolute(run.log).string();
-    return start_and_wait(run.what, run.argv, run.folder, log, log, run.capture, own_environment(), nullptr);
+    std::vector<std::string> env;
+    for (auto& e : own_environment()) {
+        bool replaced = false;
+        for (auto& set : run.env_set) replaced |= e.compare(0, set.find('=') + 1, set, 0, set.find('=') + 1) == 0;
+        if (!replaced) env.push_back(e);
+    }
+    env.insert(env.end(), run.env_set.begin(), run.env_set.end());
+    return start_and_wait(run.what, run.argv, run.folder, log, log, run.capture, env, nullptr);
 }
 
 std::string ngspice_version(const std::string& ngspice) {

@@ -25,6 +25,7 @@ struct ChildRun {
     std::string folder;
     std::string log;
     bool capture = false;
+    std::vector<std::string> env_set;  // NAME=VALUE, each in place of the variable NAME of this process
 };
 RunResult run_child(const ChildRun& run);
 
