@@ -64,6 +64,13 @@ void check_vdd(double vdd) {
         throw InputError("--vdd " + show(vdd) + ": the supply must be a positive voltage");
 }
 
+void check_library_set(const std::string& name) {
+    if (name.empty()) throw InputError("--library-set names no library set");
+    for (unsigned char c : name)
+        if (!std::isalnum(c) && c != '_')
+            throw InputError("--library-set '" + name + "': a library set is letters, digits and underscores");
+}
+
 void check_temperatures(const std::vector<double>& temps, const std::string& process, double vdd) {
     if (temps.empty()) throw InputError("--temp names no temperature");
     std::map<std::string, double> corners;

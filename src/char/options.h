@@ -31,6 +31,10 @@ void check_temperatures(const std::vector<double>& temps, const std::string& pro
 // vdd must be finite and positive. Throws InputError.
 void check_vdd(double vdd);
 
+// A library set (--library-set) is one or more letters, digits and underscores, since it becomes part of
+// the library's name and its files' names. Throws InputError naming the text.
+void check_library_set(const std::string& name);
+
 // Full cell names, each once: the same cell named twice (by short or full name) is an InputError naming
 // both spellings.
 void check_distinct_cells(const std::vector<std::string>& given, const std::vector<std::string>& full);

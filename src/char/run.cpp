@@ -45,6 +45,7 @@ int run_char(const CharOptions& opt) {
     const std::string kind =
         !opt.netlist_kind.empty() ? opt.netlist_kind : (fs::is_directory(opt.netlist) ? "extracted" : "plain");
     if (kind != "plain" && kind != "extracted") throw InputError("--netlist-kind " + kind + ": plain or extracted");
+    if (opt.library_set) check_library_set(*opt.library_set);
 
     const auto given = read_cell_list(opt.cells);
     std::vector<std::string> full;
@@ -64,8 +65,10 @@ int run_char(const CharOptions& opt) {
     const std::string models_text = shown_path(kit.model_lib) + ", section " + opt.corner + " (include tree of " +
                                     std::to_string(models.files.size()) + " files, SHA-256 " + models.sha256 + ")";
     // Every output is checked before any deck runs; the folder is made only when the run writes. Each
-    // netlist kind has its own library name, so OpenSTA can load both in one session (section 2, fact 11).
-    const std::string libname = "sileak_" + kit.library + "_" + kind;
+    // netlist kind and library set has its own library name, so OpenSTA can load them in one session
+    // (section 2, fact 11). The name goes into no deck, so a cell shared by two sets hits the cache.
+    const std::string libname =
+        "sileak_" + kit.library + "_" + (opt.library_set ? *opt.library_set + "_" : std::string()) + kind;
     std::vector<std::string> out_names{"char_results.json", "leakage_model.json"};
     for (double t : opt.temps) out_names.push_back(libname + "__" + corner_name(opt.corner, t, opt.vdd) + ".lib");
     check_out_folder(opt.out);

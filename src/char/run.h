@@ -1,5 +1,6 @@
 // `sileak char`: the whole characterisation of a cell list on one netlist (R2).
 #pragma once
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -9,6 +10,7 @@ struct CharOptions {
     std::string cells;            // file of cell names or a comma list
     std::string netlist;          // folder of <cell>.spice or one SPICE file
     std::string netlist_kind;     // plain | extracted; "" = extracted for a folder, plain for a file
+    std::optional<std::string> library_set;  // map: sileak_sky130_fd_sc_hd_map_plain
     std::vector<double> temps{25, 85, 125};
     std::string out;
     std::string kit = "sky130hd";

@@ -83,6 +83,7 @@ int main(int argc, char** argv) {
 
     sileak::chr::CharOptions co;
     std::string temps = "25,85,125";
+    std::string library_set;
     auto* ch = app.add_subcommand("char", "characterise the cells' leakage and pin capacitance");
     ch->add_option("--cells", co.cells, "file of cell names (one a line) or a comma list")->required();
     ch->add_option("--netlist", co.netlist, "folder of <cell>.spice, or one SPICE file holding the subckts")->required();
@@ -90,6 +91,9 @@ int main(int argc, char** argv) {
         ->check(CLI::IsMember({"plain", "extracted"}));
     ch->add_option("--temp", temps, "temperatures in C, comma-separated, each within -40..175");
     ch->add_option("--out", co.out, "folder for the libraries and char_results.json")->required();
+    auto* char_set = ch->add_option("--library-set", library_set,
+                                    "a name for the cell list, after the kit's library name: "
+                                    "sileak_sky130_fd_sc_hd_NAME_plain (letters, digits and underscores)");
     ch->add_option("--kit", co.kit, "kit");
     ch->add_option("--corner", co.corner, "process corner: a section of the kit's model library");
     ch->add_option("--vdd", co.vdd, "supply in V, positive");
@@ -152,6 +156,7 @@ int main(int argc, char** argv) {
         if (*ch) {
             sileak::chr::check_vdd(co.vdd);
             co.temps = sileak::chr::parse_temperatures(temps, co.corner, co.vdd);
+            if (char_set->count()) co.library_set = library_set;
             co.command_line = command_line(argc, argv);
             sileak::sim::install_signal_handlers();
             return sileak::chr::run_char(co);

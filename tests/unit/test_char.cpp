@@ -14,6 +14,7 @@
 #include "char/capacitance.h"
 #include "char/kit.h"
 #include "char/leakage.h"
+#include "char/options.h"
 #include "char/library.h"
 #include "char/run.h"
 #include "char/states.h"
@@ -241,6 +242,42 @@ TEST_CASE("kit: nokit - an unknown cell - a missing netlist and a garbled Libert
     fs::create_directories("build/unit-tests");
     std::ofstream("build/unit-tests/garbled.lib") << "library (x) {\n  cell (y) {\n    area : 1;\n";
     CHECK_THROWS_WITH(liberty::parse_file("build/unit-tests/garbled.lib"), ContainsSubstring("garbled.lib:"));
+}
+
+TEST_CASE("kit: the cells file with sixteen cells reads") {
+    const std::vector<std::string> want{"inv_1",  "buf_1",   "nand2_1", "nor2_1",  "nand3_1",   "nor3_1",
+                                        "and2_1", "or2_1",   "xor2_1",  "xnor2_1", "a21oi_1",   "o21ai_0",
+                                        "mux2i_1", "a2111oi_0", "nor4_2", "inv_8"};
+    auto kit = chr::resolve_kit("sky130hd");
+    auto kit_lib = liberty::parse_file(kit.header_liberty);
+    const auto given = chr::read_cell_list("cells/map.txt");
+    REQUIRE(given.size() == want.size());
+    std::vector<std::string> full;
+    for (size_t i = 0; i < given.size(); ++i) {
+        CHECK(given[i] == "sky130_fd_sc_hd__" + want[i]);
+        full.push_back(kit.full_name(given[i]));
+        const auto spec = chr::cell_from_kit(kit_lib, kit, full.back());
+        CHECK(!spec.inputs.empty());
+        CHECK(chr::lef_area(kit.lef, full.back()) > 0);
+    }
+    CHECK_NOTHROW(chr::check_distinct_cells(given, full));
+}
+
+TEST_CASE("kit: a cell of the sixteen missing from the kit fails naming it") {
+    const auto given = chr::read_cell_list("tests/cases/cli/map_nokit.txt");
+    REQUIRE(given.size() == 16);
+    auto kit = chr::resolve_kit("sky130hd");
+    auto kit_lib = liberty::parse_file(kit.header_liberty);
+    std::vector<std::string> unknown;
+    for (auto& c : given) {
+        try {
+            chr::cell_from_kit(kit_lib, kit, kit.full_name(c));
+        } catch (const std::exception& e) {
+            CHECK_THAT(e.what(), ContainsSubstring("unknown cell " + c));
+            unknown.push_back(c);
+        }
+    }
+    CHECK(unknown == std::vector<std::string>{"sky130_fd_sc_hd__nokit_1"});
 }
 
 TEST_CASE("capacitance: the largest rise, fall and capacitance are written apart - unequal values in both orders") {

@@ -59,3 +59,11 @@ TEST_CASE("inputs: a cell named twice fails - naming both spellings in either or
     CHECK_THROWS_WITH(check_distinct_cells({inv, "nand3_1", "inv_8"}, {inv, nand, inv}),
                       ContainsSubstring("(as 'sky130_fd_sc_hd__inv_8' and as 'inv_8')"));
 }
+
+TEST_CASE("inputs: a library set of letters, digits and underscores passes - a hyphen or an empty name fails") {
+    for (const char* name : {"map", "map_2", "M", "_", "0"}) CHECK_NOTHROW(check_library_set(name));
+    CHECK_THROWS_WITH(check_library_set("map-2"), ContainsSubstring("--library-set 'map-2': a library set is letters, digits and underscores"));
+    CHECK_THROWS_WITH(check_library_set("-"), ContainsSubstring("--library-set '-'"));
+    CHECK_THROWS_WITH(check_library_set(""), ContainsSubstring("--library-set names no library set"));
+    for (const char* name : {"map.2", "map 2", "map/2", "map\xc3\xa9"}) CHECK_THROWS_AS(check_library_set(name), InputError);
+}
