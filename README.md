@@ -27,17 +27,40 @@ from its temperature model (`sileak scale`):
     build/lib/extracted/sileak_sky130_fd_sc_hd_extracted__tt_{025,085,125}C_1v80.lib  from build/extracted/<cell>.spice
     build/lib150/{plain,extracted}/..._tt_150C_1v80.lib                                from each leakage_model.json
 
-Each netlist kind writes its own library name, so OpenSTA can load both in one session (the architecture,
-section 2, fact 11).
+The flow then does the same for the mapping library of `cells/map.txt`, the sixteen cells onto which Yosys
+maps the ISCAS85 circuits (the architecture, section 2, fact 12): inv_1, buf_1, nand2_1, nor2_1, nand3_1,
+nor3_1, and2_1, or2_1, xor2_1, xnor2_1, a21oi_1, o21ai_0, mux2i_1, a2111oi_0, nor4_2 and inv_8. Its eleven
+cells that are not among the six are extracted into build/extracted as well, and char runs with
+`--library-set map`, so the five cells the two lists share take their decks from the simulation cache:
+
+    build/lib/map_plain/sileak_sky130_fd_sc_hd_map_plain__tt_{025,085,125}C_1v80.lib
+    build/lib/map_extracted/sileak_sky130_fd_sc_hd_map_extracted__tt_{025,085,125}C_1v80.lib
+    build/lib150/{map_plain,map_extracted}/..._tt_150C_1v80.lib
+
+Each netlist kind and library set writes its own library name, so OpenSTA can load all four in one
+session (the architecture, section 2, fact 11). Each step's wall time is written to build/flow_times.txt:
+
+| Key | Step |
+| --- | --- |
+| extraction | the six cells extracted and checked |
+| extraction_map | the mapping library's other cells extracted and checked |
+| char_plain, char_extracted | char of the six cells |
+| scale | the six cells' 150 C corner of both netlists |
+| char_map_plain, char_map_extracted | char of the mapping library |
+| scale_map | the mapping library's 150 C corner of both netlists |
+
+A cell that fails its extraction checks or char stops the flow with a non-zero exit.
 
 `scripts/test.sh` first runs the main command, `bash scripts/flow.sh`, on the checkout as it is (in CI a
 clean clone with no build folder, as a user has it), then the unit tests (ctest, with the kit round-trip
 proof), the round trip, OpenSTA (`sta/read_libs.sh`) and Yosys (`yosys/map_small.sh`) on every written
 library, `check --spice` on char's libraries of both netlists (`scripts/check_ci.sh`), the P1 gate on
-both netlists' models (`scripts/p1_gate.sh`), the fanout-chain sample (`scripts/chain_ci.sh`), merge,
-subset and diff of the libraries with the same checks on what they write, `signoff run` whole on both
-configurations, and prints the list of unmet figures (`signoff/pending`), failing if an accuracy check
-stands on it.
+both netlists' models (`scripts/p1_gate.sh`), each of these for the six cells and for the mapping library,
+the fanout-chain sample (`scripts/chain_ci.sh`), merge, subset and diff of the six cells' libraries with
+the same checks on what they write, `signoff run` whole on the four configurations, the ISCAS85 circuits
+c17, c432, c499, c880, c1355 and c1908 mapped by Yosys onto the plain 25 C map library and proven equal
+(`yosys/map_iscas85.sh`), and prints the list of unmet figures (`signoff/pending`), failing if an accuracy
+check stands on it. CI characterises all sixteen cells of the mapping library.
 Each step has a budget in seconds on 2 cores, the number after its name in `scripts/test.sh`. Every step
 prints its time against its budget, a step past it prints `OVER BUDGET: STEP, T s, budget B s`, and the
 run closes with every step's time against its budget. The whole run must end within 3600 s on 2 cores,
@@ -45,8 +68,18 @@ or it fails. It ends with a line `N passed, N failed`.
 
 ## Sign-off
 
-The project needs `signoff` (on the machine's PATH; `signoff help`), which judges what the project built:
-`signoff run signoff/hot6_plain.toml` and `signoff run signoff/hot6_extracted.toml`. Its last line is the
+The project needs `signoff` (on the machine's PATH; `signoff help`), which judges what the project built.
+There is one configuration for each cell list and netlist kind, each reading the libraries that the flow
+writes at 25, 85 and 125 C (char) and 150 C (scale):
+
+| Configuration | Cells | Netlist |
+| --- | --- | --- |
+| signoff/hot6_plain.toml | the six of cells/hot6.txt, with the planted faults F1 to F4 | the kit's plain SPICE |
+| signoff/hot6_extracted.toml | the six of cells/hot6.txt | build/extracted/<cell>.spice |
+| signoff/map_plain.toml | the sixteen of cells/map.txt | the kit's plain SPICE |
+| signoff/map_extracted.toml | the sixteen of cells/map.txt | build/extracted/<cell>.spice |
+
+Each is run whole after the flow, as in `signoff run signoff/map_plain.toml`. Its last line is the
 verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands on
 `signoff/pending` with its reason; it is not a sign-off. The project's copies of the locked limits files
 come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and `signoff run` compares them.
@@ -54,8 +87,8 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
 ## char
 
     build/sileak char --cells cells/hot6.txt --netlist DIR|FILE --temp 25,85,125 --out DIR \
-        [--netlist-kind plain|extracted] [--kit sky130hd] [--corner tt] [--vdd 1.8] [-j 2] \
-        [--cache DIR | --no-cache] [--quiet]
+        [--netlist-kind plain|extracted] [--library-set NAME] [--kit sky130hd] [--corner tt] [--vdd 1.8] \
+        [-j 2] [--cache DIR | --no-cache] [--quiet]
 
 - Cells by short (`nand3_1`) or full name, one a line or a comma list; a cell named twice is an error.
   `--netlist` is a folder of `<cell>.spice` or one SPICE file holding the subckts (the kit's
@@ -81,6 +114,12 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   file times. Every printed value is the same as under `.lib` (ctest "models identity"). A device that the
   section does not define, and a section that draws at random (`tt_mm`, `mc`), are refused before any
   simulation. signoff keeps the kit's own `.lib`.
+- The library name is `sileak_<kit library>_<kind>`, one a netlist kind. `--library-set NAME` puts NAME
+  after the kit's library name, so a second cell list gets libraries of its own name:
+  `--library-set map` writes `sileak_sky130_fd_sc_hd_map_plain__tt_025C_1v80.lib`, and `leakage_model.json`
+  carries the name for scale (`sileak_sky130_fd_sc_hd_map_plain__tt_150C_1v80.lib`). NAME is letters,
+  digits and underscores; anything else, an empty name too, is refused with exit 2 before any simulation.
+  The decks do not depend on it, so a cell characterised under another set is read from the cache.
 - Pins, pg_pin groups, voltage_map, units and function strings are read from the kit's Liberty
   (tt_025C_1v80); area from the kit's LEF (SIZE). `--kit nokit` fails with the list of known kits.
 - One leakage deck per cell and netlist holds every input state (2^n DC operating points) at every
@@ -204,9 +243,10 @@ Each line is written whole in one write, so lines from the workers never mix.
   target's name written by char, which scale never replaces. `--pending` leaves out the cells its
   `sileak:left-out:KIND:CELL` rows name, each named on stderr; `--plot` draws per cell a gnuplot script
   and its PNG (char's points, the model's curve, and check's direct points from `--check-json`).
-- The P1 gate (`scripts/p1_gate.sh`, in CI for both netlists): the six cells scaled to 40, 60, 105, 115
-  and 150 C and held by `check --spice` to max(5 % of direct, 20 pA x vdd); it fails CI when missed.
-  The flow writes the 150 C corner that both signoff configurations read (build/lib150/).
+- The P1 gate (`scripts/p1_gate.sh KIND [hot6|map]`, in CI for both netlists and both cell lists): the
+  cells scaled to 40, 60, 105, 115 and 150 C and held by `check --spice` to max(5 % of direct,
+  20 pA x vdd); it fails CI when missed. The flow writes the 150 C corner that the signoff
+  configurations read (build/lib150/).
 
 ## check
 
@@ -242,8 +282,8 @@ Each line is written whole in one write, so lines from the workers never mix.
 - Prints a table per cell and temperature (library, direct, error, ratio to the bound), the worst state of
   each and a summary line; `--json` is checked before any deck runs (an existing folder that takes files,
   the name no folder) and written by rename; exit 1 on any miss, naming cell, state and temperature. CI
-  runs it on both netlists' 25, 85 and 125 C libraries (`scripts/check_ci.sh`): an accuracy gate, never on
-  the pending list.
+  runs it on both netlists' 25, 85 and 125 C libraries of the six cells and of the mapping library
+  (`scripts/check_ci.sh KIND [hot6|map]`): an accuracy gate, never on the pending list.
 
 ## chain
 
