@@ -1,7 +1,8 @@
 """What the report generators share: refusing bad inputs, reading a run's JSON, the sileak build that wrote
-the inputs, numbers in pW, and writing a report with no machine path in it."""
+the inputs and runs `sileak diff`, numbers in pW, and writing a report with no machine path in it."""
 import json
 import os
+import subprocess
 import sys
 import traceback
 
@@ -85,6 +86,35 @@ def sileak_build(prog, inputs):
         refuse(prog, "the inputs come from %d sileak builds: %s" % (len(builds), "; ".join(
             "sileak %s at commit %s (%s)" % (v, c, ", ".join(p)) for (v, c), p in sorted(builds.items()))))
     return next(iter(builds))
+
+
+def sileak_version(prog, binary):
+    """(version, commit) from BINARY --version."""
+    if not os.access(binary, os.X_OK):
+        refuse(prog, "no %s: run the flow first" % binary)
+    run = subprocess.run([binary, "--version"], capture_output=True, text=True)
+    lines = run.stdout.splitlines()
+    if run.returncode != 0 or len(lines) < 2 or not lines[0].startswith("sileak ") or not lines[1].startswith("commit "):
+        refuse(prog, "%s --version did not name a version and a commit: %s" % (binary, (run.stdout + run.stderr).strip()))
+    return lines[0][len("sileak "):], lines[1][len("commit "):]
+
+
+def check_binary(prog, binary, build):
+    """A command that a report runs now is reported as part of the run that wrote its inputs, so BINARY must
+    be the same build as those inputs."""
+    found = sileak_version(prog, binary)
+    if found != build:
+        refuse(prog, "%s is %s, but the libraries were written by %s; build that commit and run again" % (
+            binary, build_text(found), build_text(build)))
+
+
+def sileak_diff(prog, binary, lib, kit, csv=None):
+    """Runs BINARY diff LIB KIT, with --csv CSV when given; the command as a list and its stdout."""
+    cmd = [binary, "diff", lib, kit] + (["--csv", csv] if csv else [])
+    run = subprocess.run(cmd, capture_output=True, text=True)
+    if run.returncode != 0:
+        refuse(prog, "%s failed: %s" % (" ".join(cmd), run.stdout + run.stderr))
+    return cmd, run.stdout
 
 
 def build_text(build):
