@@ -19,6 +19,13 @@ mkdir -p build/hot6-warm && cp -r build/lib/plain build/lib/extracted build/flow
 python3 scripts/report_hot6.py build/hot6-cold build/hot6-warm "$out/hot6.md" "$note, cold and warm flow"
 python3 scripts/report_kit_medians.py "$out/kit-medians.md" "$note, the warm flow"
 
+# the mapping library, and the ISCAS85 circuits mapped onto its plain 25 C corner
+map_lib=build/lib/map_plain/sileak_sky130_fd_sc_hd_map_plain__tt_025C_1v80.lib
+rm -rf build/map-report
+bash yosys/map_iscas85.sh "$map_lib" build/map-report c17 c432 c499 c880 c1355 c1908 c6288
+python3 scripts/report_map.py --note "$note, the warm flow" -o "$out/map.md" --circuits "$map_lib" build/map-report \
+  build/lib/map_plain build/lib/map_extracted
+
 # check and the P1 gate on the warm flow's libraries
 for kind in plain extracted; do
   bash scripts/check_ci.sh "$kind"

@@ -329,13 +329,28 @@ missing output folder, a missing input and an input that is no JSON or not of th
 message and exit status 2, never a traceback.
 
 All reports and the Liberty sample in docs/samples come from one clean clone of one commit, after its
-`.ci/run` has passed: `bash scripts/make_reports.sh OUT "RUN_NOTE"` reruns the flow cold and warm, check,
-the P1 gate, the fanout chains on an empty cache, the first cells and both benchmarks, and writes every
-report into OUT, outside the tree, so that no report names a tree with uncommitted changes. Its files
-are then copied into reports/ and docs/samples/. For reports/temperature-model.md it also runs the flow's
-char of each netlist at 40, 60, 105, 115 and 150 C into OUT/ref150/KIND, the reference against which
-the report sets each component's law at 150 C. The report refuses a reference char of another netlist
-or other device models than the model's char, and one without 150 C.
+`.ci/run` has passed: `bash scripts/make_reports.sh OUT "RUN_NOTE"` reruns the flow cold and warm, maps
+the ISCAS85 circuits onto the mapping library, and runs check, the P1 gate, the fanout chains on an empty
+cache, the first cells and both benchmarks. It writes every report into OUT, outside the tree, so that
+no report names a tree with uncommitted changes. Its files are then copied into reports/ and
+docs/samples/. For reports/temperature-model.md it also runs the flow's char of each netlist at 40, 60,
+105, 115 and 150 C into OUT/ref150/KIND, the reference against which the report sets each component's
+law at 150 C. The report refuses a reference char of another netlist or other device models than the
+model's char, and one without 150 C.
+
+    python3 scripts/report_map.py [--note RUN_NOTE] -o OUT.md --circuits LIBERTY DIR [--kit KIT]
+        [--sileak BINARY] PLAIN_DIR EXTRACTED_DIR
+
+reports/map.md covers the mapping library, the flow's char of cells/map.txt on both netlists
+(build/lib/map_plain and build/lib/map_extracted). It gives each cell's lowest- and highest-leakage state
+at 125 C, and per cell and netlist the median of sileak/kit over the leakage states at 25 C with their
+histogram in half decades (P2), read from `sileak diff --csv` against the kit's tt_025C_1v80. For each
+circuit in DIR (CIRCUIT.json as Yosys' write_json writes it) it counts the cells of each kind that abc
+used. make_reports.sh maps c17, c432, c499, c880, c1355, c1908 and c6288 onto the plain 25 C library with
+`bash yosys/map_iscas85.sh LIBERTY build/map-report CIRCUIT...` for it. LIBERTY must be one of the two
+runs' libraries. The report refuses a dominant state that the cell's states at 125 C contradict, a state
+or a cell that the kit lacks, a kit at another corner, a BINARY of another commit than the runs, and a
+circuit with a cell that LIBERTY does not hold or with more than one module that is not a library cell.
 
 ## Layout
 
