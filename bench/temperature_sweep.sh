@@ -5,8 +5,9 @@ cd "$(dirname "$0")/.."
 [ $# -eq 2 ] || { echo "usage: $0 OUT NOTE" >&2; exit 2; }
 out=$1
 note=$2
-work=$(mktemp -d "${TMPDIR:-/tmp}/sileak-sweep.XXXXXX")
-trap 'rm -rf "$work"' EXIT
+# under build/, so the report's commands name the runs by paths in the checkout
+work=build/temperature-sweep
+rm -rf "$work"
 sweep=$(seq -s, 25 5 160)
 args=()
 for kind in plain extracted; do
