@@ -310,6 +310,56 @@ roundtrip, whose check it fails; a path that is no regular file (a folder) is ex
 (leakage_power_unit, capacitive_load_unit and the rest) have one reader in src/liberty for char and the
 library edits.
 
+## Mapping a design onto a library
+
+    bash yosys/map_design.sh DESIGN.v LIBERTY OUT
+    bash yosys/prove_mapped.sh DESIGN.v LIBERTY NETLIST.v LOG
+    bash yosys/map_iscas85.sh LIBERTY OUTDIR CIRCUIT...
+
+`map_design.sh` maps a combinational design with Yosys' `abc -liberty` onto the cells of the one Liberty
+file given and proves the mapped netlist equal to the design before it keeps it. The top is the design's
+one module or the module named like the file. Library cells instantiated in the design are read as their
+functions and mapped again. Flip-flops, latches and memories are refused by name, since no `dfflibmap`
+step maps them yet, and so is every cell that is left unmapped or is not a cell of the library.
+
+| file | content |
+|---|---|
+| OUT.v | the mapped netlist (`write_verilog -noattr`) |
+| OUT.json | Yosys' JSON netlist of the same (`write_json`), with the library cells' ports |
+| OUT.log | every Yosys run, ABC's proof and each verdict line |
+
+OUT.v and OUT.json are written only when the exit status is 0; otherwise they are removed and the log is
+kept.
+
+The proof reads the library cells as functional models (`read_liberty` without `-lib`), builds Yosys'
+miter of the design against the netlist and hands it to ABC as AIGER. ABC merges the nodes it proves
+equal (`dfraig`) and decides the reduced miter (`dsat`). Every SAT call stops at a limit of 100000
+conflicts (a count, so the verdict does not depend on the machine); `SILEAK_PROOF_CONFLICTS` sets another
+positive count. A counterexample is evaluated again on both sides and printed as the input vector with the
+outputs that differ. When the limit is reached, the proof is undecided, and both sides are simulated on
+1000 random vectors of seed 1. Equal outputs on all of them pass with the word UNDECIDED in the output and
+in the log, because that is not a proof. `prove_mapped.sh` is this proof alone, for a netlist given to it,
+and it appends to LOG.
+
+| exit | meaning |
+|---|---|
+| 0 | proven equal, or undecided and equal on the 1000 vectors (UNDECIDED) |
+| 1 | not equal: the vector and the outputs are named, or the ports differ |
+| 2 | refused: usage, a missing file, a design or library Yosys cannot read, no top, a flip-flop, latch or memory, a library that lacks what abc needs, a cell left unmapped |
+| 3 | the check could not run: a tool is missing, Yosys or ABC stopped, or ABC gave no verdict |
+
+Yosys 0.69's abc maps only onto a library that holds an inverter, a buffer and a cell of two inputs (three
+cell classes or more, the architecture, section 2, fact 9), and one cell beyond XOR, XNOR, NOT and buffer.
+Without them ABC stops with status B or 6 and no message, so such a library is refused beforehand, naming
+what it lacks. Yosys keeps merged libraries in a cache keyed on the file's path and time, and a library
+rewritten within the same second would be read as it was, so the cache is turned off. abc hangs under a
+long TMPDIR, so the scripts set TMPDIR=/tmp.
+
+`map_iscas85.sh` maps each named circuit of tests/fixtures/iscas85 (the ISCAS85 circuits c17, c432, c499,
+c880, c1355, c1908 and c6288, taken unchanged with their README and LICENSE) into OUTDIR/CIRCUIT.v, .json
+and .log. It prints one line a circuit with the cells used, the number of cell kinds, the proof (proven,
+or undecided, simulated) and the seconds taken, and it exits 1 when any circuit fails, printing why.
+
 ## Version and commit
 
 `build/sileak --version` prints the version (the CMake project's, 0.1.0), the commit it was built from
@@ -351,7 +401,7 @@ or other device models than the model's char, and one without 150 C.
     src/cli      the sileak command
     decks/       SPICE deck templates (compiled into the binary)
     magic/       re-extraction from the kit's layout and its checks
-    sta/ yosys/  the OpenSTA and Yosys checks of written libraries
+    sta/ yosys/  the OpenSTA and Yosys checks of written libraries, mapping designs onto a library
     signoff/     sign-off configurations, locked limits, the list of unmet figures
     tests/       unit/ (Catch2), cli/ (bad inputs and failures through the binary), cases/ (own inputs),
                  fixtures/ (taken from elsewhere), faults/ (planted faults F1, F2), roundtrip/ (the kit
