@@ -2,6 +2,7 @@
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
 check="$here/netlist_check.py"
+prog=map_design
 
 if [ $# -ne 3 ]; then
   echo "usage: bash yosys/map_design.sh DESIGN.v LIBERTY OUT   (writes OUT.v, OUT.json and OUT.log)" >&2
@@ -32,15 +33,7 @@ work=$(mktemp -d /tmp/sileak-map.XXXXXX) || finish 3 "FAILED: no work folder und
 written=no
 trap 'rm -rf "$work"; [ $written = yes ] || rm -f "$out.v" "$out.json"' EXIT
 
-yosys_step() {
-  yosys -q -l "$work/$1.log" -s "$work/$1.ys" > "$work/$1.out" 2>&1
-  local status=$?
-  { echo "==== map_design: yosys $1"; cat "$work/$1.log"; } >> "$log"
-  if [ $status -ne 0 ]; then
-    error=$(grep -m1 '^ERROR' "$work/$1.log" || tail -1 "$work/$1.out")
-    return 1
-  fi
-}
+source "$here/steps.sh"
 
 # netlist_check STEP ARGS...: exit 2 is a refusal, any other failure means the check did not run
 netlist_check() {
@@ -62,18 +55,7 @@ yosys_step library || finish 2 "REFUSED: Yosys cannot read $lib as Liberty: $err
 netlist_check library "$work/library.json" "$lib"
 
 # the design's top
-cat > "$work/design.ys" <<EOF
-read_verilog -noautowire "$design"
-proc
-write_json -noscopeinfo "$work/design.json"
-EOF
-yosys_step design || finish 2 "REFUSED: Yosys cannot read $design: $error"
-top=$(python3 "$check" top "$work/design.json" "$design")
-case $? in
-  0) ;;
-  2) finish 2 "$top" ;;
-  *) finish 3 "FAILED: $top" ;;
-esac
+design_top
 
 # elaboration, library cells read as their functions
 cat > "$work/elaborate.ys" <<EOF

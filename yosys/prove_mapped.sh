@@ -2,6 +2,7 @@
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
 check="$here/netlist_check.py"
+prog=prove_mapped
 vectors=1000
 seed=1
 limit=${SILEAK_PROOF_CONFLICTS:-100000}
@@ -34,29 +35,9 @@ export TMPDIR=/tmp
 work=$(mktemp -d /tmp/sileak-prove.XXXXXX) || finish 3 "FAILED: no work folder under /tmp"
 trap 'rm -rf "$work"' EXIT
 
-# yosys STEP: runs $work/STEP.ys, keeps its log in LOG; on failure names Yosys' error
-yosys_step() {
-  yosys -q -l "$work/$1.log" -s "$work/$1.ys" > "$work/$1.out" 2>&1
-  local status=$?
-  { echo "==== prove_mapped: yosys $1"; cat "$work/$1.log"; } >> "$log"
-  if [ $status -ne 0 ]; then
-    error=$(grep -m1 '^ERROR' "$work/$1.log" || tail -1 "$work/$1.out")
-    return 1
-  fi
-}
+source "$here/steps.sh"
 
-cat > "$work/design.ys" <<EOF
-read_verilog -noautowire "$design"
-proc
-write_json -noscopeinfo "$work/design.json"
-EOF
-yosys_step design || finish 2 "REFUSED: Yosys cannot read $design: $error"
-top=$(python3 "$check" top "$work/design.json" "$design")
-case $? in
-  0) ;;
-  2) finish 2 "$top" ;;
-  *) finish 3 "FAILED: $top" ;;
-esac
+design_top
 
 # both sides as AND and NOT gates, the cells read as their functions
 cat > "$work/sides.ys" <<EOF
