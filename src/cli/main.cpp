@@ -12,6 +12,7 @@
 #include "check/run.h"
 #include "cli/libops_cmd.h"
 #include "cli/chain_cmd.h"
+#include "cli/estimate_cmd.h"
 #include "cli/scale_cmd.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
@@ -131,6 +132,7 @@ int main(int argc, char** argv) {
     sileak::cli::add_libops_commands(app, libops_run);
     sileak::cli::add_scale_command(app, libops_run, command_line(argc, argv));
     sileak::cli::add_chain_command(app, libops_run, command_line(argc, argv));
+    sileak::cli::add_estimate_command(app, libops_run, command_line(argc, argv));
 
     // An unknown command is named with the list of those that exist (CLI11 would only say that a
     // subcommand is required).
@@ -149,7 +151,7 @@ int main(int argc, char** argv) {
     }
     try {
         if (libops_run) {
-            // merge, subset, diff, scale and chain: a stop puts back what they were writing, and ends chain's children
+            // merge, subset, diff, scale, chain and estimate: a stop puts back what they were writing, and ends chain's children
             sileak::sim::install_signal_handlers();
             return libops_run();
         }
