@@ -78,7 +78,7 @@ void print_breakdown(std::ostream& out, const Design& d, const Evaluation& e) {
     std::stable_sort(largest.begin(), largest.end(),
                      [&](size_t a, size_t b) { return e.instances[a].power_w > e.instances[b].power_w; });
     largest.resize(std::min<size_t>(10, largest.size()));
-    size_t name_wide = 10, state_wide = 7;
+    size_t name_wide = 19, state_wide = 7;
     for (size_t i : largest) {
         name_wide = std::max(name_wide, n.instances[i].name.size() + 2);
         state_wide = std::max(state_wide, state_text(*d.circuit.nodes[i].model, e.instances[i]).size() + 2);
@@ -108,7 +108,7 @@ std::vector<Vector> option_vectors(const EstimateOptions& opt, const Design& des
     const int given = int{opt.has_vector} + int{!opt.vectors_file.empty()} + int{opt.has_random};
     if (given != 1) throw EstimateError("give one of --vector BITS, --vectors FILE and --random N --seed S");
     if (opt.has_random != opt.has_seed) throw EstimateError("--random N and --seed S go together");
-    if (opt.has_vector) v.push_back({opt.vector, "--vector"});
+    if (opt.has_vector) v.push_back({opt.vector, ""});
     if (!opt.vectors_file.empty()) v = read_vectors(opt.vectors_file, design.netlist.input_bit_names());
     if (opt.has_random) {
         if (opt.random_count == 0) throw EstimateError("--random 0: draw one vector or more");
@@ -199,7 +199,7 @@ int run_estimate(const EstimateOptions& opt, std::ostream& out, std::ostream& er
         for (const auto& v : vectors) try {
                 results.push_back(evaluate(design->circuit, v.bits));
             } catch (const EstimateError& e) {
-                throw EstimateError(std::string(e.what()) + " (" + v.from + ")");
+                throw EstimateError(std::string(e.what()) + (v.from.empty() ? "" : " (" + v.from + ")"));
             }
         const std::string json = opt.json.empty() ? std::string() : results_json(opt, *design, results);
         print_results(out, *design, results);

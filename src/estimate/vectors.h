@@ -8,7 +8,7 @@ namespace sileak::estimate {
 
 struct Vector {
     std::string bits;  // one character a bit, in the order of Netlist::input_bit_names
-    std::string from;  // "--vector", "line 3 of FILE", "--random 2 of 10"
+    std::string from;  // "line 3 of FILE", "--random vector 2 of 10", or empty for --vector
 };
 
 // One vector a line. The first line may name the input bits instead: "# N1 N2 N3 N6 N7", which must be
