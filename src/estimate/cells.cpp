@@ -43,7 +43,7 @@ Expr pin_expr(const std::string& text, const std::string& what, const std::vecto
     return e;
 }
 
-// the same number as the library writes it, ten significant digits
+// equal to the written ten digits
 bool same_written(double a, double b) { return liberty::fmt_number(a) == liberty::fmt_number(b); }
 
 struct Results {
@@ -52,7 +52,7 @@ struct Results {
     nlohmann::json doc;
 };
 
-// char_results.json or scale_results.json beside the library, the one that lists it among its libraries
+// the results file listing the library
 Results results_for(const LibraryFile& lib, const std::string& cell) {
     const fs::path folder = fs::path(lib.path).parent_path();
     const std::string file = fs::path(lib.path).filename().string();
@@ -96,7 +96,7 @@ std::string string_of(const nlohmann::json& j, const char* key, const std::strin
     return j[key].get<std::string>();
 }
 
-// One result state: its when, its written value and, for a disabled state, its value at each level.
+// one state of a results file
 struct ResultState {
     std::string when;
     double power_w = 0;
@@ -161,8 +161,7 @@ std::vector<ResultState> result_states(const Results& r, const std::string& cell
     return out;
 }
 
-// The disabled states' values at both holder levels, from the results file of the run that wrote the
-// library; every state of the cell must agree with it to the written digits.
+// holder levels from the library's own run
 void read_held(CellModel& m, LibraryFile& lib) {
     const Results r = results_for(lib, m.name);
     const auto found = result_states(r, m.name, lib.corner.temperature);
@@ -252,7 +251,7 @@ CellModel build_cell(const Group& cell, const LibraryFile& lib, size_t index) {
             m.states.push_back({st.when, st.value * lib.unit_w});
         }
 
-    // every combination of the inputs: the outputs, which drive, and the one state that holds
+    // every input combination
     m.rows.resize(size_t{1} << m.inputs.size());
     for (size_t row = 0; row < m.rows.size(); ++row) {
         CellRow& r = m.rows[row];

@@ -26,7 +26,7 @@ std::string driver_text(const Circuit& c, const Driver& d) {
            node.model->outputs[d.output] + ")";
 }
 
-// one cycle among the instances left over by the ordering, walked back from one of them
+// one loop, walked backwards
 std::vector<size_t> find_loop(const Circuit& c, const std::vector<bool>& left) {
     size_t at = static_cast<size_t>(std::find(left.begin(), left.end(), true) - left.begin());
     std::vector<size_t> path;
@@ -121,7 +121,7 @@ Circuit prepare(const Netlist& netlist, const CellSet& cells) {
         c.nodes.push_back(std::move(node));
     }
 
-    // nets without a driver, and nets with two drivers that are never disabled
+    // undriven and doubly driven nets
     c.single.assign(c.nets.size(), false);
     for (size_t n = 0; n < c.nets.size(); ++n) {
         std::vector<const Driver*> always;
@@ -155,7 +155,7 @@ Circuit prepare(const Netlist& netlist, const CellSet& cells) {
             c.output_signals.push_back(it->second);
         }
 
-    // topological order: an instance after every driver of each of its input nets
+    // topological order
     const size_t count = c.nodes.size();
     std::vector<std::vector<size_t>> loads(count);
     std::vector<size_t> waiting(count, 0);
@@ -217,7 +217,7 @@ Evaluation evaluate(const Circuit& c, const std::string& vector) {
     for (size_t b = 0; b < c.input_nets.size(); ++b)
         if (c.single[static_cast<size_t>(c.input_nets[b])]) e.nets[static_cast<size_t>(c.input_nets[b])] = vector[b] == '1';
 
-    // a net with a three-state driver or several drivers: exactly one enabled driver gives its value
+    // nets of several or three-state drivers
     auto resolve = [&](size_t net) -> signed char {
         if (e.nets[net] >= 0) return e.nets[net];
         const Driver* on = nullptr;
@@ -270,7 +270,7 @@ Evaluation evaluate(const Circuit& c, const std::string& vector) {
         }
     }
 
-    // every net settles, and a disabled instance takes its value at the level its net is driven to
+    // settled nets and holder levels
     for (size_t net = 0; net < c.nets.size(); ++net)
         if (!c.drivers[net].empty()) resolve(net);
     for (size_t i = 0; i < c.nodes.size(); ++i) {

@@ -13,7 +13,7 @@ using Json = nlohmann::ordered_json;
 
 namespace {
 
-// an attribute is set when it holds a non-zero number, in Yosys' binary text or as a JSON number
+// non-zero, as binary text or a number
 bool attribute_set(const Json& attributes, const char* name) {
     if (!attributes.is_object() || !attributes.contains(name)) return false;
     const Json& v = attributes[name];
@@ -98,7 +98,7 @@ Netlist parse_netlist(const std::string& text, const std::string& source) {
     const Json& modules = member(doc, "modules", source);
     if (!modules.is_object() || modules.empty()) throw EstimateError(source + ": \"modules\" holds no module");
 
-    // the top: the module marked top, else the one module that is no blackbox
+    // the top module
     std::vector<std::string> tops, designs;
     for (const auto& [name, m] : modules.items()) {
         if (!m.is_object()) throw EstimateError(source + ": module " + name + " is not a JSON object");
@@ -152,7 +152,7 @@ Netlist parse_netlist(const std::string& text, const std::string& source) {
         }
     }
 
-    // net names: a visible name before a hidden one, the first listed of each
+    // net names, visible ones first
     if (m.contains("netnames") && m["netnames"].is_object())
         for (int pass = 0; pass < 2; ++pass)
             for (const auto& [name, w] : m["netnames"].items()) {

@@ -16,7 +16,7 @@ namespace sileak::estimate {
 
 namespace {
 
-// 4 significant digits in the unit that suits the value
+// four digits in a fitting unit
 std::string power_text(double w) {
     static const std::pair<double, const char*> units[] = {{1, "W"}, {1e-3, "mW"}, {1e-6, "uW"},
                                                            {1e-9, "nW"}, {1e-12, "pW"}, {1e-15, "fW"}};
@@ -39,7 +39,7 @@ std::string state_text(const CellModel& m, const InstanceState& st) {
     return s;
 }
 
-// the first vector of the greatest total, or of the least
+// first of the greatest or least total
 size_t pick(const std::vector<Evaluation>& r, bool greatest) {
     size_t best = 0;
     for (size_t i = 1; i < r.size(); ++i)

@@ -400,13 +400,90 @@ c880, c1355, c1908 and c6288, taken unchanged with their README and LICENSE) int
 and .log. It prints one line a circuit with the cells used, the number of cell kinds, the proof (proven,
 or undecided, simulated) and the seconds taken, and it exits 1 when any circuit fails, printing why.
 
+## estimate
+
+    build/sileak estimate DESIGN.json --lib DIR|FILE... (--vector BITS | --vectors FILE | --random N --seed S) \
+        [--json OUT]
+
+`estimate` gives the leakage of a design that Yosys mapped onto characterised cells, for one input vector
+or many. It reads the top module of Yosys' JSON netlist (OUT.json of `map_design.sh`): the module whose
+attribute `top` is set, else the one module that is no blackbox. Each cell type is looked up by its full
+name in the libraries of `--lib`, each a Liberty file or a folder whose `.lib` files are all read. The
+instances are ordered so that every driver of a net comes before its loads, and each output is evaluated
+from its Liberty `function` over 0 and 1. An instance's state is its input values, its value is that of
+the one `leakage_power` group whose `when` holds, and the design's leakage is the sum over its instances.
+The temperature is the libraries' corner, which must be one for all of them: a design at 150 C reads the
+libraries that `scale` wrote.
+
+For one vector, estimate prints the total, each cell kind's count, leakage and share, and the ten largest
+instances with their states. For several, it prints each vector's total, the least, the mean and the
+greatest, and the breakdown of the greatest (the first of equal totals). The design, the library files
+and the corner come first, with the input bits in vector order.
+
+### Vectors
+
+A vector is one character, 0 or 1, for each input bit. The input ports stand in the order in which the
+JSON lists them, which is Yosys' order of the module's declaration, and the bits of a port in the order of
+its `bits` list, which begins at the least significant bit (`A[0]` of `input [7:0] A`). The printed
+`inputs` line names them in this order.
+
+| Option | Vectors |
+| --- | --- |
+| `--vector BITS` | the one given |
+| `--vectors FILE` | one a line, blank lines skipped; a first line such as `# N1 N2 N3 N6 N7` names the input bits, and must name all of them in vector order |
+| `--random N --seed S` | N vectors drawn from `std::mt19937_64` seeded with S: each bit is the top bit of one draw, bit after bit and vector after vector, so a seed gives the same vectors on every machine |
+
+### Three-state outputs
+
+A cell with a three-state output (ebufn_2's Z, `three_state : "(TE_B)"`) drives nothing while it is
+disabled, and in every vector each net must have exactly one enabled driver. A net whose drivers are all
+disabled floats, and a net with two enabled drivers has them fight. Both are refused, naming the net and
+its drivers. A disabled instance takes char's value of its state at the level that the enabled driver
+puts on its net (DR25). The library holds only the larger of the two holder levels, so estimate reads
+both from the results file beside the library: `char_results.json` (a state's `held`, at the library's
+temperature) for a library that char wrote, `scale_results.json` (a state's `held_w`) for one that scale
+wrote. That file must list the library among its `libraries` by file name, and each state of the cell
+must have the library's value to the ten significant digits that the library is written with.
+Otherwise the file is of another run and is refused, as is a folder without either file. A library
+written by merge or subset is listed by no results file, so a design with a three-state cell needs char's
+or scale's own library. A design without a three-state cell reads no results file.
+
+### Refusals
+
+Each refusal names what failed, exits with status 2 and writes nothing:
+
+| Input | Refused |
+| --- | --- |
+| netlist | JSON that does not parse, no top or two tops, an inout port, a cell type that no library holds or two libraries hold |
+| nets | an instance input left out or tied to x or z, a net or output port bit that nothing drives, an output tied to a constant, two drivers that are never disabled on one net, a combinational loop (the instances of one loop in order) |
+| libraries | a library that does not read, libraries of different corners, a cell with a bus, an inout pin, an output without a `function`, or more than 16 inputs |
+| states | an instance whose input values no `when` covers, or two cover, naming the instance, the values and the vector |
+| vectors | a vector of another length than the inputs, a character other than 0 and 1, a header line that differs from the inputs, a file without a vector |
+| three-state | a floating net, two enabled drivers, no results file of the library's run |
+
+A state that no `when` covers is refused only in a vector that reaches it. Exit status 0 means done, 2 a
+usage or input error (CLI11's own codes too).
+
+### JSON
+
+`--json OUT` is checked before anything is read, as check's `--json` is, and written by rename.
+
+| Key | Content |
+| --- | --- |
+| `sileak` | version and commit |
+| `command`, `design`, `top` | the command line, the netlist file and its top module |
+| `libraries` | each file with its library name, and `holder_levels_from`, the results file read for its three-state cells |
+| `corner` | name, process, temperature and voltage |
+| `inputs`, `outputs` | the input bits in vector order, the output bits in the order of `outputs` below |
+| `vectors` | per vector: `vector` (the bits as a string), `total_w`, `outputs` (the output bits as a string) and `instances`: per instance its `cell`, `inputs` (A=1 B=0), `state` (the `when` as the library writes it), `power_w`, and `held_at`, the level of a disabled three-state instance's net |
+
 ## Version and commit
 
 `build/sileak --version` prints the version (the CMake project's, 0.1.0), the commit it was built from
 and the build type. The commit is read again at every build, so a build after a commit or a checkout
 names the new HEAD; it ends in `-dirty` when tracked files had uncommitted changes, and it is `unknown`
 for a build of a folder that is no git tree of its own. Every JSON that sileak writes
-(`char_results.json`, `leakage_model.json`, `scale_results.json` and the `--json` of check and chain)
+(`char_results.json`, `leakage_model.json`, `scale_results.json` and the `--json` of check, chain and estimate)
 holds the same two under `"sileak": {"version", "commit"}`.
 
 ## Reports
@@ -453,6 +530,7 @@ circuit with a cell that LIBERTY does not hold or with more than one module that
     src/model    temperature laws (one file a law), their bounded fits, leakage_model.json
     src/scale    scale: the model evaluated at new temperatures, plots
     src/chain    chain: the fanout chains
+    src/estimate estimate: Yosys' JSON netlist, the cells' tables, the evaluation of a vector
     src/cli      the sileak command
     decks/       SPICE deck templates (compiled into the binary)
     magic/       re-extraction from the kit's layout and its checks
