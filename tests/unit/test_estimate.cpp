@@ -323,3 +323,33 @@ TEST_CASE("estimate: netlist and library refusals name what failed", "[estimate]
                ContainsSubstring("cell sky130_fd_sc_hd__nand2_1 is in both"));
     CHECK_THAT(load_error(cases + "c17_nand2.json", {cases + "nothing_here"}), ContainsSubstring("no such file or folder"));
 }
+
+TEST_CASE("estimate: the top module - marked top, else the one module that is no blackbox", "[estimate]") {
+    auto error = [](const std::string& text) {
+        try {
+            parse_netlist(text, "t.json");
+        } catch (const EstimateError& e) {
+            return std::string(e.what());
+        }
+        return std::string("no error");
+    };
+    const std::string box = R"("inv": {"attributes": {"blackbox": "00000000000000000000000000000001"}, "ports": {}, "cells": {}})";
+    const std::string plain = R"("a": {"ports": {"x": {"direction": "input", "bits": [2]}}, "cells": {}})";
+    const std::string other = R"("b": {"ports": {"y": {"direction": "input", "bits": [2]}}, "cells": {}})";
+    const std::string top = R"("b": {"attributes": {"top": 1}, "ports": {"y": {"direction": "input", "bits": [2]}}, "cells": {}})";
+    CHECK(parse_netlist("{\"modules\": {" + box + ", " + plain + "}}", "t.json").top == "a");
+    CHECK(parse_netlist("{\"modules\": {" + plain + ", " + top + "}}", "t.json").top == "b");
+    CHECK(parse_netlist("{\"modules\": {" + top + ", " + plain + "}}", "t.json").top == "b");
+    CHECK_THAT(error("{\"modules\": {" + plain + ", " + other + "}}"),
+               ContainsSubstring("no module is marked top, and a and b are both designs"));
+    CHECK_THAT(error("{\"modules\": {" + box + "}}"), ContainsSubstring("every module is a blackbox"));
+    const std::string top_a = R"("a": {"attributes": {"top": "1"}, "ports": {}, "cells": {}})";
+    CHECK_THAT(error("{\"modules\": {" + top_a + ", " + top + "}}"), ContainsSubstring("modules a and b are both marked top"));
+    CHECK_THAT(error(R"({"modules": {"a": {"ports": {"x": {"direction": "inout", "bits": [2]}}}}})"),
+               ContainsSubstring("port x: direction \"inout\""));
+    CHECK_THAT(error(R"({"modules": {"a": {"ports": {"x": {"direction": "input", "bits": ["q"]}}}}})"),
+               ContainsSubstring("bit \"q\" is neither a net number"));
+    CHECK_THAT(error(R"({"modules": {"a": {"ports": {"x": {"direction": "input", "bits": ["1"]}}}}})"),
+               ContainsSubstring("input x is tied to constant 1"));
+    CHECK_THAT(error(R"({"creator": "yosys"})"), ContainsSubstring("t.json has no \"modules\""));
+}
