@@ -413,7 +413,8 @@ instances are ordered so that every driver of a net comes before its loads, and 
 from its Liberty `function` over 0 and 1. An instance's state is its input values, its value is that of
 the one `leakage_power` group whose `when` holds, and the design's leakage is the sum over its instances.
 The temperature is the libraries' corner, which must be one for all of them: a design at 150 C reads the
-libraries that `scale` wrote.
+libraries that `scale` wrote. char's folder holds a library for each corner, so `--lib` names one of its
+files rather than the folder.
 
 For one vector, estimate prints the total, each cell kind's count, leakage and share, and the ten largest
 instances with their states. For several, it prints each vector's total, the least, the mean and the
