@@ -19,6 +19,7 @@ const std::string& deck_template(const std::string& name) {
         {"capacitance", deck_capacitance_sp},
         {"check_leakage", deck_check_leakage_sp},
         {"chain", deck_chain_sp},
+        {"design", deck_design_sp},
     };
     auto it = decks.find(name);
     if (it == decks.end()) throw std::runtime_error("no deck template " + name);
