@@ -469,11 +469,12 @@ WholeSimulation simulate_whole(const MappedDesign& design, const std::map<std::s
     device_models.set_folder(chr::models_folder(cache, run_root.path()));
     device_models.bind(jobs[0]);
     WholeSimulation s;
-    s.ngspice = sim::ngspice_version();
+    s.ngspice = sim::ngspice_version(opt.ngspice);
     s.model_sha256 = models.sha256;
     sim::PoolOptions po;
     po.workers = opt.workers;
     po.run_root = run_root.path();
+    po.ngspice = opt.ngspice;
     if (!opt.quiet) po.finished = sim::deck_printer("estimate");
     auto results = sim::run_jobs(jobs, po, cache, s.ngspice);
     if (sim::stopping()) sim::wait_for_stop();

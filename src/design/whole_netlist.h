@@ -77,7 +77,7 @@ struct WholePoint {
     double input_power_w = 0;     // the primary inputs' and constants' sources, gmin 1e-18
     double kcl_a = 0;             // sum of all source currents, gmin 1e-18
     double bound_w = 0;           // max(1 % of P, 0.2 pA x vdd)
-    double op_seconds = -1;       // the 1e-18 op; the first op of a deck holds the device setup too
+    double op_seconds = -1;       // the 1e-18 op
     WholeChecks checks;
     bool ok = false;
     std::string reason;           // the first check that failed
@@ -109,6 +109,7 @@ struct WholeOptions {
     std::string cache;          // "" = default folder
     bool no_cache = false;
     bool quiet = false;         // no progress lines on stderr
+    std::string ngspice = "ngspice";
 };
 
 // One deck as it ran.

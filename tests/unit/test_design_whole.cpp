@@ -253,7 +253,7 @@ void show(const design::WholeSimulation& s) {
                   << r.load_seconds << " s, ops " << r.op_seconds << " s, peak " << r.peak_mb << " MB" << std::endl;
     for (auto& p : s.points)
         std::cout << "  vector " << p.vector << " at " << p.temp << " C: " << p.power_w << " W, gmin 1e-15 " << p.power_gmin_high_w
-                  << " W, KCL " << p.kcl_a << " A, bound " << p.bound_w << " W" << std::endl;
+                  << " W, KCL " << p.kcl_a << " A, bound " << p.bound_w << " W, op " << p.op_seconds << " s" << std::endl;
     for (auto& f : s.failures) std::cout << "  FAILED " << f << std::endl;
 }
 
@@ -423,6 +423,43 @@ TEST_CASE("whole netlist: simulate_whole - two resistor cells give the hand calc
     REQUIRE(s.runs.size() == 1);
     CHECK(s.runs[0].load_seconds >= 0);
     CHECK(s.runs[0].peak_mb > 0);
+}
+
+TEST_CASE("whole netlist: simulate_whole - a failed deck of several points runs each point alone, named; a point that fails alone fails the run") {
+    auto o = plain_options({25, 125});
+    o.netlist = cases + "/cells.spice";
+    o.ngspice = cases + "/stub_ngspice.py";
+    o.no_cache = true;
+    const auto rescued = design::simulate_whole(resistor_design(), resistor_cells(), {bits("00"), bits("01")}, o);
+    show(rescued);
+    CHECK(rescued.ok);
+    REQUIRE(rescued.runs.size() == 5);
+    CHECK_FALSE(rescued.runs[0].ok);
+    CHECK_THAT(rescued.runs[0].error, ContainsSubstring("ngspice exit status 1"));
+    for (size_t i = 1; i < 5; ++i) {
+        CHECK(rescued.runs[i].retry);
+        CHECK(rescued.runs[i].ok);
+        CHECK_THAT(rescued.runs[i].name, ContainsSubstring("alone after its deck failed"));
+    }
+    REQUIRE(rescued.points.size() == 4);
+    CHECK(rescued.retried == std::vector<bool>{true, true, true, true});
+    CHECK(rescued.points[3].vector == 1);
+    CHECK(rescued.points[3].temp == 125);
+    CHECK(std::fabs(rescued.points[3].power_w - 1e-9) < 1e-18);
+
+    const auto failed = design::simulate_whole(resistor_design(), resistor_cells(), {bits("00"), bits("11")}, o);
+    CHECK_FALSE(failed.ok);
+    REQUIRE(failed.failures.size() == 2);
+    CHECK_THAT(failed.failures[0], ContainsSubstring("pair whole netlist (plain): ngspice exit status 1"));
+    CHECK_THAT(failed.failures[1], ContainsSubstring("vector 11 at 125 C, alone after its deck failed"));
+    CHECK(failed.points.size() == 3);
+
+    // one point: nothing to split
+    o.temps.assign(1, 125.0);
+    const auto alone = design::simulate_whole(resistor_design(), resistor_cells(), {bits("11")}, o);
+    CHECK_FALSE(alone.ok);
+    CHECK(alone.runs.size() == 1);
+    CHECK(alone.points.empty());
 }
 
 TEST_CASE("whole netlist: c17 at one vector and 125 C equals the sum of char's per-state values of its six instances within 0.02 %") {
