@@ -37,6 +37,7 @@ constexpr double vdd = 1.8;
 const std::string cases = "tests/cases/design";
 const std::string map_lib_25 = "build/lib/map_plain/sileak_sky130_fd_sc_hd_map_plain__tt_025C_1v80.lib";
 const std::string map_lib_125 = "build/lib/map_plain/sileak_sky130_fd_sc_hd_map_plain__tt_125C_1v80.lib";
+const std::string map_extracted_125 = "build/lib/map_extracted/sileak_sky130_fd_sc_hd_map_extracted__tt_125C_1v80.lib";
 
 // resistor cells of tests/cases/design/cells.spice
 chr::CellSpec resistor_cell(const std::string& name, std::vector<std::string> inputs) {
@@ -280,6 +281,15 @@ TEST_CASE("whole netlist: whole_deck - subckt port order, pg pins on the rails, 
     open.outputs.clear();
     CHECK_THAT(design::whole_deck(open, resistor_cells(), {bits("01")}, resistor_ctx({25})).text,
                ContainsSubstring("\nx2 pg_vpwr n1 n2 open2_y pg_vgnd nand_r\n"));
+    // extracted: one file a cell, each included once
+    auto ctx = resistor_ctx({25});
+    ctx.netlist_kind = "extracted";
+    ctx.netlist = cases + "/extracted";
+    const auto e = design::whole_deck(resistor_design(), resistor_cells(), {bits("01")}, ctx);
+    CHECK_THAT(e.text, ContainsSubstring("\n.include netlist1.spice\n.include netlist2.spice\n"));
+    CHECK_THAT(e.text, ContainsSubstring("* netlist inv_r.spice sha256 "));
+    CHECK_THAT(e.text, ContainsSubstring("* netlist nand_r.spice sha256 "));
+    CHECK(e.files.size() == 2);
 }
 
 TEST_CASE("whole netlist: whole_deck - an undriven net, two drivers, a short vector, a missing input, an unknown pin or cell are refused") {
@@ -473,6 +483,24 @@ TEST_CASE("whole netlist: c17 at one vector and 125 C equals the sum of char's p
     REQUIRE(s.points.size() == 1);
     const double whole = s.points[0].power_w;
     std::cout << "c17 " << design::vector_text(vector) << " at 125 C: whole " << whole << " W, char's sum " << sum
+              << " W, " << (sum - whole) / whole * 100 << " %" << std::endl;
+    CHECK(std::fabs(sum - whole) <= 2e-4 * whole);
+}
+
+TEST_CASE("whole netlist: c17 from the extracted netlists at one vector and 125 C equals char's extracted sum within 0.02 %") {
+    if (!fs::exists(map_extracted_125)) FAIL("no " << map_extracted_125 << ": the flow (scripts/flow.sh) writes the map library");
+    const auto d = mapped("c17");
+    const auto vector = bits("01101");
+    const double sum = char_sum(d, vector, map_extracted_125);
+    auto o = plain_options({125});
+    o.netlist_kind = "extracted";
+    o.netlist = "build/extracted";
+    const auto s = design::simulate_whole(d, cells_of(d, map_extracted_125), {vector}, o);
+    show(s);
+    REQUIRE(s.ok);
+    REQUIRE(s.points.size() == 1);
+    const double whole = s.points[0].power_w;
+    std::cout << "c17 extracted " << design::vector_text(vector) << " at 125 C: whole " << whole << " W, char's sum " << sum
               << " W, " << (sum - whole) / whole * 100 << " %" << std::endl;
     CHECK(std::fabs(sum - whole) <= 2e-4 * whole);
 }
