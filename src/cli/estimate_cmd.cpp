@@ -22,6 +22,21 @@ void add_estimate_command(CLI::App& app, std::function<int()>& run, const std::s
     random->needs(seed);
     seed->needs(random);
     e->add_option("--json", eo->json, "write every vector's total and instance states as JSON too");
+    auto* spice = e->add_flag("--spice", eo->spice,
+                              "simulate the whole transistor netlist at the libraries' corner and compare each vector (N1)");
+    auto& so = eo->spice_options;
+    auto* netlist = e->add_option("--netlist", so.netlist, "with --spice: the kit's SPICE file (plain) or the folder of <cell>.spice (extracted)");
+    auto* kind = e->add_option("--netlist-kind", so.netlist_kind, "plain or extracted")
+                     ->check(CLI::IsMember({"plain", "extracted"}))->capture_default_str();
+    auto* jobs = e->add_option("-j,--jobs", so.workers, "ngspice workers")->check(CLI::Range(1, 64))->capture_default_str();
+    auto* cache = e->add_option("--cache", so.cache, "result cache folder (default ${XDG_CACHE_HOME:-$HOME/.cache}/sileak)");
+    auto* no_cache = e->add_flag("--no-cache", so.no_cache, "run every deck, read and write no cache");
+    cache->excludes(no_cache);
+    spice->needs(netlist);
+    for (auto* o : {netlist, kind, jobs, cache, no_cache}) o->needs(spice);
+    e->footer("Exit status: 0 done (with --spice: every vector within N1's bound), 1 a vector's estimate outside N1's "
+              "bound of 5 % of the whole netlist, 2 a usage or input error, 3 a whole-netlist run that failed its own "
+              "checks or could not run.");
     e->callback([eo, vector, random, seed, command_line, &run] {
         eo->has_vector = vector->count() > 0;
         eo->has_random = random->count() > 0;

@@ -118,7 +118,8 @@ std::vector<Vector> option_vectors(const EstimateOptions& opt, const Design& des
     return v;
 }
 
-std::string results_json(const EstimateOptions& opt, const Design& d, const std::vector<Evaluation>& results) {
+std::string results_json(const EstimateOptions& opt, const Design& d, const std::vector<Evaluation>& results,
+                         const SpiceComparison* spice) {
     using nlohmann::ordered_json;
     ordered_json j;
     j["sileak"] = version::stamp();
@@ -135,9 +136,33 @@ std::string results_json(const EstimateOptions& opt, const Design& d, const std:
     j["corner"] = {{"name", c.name}, {"process", c.process}, {"temperature", c.temperature}, {"voltage", c.voltage}};
     j["inputs"] = d.netlist.input_bit_names();
     j["outputs"] = d.netlist.output_bit_names();
+    if (spice) {
+        ordered_json sj = {{"netlist_kind", opt.spice_options.netlist_kind}, {"netlist", spice->netlist},
+                           {"temperature", spice->temperature}, {"models", spice->process}, {"ngspice", spice->ngspice},
+                           {"n1_share", design::kN1Share}, {"misses", spice->misses}};
+        sj["runs"] = ordered_json::array();
+        for (const auto& r : spice->runs)
+            sj["runs"].push_back({{"name", r.name}, {"ok", r.ok}, {"from_cache", r.from_cache}, {"retry", r.retry},
+                                  {"load_seconds", r.load_seconds}, {"op_seconds", r.op_seconds}, {"peak_mb", r.peak_mb}});
+        j["spice"] = sj;
+    }
     j["vectors"] = ordered_json::array();
-    for (const auto& e : results) {
+    for (size_t k = 0; k < results.size(); ++k) {
+        const Evaluation& e = results[k];
         ordered_json vj = {{"vector", e.vector}, {"total_w", e.total_w}, {"outputs", e.outputs}};
+        if (spice) {
+            const SpiceRow& r = spice->rows.at(k);
+            const auto& ch = r.whole.checks;
+            vj["spice_w"] = r.whole.power_w;
+            vj["kcl_a"] = r.whole.kcl_a;
+            vj["relative_error"] = r.n1.relative;
+            vj["n1"] = r.n1.ok ? "within" : "miss";
+            if (!r.n1.ok) vj["n1_reason"] = r.n1.reason;
+            vj["checks"] = {{"finite", ch.finite}, {"not_negative", ch.not_negative},
+                            {"gmin_independent", ch.gmin_independent}, {"kcl", ch.kcl},
+                            {"power_gmin_high_w", r.whole.power_gmin_high_w}, {"bound_w", r.whole.bound_w}};
+            vj["retried"] = r.retried;
+        }
         vj["instances"] = ordered_json::array();
         for (size_t i = 0; i < e.instances.size(); ++i) {
             const auto& st = e.instances[i];
@@ -201,9 +226,30 @@ int run_estimate(const EstimateOptions& opt, std::ostream& out, std::ostream& er
             } catch (const EstimateError& e) {
                 throw EstimateError(std::string(e.what()) + (v.from.empty() ? "" : " (" + v.from + ")"));
             }
-        const std::string json = opt.json.empty() ? std::string() : results_json(opt, *design, results);
+        if (!opt.spice) {
+            const std::string json = opt.json.empty() ? std::string() : results_json(opt, *design, results);
+            print_results(out, *design, results);
+            if (!opt.json.empty()) sim::write_by_rename({{std::filesystem::path(opt.json), json}});
+            return 0;
+        }
+
+        // against the whole netlist
+        const SpiceComparison spice = compare_spice(*design, results, opt.spice_options);
+        if (!spice.ok) {
+            print_results(out, *design, results);
+            err << "sileak estimate: the whole netlist failed, so N1 is not decided:\n";
+            for (const auto& f : spice.failures) err << "  " << f << "\n";
+            return 3;
+        }
+        const std::string json = opt.json.empty() ? std::string() : results_json(opt, *design, results, &spice);
         print_results(out, *design, results);
+        print_spice(out, spice);
         if (!opt.json.empty()) sim::write_by_rename({{std::filesystem::path(opt.json), json}});
+        if (spice.misses > 0) {
+            for (const auto& r : spice.rows)
+                if (!r.n1.ok) err << "sileak estimate: vector " << r.vector << " misses N1's bound: " << r.n1.reason << "\n";
+            return 1;
+        }
         return 0;
     } catch (const EstimateError& e) {
         err << "sileak estimate: error: " << e.what() << "\n";

@@ -9,6 +9,7 @@
 #include "estimate/cells.h"
 #include "estimate/evaluate.h"
 #include "estimate/netlist.h"
+#include "estimate/spice.h"
 #include "estimate/vectors.h"
 
 namespace sileak::estimate {
@@ -41,6 +42,8 @@ struct EstimateOptions {
     bool has_seed = false;
     std::string json;
     std::string command_line;
+    bool spice = false;         // --spice: against the whole netlist
+    SpiceOptions spice_options;
 };
 
 // The vectors the options ask for, each checked against the design. Throws EstimateError.
@@ -48,13 +51,16 @@ std::vector<Vector> option_vectors(const EstimateOptions& opt, const Design& des
 
 // The run's JSON: the sileak stamp, the design, libraries and corner, and per vector its bits, total,
 // outputs and every instance's state and value.
-std::string results_json(const EstimateOptions& opt, const Design& design, const std::vector<Evaluation>& results);
+// With --spice, each vector also holds `spice_w`, `kcl_a`, `relative_error`, `n1` and `checks`.
+std::string results_json(const EstimateOptions& opt, const Design& design, const std::vector<Evaluation>& results,
+                         const SpiceComparison* spice = nullptr);
 
 // Prints the design, the libraries and corner, each vector's total and the breakdown of one vector (the
 // only one, or the one of the greatest total): each cell kind's share and the ten largest instances.
 void print_results(std::ostream& out, const Design& design, const std::vector<Evaluation>& results);
 
-// The command: exit status 0 done, 2 an input error (printed on `err`, nothing written).
+// The command: exit status 0 done, 1 a vector's estimate outside N1's bound (--spice), 2 an input error
+// (printed on `err`, nothing written), 3 a whole-netlist run that failed its own checks (nothing written).
 int run_estimate(const EstimateOptions& opt, std::ostream& out, std::ostream& err);
 
 }  // namespace sileak::estimate
