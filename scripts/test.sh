@@ -40,5 +40,6 @@ step "signoff run signoff/map_plain.toml" 150 signoff run signoff/map_plain.toml
 step "signoff run signoff/map_extracted.toml" 150 signoff run signoff/map_extracted.toml
 step "Yosys maps c17, c432, c499, c880, c1355 and c1908 onto the plain 25 C map library and proves each equal" 120 \
   bash yosys/map_iscas85.sh build/lib/map_plain/sileak_sky130_fd_sc_hd_map_plain__tt_025C_1v80.lib build/map c17 c432 c499 c880 c1355 c1908
+step "N1 gate: c17 and c432 at 25 and 125 C, estimate against the whole plain netlist" 60 bash scripts/n1_gate.sh
 step "list of unmet figures" 10 bash scripts/pending_gate.sh signoff/pending
 finish "$limit"
