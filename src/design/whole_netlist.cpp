@@ -91,16 +91,16 @@ WholeDeck whole_deck(const MappedDesign& design, const std::map<std::string, chr
         return n;
     };
     std::map<std::string, std::vector<std::string>> drivers;  // net -> what drives it
-    std::map<std::string, bool> all_three_state;
+    std::map<std::string, int> plain_drivers;  // net -> drivers that cannot be disabled
     for (size_t i = 0; i < design.inputs.size(); ++i) {
         const std::string& net = design.inputs[i];
         if (design.constants.count(net)) throw std::runtime_error(who + ": primary input " + net + " is also a constant");
         drivers[net].push_back("primary input " + net);
-        all_three_state[net] = false;
+        ++plain_drivers[net];
     }
     for (auto& [net, level] : design.constants) {
         drivers[net].push_back("constant " + std::string(level ? "1" : "0"));
-        all_three_state[net] = false;
+        ++plain_drivers[net];
     }
     std::set<std::string> names, kinds;
     for (auto& inst : design.instances) {
@@ -115,8 +115,7 @@ WholeDeck whole_deck(const MappedDesign& design, const std::map<std::string, chr
             bool three = false;
             for (auto& o : c->second.outputs)
                 if (o.name == pin) three = !o.three_state.empty();
-            auto [it, fresh] = all_three_state.emplace(net, three);
-            if (!fresh) it->second = it->second && three;
+            if (!three) ++plain_drivers[net];
             drivers[net].push_back("instance " + inst.name + " pin " + pin);
         }
         for (auto& in : c->second.inputs)
@@ -125,7 +124,7 @@ WholeDeck whole_deck(const MappedDesign& design, const std::map<std::string, chr
                                          " unconnected");
     }
     for (auto& [net, from] : drivers)
-        if (from.size() > 1 && !all_three_state[net]) {
+        if (from.size() > 1 && plain_drivers[net] > 1) {
             std::string list;
             for (auto& f : from) list += (list.empty() ? "" : ", ") + f;
             throw std::runtime_error(who + ": net " + net + " has " + std::to_string(from.size()) + " drivers: " + list);

@@ -56,7 +56,7 @@ struct WholeDeck {
 
 // Throws std::runtime_error naming the instance, pin, net or cell: a cell not in `cells`, a netlist
 // without its subckt or whose ports are not the cell's pins, an unknown pin, an input left unconnected,
-// a net that nothing drives or that two outputs drive (unless all of them are three-state), a vector
+// a net that nothing drives or that two drivers drive which cannot be disabled (three-state outputs can), a vector
 // whose length is not the number of primary inputs, no vector or no temperature.
 WholeDeck whole_deck(const MappedDesign& design, const std::map<std::string, chr::CellSpec>& cells,
                      const std::vector<std::vector<bool>>& vectors, const WholeContext& ctx);

@@ -3,6 +3,7 @@
 #   within: c17 mapped onto the plain map library, one vector at 125 C, within N1's bound (exit 0)
 #   miss:   c17 of nand2_1 against a copy of the 125 C library with nand2_1's values times 1.06 (exit 1)
 #   failed: a stub ngspice whose every run stops with an error line (exit 3, no JSON)
+#   dr25:   a disabled ebufn_2 beside buf_1 on the net of inv_1 and nand2_1, at both holder levels, 125 C
 set -u
 sileak=$1 mode=$2
 w=build/unit-tests/cli/estimate_spice_$mode
@@ -74,6 +75,28 @@ STUB
     grep -q 'the stub fails every deck' "$w/err.txt" || fail "stderr does not give ngspice's error line"
     [ ! -e "$w/estimate.json" ] || fail "the JSON was written"
     ;;
-  *) fail "mode within, miss or failed" ;;
+  dr25)
+    lib6=build/lib/plain/sileak_sky130_fd_sc_hd_plain__tt_125C_1v80.lib
+    [ -f "$lib6" ] || fail "no $lib6 (the flow, scripts/flow.sh, writes the six cells' library)"
+    printf '# a1 a2 te1 te2\n0010\n1010\n0110\n1110\n' > "$w/vectors"
+    "$sileak" estimate tests/cases/estimate/tri_and_buffer.json --lib "$lib6" --lib "$lib125" --vectors "$w/vectors" --spice \
+      --netlist "$kit_spice" --cache build/simcache --json "$w/estimate.json" > "$w/out.txt" 2> "$w/err.txt"
+    got=$?
+    cat "$w/out.txt" "$w/err.txt"
+    [ "$got" = 0 ] || fail "exit $got, not 0"
+    python3 - "$w/estimate.json" <<'PY' || fail "the JSON lacks a disabled u1 at both holder levels"
+import json, sys
+vectors = json.load(open(sys.argv[1]))["vectors"]
+held = set()
+for v in vectors:
+    u1 = next(i for i in v["instances"] if i["instance"] == "u1")
+    held.add(u1["held_at"])
+    print("DR25 %s: u1 held at %d, estimate %.6g W, whole netlist %.6g W, error %+.4f %%"
+          % (v["vector"], u1["held_at"], v["total_w"], v["spice_w"], 100 * v["relative_error"]))
+    assert v["n1"] == "within", v
+assert held == {0, 1}, held
+PY
+    ;;
+  *) fail "mode within, miss, failed or dr25" ;;
 esac
 echo "estimate_spice $mode: passed"

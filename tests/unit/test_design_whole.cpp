@@ -304,6 +304,10 @@ TEST_CASE("whole netlist: whole_deck - an undriven net, two drivers, a short vec
     d.outputs = {"w"};
     CHECK_THAT(what_throws([&] { design::whole_deck(d, cells, {bits("01")}, ctx); }),
                ContainsSubstring("net w has 2 drivers: instance u1 pin Y, instance u2 pin Y"));
+    // a three-state output beside one that cannot be disabled is accepted, as a disabled ebufn_2 with a buffer
+    auto three = cells;
+    three.at("inv_r").outputs[0].three_state = "(A)";
+    CHECK_NOTHROW(design::whole_deck(d, three, {bits("01")}, ctx));
     d = resistor_design();
     CHECK_THAT(what_throws([&] { design::whole_deck(d, cells, {bits("011")}, ctx); }),
                ContainsSubstring("vector 011 has 3 bits for 2 primary inputs"));
