@@ -463,7 +463,41 @@ Each refusal names what failed, exits with status 2 and writes nothing:
 | three-state | a floating net, two enabled drivers, no results file of the library's run |
 
 A state that no `when` covers is refused only in a vector that reaches it. Exit status 0 means done, 2 a
-usage or input error (CLI11's own codes too).
+usage or input error (CLI11's own codes too). With `--spice`, 1 and 3 are added (below).
+
+### Against the whole netlist
+
+    build/sileak estimate DESIGN.json --lib FILE... (vectors) --spice --netlist SPICE|FOLDER \
+        [--netlist-kind plain|extracted] [-j N] [--cache DIR | --no-cache] [--json OUT]
+
+With `--spice`, estimate also simulates the design's whole transistor netlist in ngspice and compares
+each vector with it (N1). The netlist is the kit's SPICE file for `plain` (the default) or the folder of
+`<cell>.spice` files for `extracted`, and each cell's pins come from the kit's Liberty. All vectors go
+into one deck at the corner of the libraries, so that the device models are read once. The temperature,
+the supply and the model section are the corner's, and 150 C therefore reads the libraries that `scale`
+wrote. A deck that fails runs again one vector at a time, and such a vector is marked. Each solve must
+pass the checks of char's states: the same power at gmin 1e-15 and 1e-18, the sources' currents summing
+to zero within max(1 % of P, 0.2 pA x vdd), and no negative total.
+
+A line a vector gives the estimate, the whole netlist's leakage, the relative error and the KCL residual,
+followed by the verdict and the worst vector. N1's bound is 5 % of the whole netlist's leakage.
+
+| exit | meaning |
+|---|---|
+| 0 | every vector's estimate within the bound |
+| 1 | a vector's estimate outside the bound, named on stderr; the JSON is written |
+| 2 | a usage or input error, as without `--spice` |
+| 3 | the whole netlist failed its own checks or could not run; N1 is not decided and nothing is written |
+
+A net may be driven by three-state outputs and by at most one driver that cannot be disabled, such as a
+disabled ebufn_2 beside a buffer (DR25).
+
+### N1 gate
+
+`scripts/n1_gate.sh` maps c17 and c432 of tests/fixtures/iscas85 once onto the plain 25 C map library and
+runs `estimate --spice` on the plain map libraries at 25 and 125 C. The vectors are all zeros, all ones
+and the one of `--random 1 --seed 19`. A vector outside the bound and a whole netlist that fails both fail
+the gate, which is a step of `scripts/test.sh`. Its output is in build/n1.
 
 ### JSON
 
@@ -477,6 +511,8 @@ usage or input error (CLI11's own codes too).
 | `corner` | name, process, temperature and voltage |
 | `inputs`, `outputs` | the input bits in vector order, the output bits in the order of `outputs` below |
 | `vectors` | per vector: `vector` (the bits as a string), `total_w`, `outputs` (the output bits as a string) and `instances`: per instance its `cell`, `inputs` (A=1 B=0), `state` (the `when` as the library writes it), `power_w`, and `held_at`, the level of a disabled three-state instance's net |
+| `spice` | with `--spice`: the netlist and its kind, temperature, model section, ngspice version, the number of misses and each run with its load and op seconds and peak memory |
+| `vectors` with `--spice` | also `spice_w`, `kcl_a`, `relative_error`, `n1` (within or miss, with `n1_reason`), `retried`, and `checks`: `finite`, `not_negative`, `gmin_independent` and `kcl`, with `power_gmin_high_w` and `bound_w` |
 
 ## Version and commit
 
