@@ -44,7 +44,7 @@ part, with its row on signoff/pending. "ctest: NAME" is a test of `ctest` in bui
 | id | finding (short) | shown fixed by | state |
 |---|---|---|---|
 | DR19 | CI on 2 cores comes near its 60 minutes, and nothing says which step grew | scripts/test.sh gives each step a budget in seconds on 2 cores, the number after its name; each step prints its time against its budget, a step past it prints "OVER BUDGET: step, time, budget" at the step and in the closing summary, and the whole run fails past 3600 s (scripts/ci_steps.sh; ctest "ci: a step past its budget prints OVER BUDGET, the whole run past its limit fails, each at and 1 s past"). The budgets come from the 2-core run named below, with room above each step's time; they summed to 1610 s. The mapping library's steps bring them to 2430 s, set from one run of those steps on two cores after a flow with an empty cache (the flow 292 s with no compile, check 2 and 2 s, P1 gate 7 and 7 s, signoff map_plain 69 s and map_extracted 78 s); the ISCAS85 mapping step keeps its given 120 s. Tests that characterise the flow's decks read them from build/simcache as the flow leaves it: "model: inv_8 A and nand3_1 A&B&C fit inside their Vth window (DR15)", "failures: dominant_nand3" and "leakage: inv_8 !A at 125 C (plain) against a second deck written apart from char's within 0.5 %"; "chain: ebufn_2 disabled is held at 0 and vdd and equals char's within 0.5 % (DR17)" and "check: char and check agree on ebufn_2's disabled states within 0.5 % (plain, 125 C)" share their char decks. ctest with -j2 on two cores after the flow, "failures: setup on a checkout with no build folder" left out (its time follows the compiler cache): 126 s before and 135 s after, with six new tests of 23 s; those five tests took 36 s before and 27 s after. Whole-netlist decks come with N1 (signoff/pending sileak:release:N1). The 2-core run: the clean-clone run of .ci/run at 99db4f4 under `taskset -c 0,1` with an empty HOME, other runs sharing the machine's other cores, passed 14 steps in 17.5 min (1050 s): flow 475 s (a cold compile of about 320 s of it), ctest 370 s, check 2 and 2 s, P1 gate 5 and 4 s, chain 2 s, signoff hot6_plain 134 s with its four faults, hot6_extracted 40 s; the same run at 5b7a578, before the derived device models and the faults' compiler cache, took 43.0 min (flow 633 s, ctest 832 s, hot6_plain 878 s). The run with the mapping library: the clean-clone run of .ci/run at c768fdd under `taskset -c 0,1` with an empty HOME, while a 6-core run of the same commit, the report generation and two helpers' builds shared the other cores, passed 21 steps in 25.6 min (1538 s): flow 637 s, ctest 345 s, check 2, 2, 4 and 2 s, P1 gate 5, 4, 8 and 5 s, chain 2 s, libops 7 s, signoff hot6_plain 228 s (of its 240 s), hot6_extracted 55 s, map_plain 108 s, map_extracted 90 s, the ISCAS85 mapping 20 s; the 6-core run (`taskset -c 2-7`) took 13.5 min (810 s). | fixed |
-| DR23 | the whole netlist's KCL imbalance in the shared rail grows with the design, so estimate --spice can only fail on c6288 at 25 C | not built: the whole-netlist deck solves with shared rails under the unchanged checks (src/design/whole_netlist.cpp); per-instance 0 V ammeters in a second solve failed every convergence aid on c432 at 25 C (from the start, and from a nodeset of the shared-rail solution), and BSIM4 gives no bulk or source terminal current to sum instead. With shared rails c432 passes at 25 C (KCL -0.34 pA against a bound of 1.98 pW / vdd) and at 125 C; c6288 at 25 C was not run. ctest: "whole netlist: read_whole - KCL just past max(1 % of P, 0.2 pA x vdd) fails the run, just inside passes, either sign" | open: signoff/pending sileak:release:N1 |
+| DR23 | the whole netlist's KCL imbalance in the shared rail grows with the design, so estimate --spice can only fail on c6288 at 25 C | not built: the whole-netlist deck solves with shared rails under the unchanged checks (src/design/whole_netlist.cpp); per-instance 0 V ammeters in a second solve failed every convergence aid on c432 at 25 C (from the start, and from a nodeset of the shared-rail solution), and BSIM4 gives no bulk or source terminal current to sum instead. With shared rails c432 passes at 25 C (KCL -0.34 pA, 0.61 pW against its bound of 1.98 pW) and at 125 C; c6288 at 25 C was not run. ctest: "whole netlist: read_whole - KCL just past max(1 % of P, 0.2 pA x vdd) fails the run, just inside passes, either sign" | open: signoff/pending sileak:release:N1 |
 | DR24 | scale to 150 C overestimates every state above 36 pW and passes P1 only by its 20 pA floor | each point of every law's fit is weighted by the component's own size, its current over the component's largest, instead of its share of the state's total (src/model/thermal.cpp); char reads each device's @m[ibd] and @m[ibs] and each inner node's voltage, and the junction at inner nodes within 5 kT/q of their bodies (fed through the off device above) joins its stage's channel where it rises like diffusion current and is fitted apart where it is flat (src/char/leakage.cpp, src/char/temperature_model.cpp). Eight candidate fits, among them N(T) through the nudged values and the fed junction fitted by the channel's or the junction's law, were judged against char at every 5 C from 25 to 160 C by bench/temperature_candidates.py, which reproduces scale's values of the built one to 1e-14 (reports/temperature-candidates.md, the same report run). Against check --spice, states above 1 pW (reports/temperature-model.md, the report run of sileak at c768fdd; before: the same runs with sileak at 633c713): at 150 C the worst was +16.40 % (plain nand3_1 !A&!B&!C) and +11.42 % (extracted nand3_1 !A&B&!C) before, and is +5.57 % (plain nor4_2 A&B&C&D) and +1.89 % (extracted nor4_2 !A&!B&!C&D) after; at 60 C -4.20 % and -5.81 % before, -2.95 % and -3.54 % after; of the states above 36 pW at 150 C, plain 61 over and none under before and after, extracted 70 over before and 63 over and 7 under after. ctest: "scale laws: own-size weights, each \|current\| over the largest in either order - all-zero currents weigh nothing", "scale laws: the channel fit weighs by own size - A and Vth against the weighted sums by hand, free and held" and the junction and linear ones (each failed with the share weights), "fed nodes: nfet and pfet nodes just inside 5 kT/q of their bodies at the hottest temperature are fed, just past are not", "node junction: the current into the bodies is -(ibd + ibs) of the terminals at each inner node, on nfets and pfets", "fed with channel: two or more activated points above 1 % join the channel - flat, single, small or negative ones do not", "fed junction: extracted nand3_1 !A&B&!C at 125 C against a second deck written apart from char's within 0.5 %", "scale: at 150 C a state's channel, junction and linear components against the laws written out - the total vdd times their sum" | partly fixed: the plain netlist's stacks still lie over their direct values at 150 C (the line of eq. (3) with its (kT/q)^2 prefactor cannot follow their curvature), and 14 pairs of a state above 1 pW and one of 40, 60, 105 and 115 C miss 2 % (worst -3.54 %); signoff/pending sileak:model:bias-150c |
 | DR25 | a disabled ebufn_2 in a mapped design leaves its loads in a state no table holds, and no error fires | estimate gives a disabled driver Z; a net whose drivers are all disabled, or that has two enabled, is refused naming it; a disabled cell takes char's value at the level its net's enabled driver holds, read from the char_results.json or scale_results.json written beside the library (src/estimate/); the whole-netlist deck takes a three-state output beside one ordinary driver. ctest: "estimate: a disabled ebufn_2 takes char's value at the level the enabled driver puts on its bus, both levels", "estimate: a bus whose drivers are all disabled, or two enabled, is refused naming the net", and "estimate --spice: dr25" (tests/cases/estimate/tri_and_buffer.json, a disabled ebufn_2 beside buf_1 at 125 C on the plain netlist against the whole netlist: +0.0001 %, -0.0000 %, -0.0002 % and -0.0003 % at its four vectors, both holder levels; before the deck took such a net, the run refused the bus as having two drivers) | fixed |
 
