@@ -191,9 +191,16 @@ RunResult start_and_wait(const std::string& what, const std::vector<std::string>
     return r;
 }
 
-std::vector<std::string> own_environment() {
+// this process's environment with each NAME=VALUE of `set` in place of the variable NAME
+std::vector<std::string> environment_with(const std::vector<std::string>& set) {
     std::vector<std::string> env;
-    for (char** e = environ; e && *e; ++e) env.emplace_back(*e);
+    for (char** e = environ; e && *e; ++e) {
+        const std::string var(*e);
+        bool replaced = false;
+        for (auto& s : set) replaced |= var.compare(0, s.find('=') + 1, s, 0, s.find('=') + 1) == 0;
+        if (!replaced) env.push_back(var);
+    }
+    env.insert(env.end(), set.begin(), set.end());
     return env;
 }
 
@@ -203,14 +210,7 @@ RunResult run_child(const ChildRun& run) {
     if (run.argv.empty()) throw std::invalid_argument("run_child: no program");
     std::string log;
     if (!run.log.empty()) log = fs::absolute(run.log).string();
-    std::vector<std::string> env;
-    for (auto& e : own_environment()) {
-        bool replaced = false;
-        for (auto& set : run.env_set) replaced |= e.compare(0, set.find('=') + 1, set, 0, set.find('=') + 1) == 0;
-        if (!replaced) env.push_back(e);
-    }
-    env.insert(env.end(), run.env_set.begin(), run.env_set.end());
-    return start_and_wait(run.what, run.argv, run.folder, log, log, run.capture, env, nullptr);
+    return start_and_wait(run.what, run.argv, run.folder, log, log, run.capture, environment_with(run.env_set), nullptr);
 }
 
 std::string ngspice_version(const std::string& ngspice) {
@@ -251,14 +251,8 @@ RunResult run_ngspice(const std::string& deck_text, const std::string& folder, c
     const bool has_slash = ngspice.find('/') != std::string::npos;
     const std::string program = has_slash ? fs::absolute(ngspice, ec).string() : ngspice;
 
-    // child environment
-    std::vector<std::string> env;
-    for (auto& s : own_environment()) {
-        if (s.rfind("HOME=", 0) == 0 || s.rfind("OMP_NUM_THREADS=", 0) == 0) continue;
-        env.push_back(s);
-    }
-    env.push_back("HOME=.");  // no user .spiceinit
-    env.push_back("OMP_NUM_THREADS=1");
+    // child environment: HOME in the run folder, so no user .spiceinit is read
+    const std::vector<std::string> env = environment_with({"HOME=.", "OMP_NUM_THREADS=1"});
     const std::string out_path = (dir / "stdout.txt").string(), err_path = (dir / "stderr.txt").string();
     auto prepare = [&]() -> std::string {
         std::error_code e;
