@@ -100,10 +100,10 @@ come from the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`), and
   folder must take files, and so must `--out`, or the folder it would be made in (it is made only when the
   run writes); no name the run writes there may be a folder.
 - Device models: the kit's `libs.tech/combined/sky130.lib.spice`, section `--corner` (tt), as signoff uses.
-  The kit's older `libs.tech/ngspice` tree gives 2.6 times the leakage on states with the pfets off (the
-  architecture, section 2, fact 10), so sileak never mixes the two: every deck header, library header
-  comment, report and `char_results.json` names the model file, its section and the SHA-256 of its
-  include tree.
+  At 125 C the kit's older `libs.tech/ngspice` tree gives 2.6 times the leakage on states with the pfets
+  off (the architecture, section 2, fact 10), and the ratio changes with temperature, so sileak never
+  mixes the two: every deck header, library header comment, report and `char_results.json` names the
+  model file, its section and the SHA-256 of its include tree.
 - A deck does not read the model file by `.lib`, since ngspice 45 then reads all 19 sections of it, about
   9.5 s a deck. sileak reads the section once a run as ngspice does (every `.include` and nested `.lib`
   expanded in place, continuations joined, comments dropped) and cuts it for each deck to the subckts,
